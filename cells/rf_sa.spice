@@ -1,0 +1,23 @@
+.subckt rf_sa BL BLB SAE D1 D0 VDD VSS
+* STRONGARM LATCH
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+XINT pt BL tail VSS sg13_lv_nmos w=1.0u l=0.25u    ; large pair sets the offset sigma
+XINC pc BLB tail VSS sg13_lv_nmos w=1.0u l=0.25u
+XNT lt lc pt VSS sg13_lv_nmos w=0.6u l=0.13u
+XNC lc lt pc VSS sg13_lv_nmos w=0.6u l=0.13u
+XPT lt lc VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPC lc lt VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+
+* RESET
+XRLT lt SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRLC lc SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRPT pt SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XRPC pc SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+
+* LOW-TRIP OUTPUTS
+* A weak pull-up holds the trip well below the common-mode dip of both nodes.
+XOP1 D1 lt VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XON1 D1 lt VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+XOP0 D0 lc VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XON0 D0 lc VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends rf_sa
