@@ -116,7 +116,7 @@ def source(name, node, changes, initial):
 def bench(title, cycles, toggle_tsel=False, clock=True):
     times = edges(cycles)
     lines = [f"* {title}", GENERATED, ".include ../cells/rf16x16.spice", "",
-             ".param vdd=1.2 tsel=1", ".param period={vdd < 1.079 ? 20n : 10n}", ".param t0={period}",
+             ".param period={vdd < 1.079 ? 20n : 10n}", ".param t0={period}",
              f".param tstop={{{at(times[-1] + 0.5)}}}", "", "* SUPPLIES",
              "VDD vdd 0 {vdd}", "VBENCH vbench 0 {vdd}", "VREF vref 0 {vdd}", "RREF vref 0 1meg",
              "VPERIOD per 0 {period}", "RPERIOD per 0 1meg", "", "* CLOCK"]
@@ -162,7 +162,8 @@ def bench(title, cycles, toggle_tsel=False, clock=True):
     lines += ["* MACRO", f"XDUT clk rst_n ce we tsel {address} {data} {outputs} vdd 0 rf16x16", "", "* OUTPUT LOADS"]
     for k in range(BITS):
         lines += [f"XL{k} q{k}_f q{k}_fn 0 q{k} vbench vbench 0 sg13g2_dfrbp_1", f"CL{k} q{k} 0 5f"]
-    lines += ["", ".tran 50p {tstop} uic", ""]
+    # The output step is fine enough for the pulse counts, and the largest internal step is ten of them.
+    lines += ["", f".tran {STEP:g} {{tstop}} 0 {10 * STEP:g} uic", ""]
     return lines
 
 
@@ -232,7 +233,7 @@ def access_deck():
     expects, times = model(cycles), edges(cycles)
     lines = bench("rf16x16 read access: clock edge at the pin to the last Q at 50%", cycles)
     lines += initial_cells({}) + ["", ".control", *saved(cycles), "run", "let h = v(vref)[0]/2", "let p = v(per)[0]",
-                                  "let t0 = p", "let access = 0"]
+                                  "let t0 = p", "let access = 0", "let clk_wl = 0", "let wl_sae = 0"]
     for number in measured:
         before = f"t0 + {times[number] - 0.25:g}*p"
         lines += [f"let tk = {before}", f"meas tran clk{number} when v(clk)=$&h rise=1 td=$&tk"]
@@ -240,10 +241,18 @@ def access_deck():
             if (expects[number].q ^ expects[number - 1].q) >> k & 1:
                 name = f"q{number}_{k}"
                 lines += [f"meas tran {name} when v(q{k})=$&h cross=1 td=$&tk",
-                          f"let access = max(access, {name} - clk{number})"]
+                          f"if {name} - clk{number} gt access", f"let access = {name} - clk{number}", "end"]
+        # Probes of the read path: clock to word line, word line to SAE.
+        word_line = f"xdut.wl{cycles[number].address}"
+        lines += [f"meas tran wl{number} when v({word_line})=$&h rise=1 td=$&tk",
+                  f"meas tran sae{number} when v(xdut.sae)=$&h rise=1 td=$&tk",
+                  f"if wl{number} - clk{number} gt clk_wl", f"let clk_wl = wl{number} - clk{number}", "end",
+                  f"if sae{number} - wl{number} gt wl_sae", f"let wl_sae = sae{number} - wl{number}", "end"]
     lines += checks(cycles, count_pulses=True)
-    lines += ["let access_ns = access*1e9", "echo \"access_fail_bits = $&q_fails\"",
-              "if q_fails + pulse_fails eq 0", "echo \"access_ns = $&access_ns\"", "end", ".endc", ".end", ""]
+    lines += ["let access_ns = access*1e9", "let clk_to_wl_ns = clk_wl*1e9", "let wl_to_sae_ns = wl_sae*1e9",
+              "echo \"access_fail_bits = $&q_fails\"", "echo \"access_pulse_fails = $&pulse_fails\"",
+              "if q_fails + pulse_fails eq 0", "echo \"clk_to_wl_ns = $&clk_to_wl_ns\"",
+              "echo \"wl_to_sae_ns = $&wl_to_sae_ns\"", "echo \"access_ns = $&access_ns\"", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
