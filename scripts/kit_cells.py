@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import re
 import sys
 
@@ -49,8 +50,15 @@ def main():
         sys.exit("usage: kit_cells.py CELLS.spice CELLS.lib OUT.v")
     spice, liberty, out = sys.argv[1:]
 
+    for path in (spice, liberty):
+        if not os.path.isfile(path):
+            sys.exit(f"kit_cells.py: {path} is missing")
     cells = spice_ports(spice)
     directions = liberty_directions(liberty)
+    if not cells:
+        sys.exit(f"kit_cells.py: {spice} holds no .subckt")
+    if not any(directions.values()):
+        sys.exit(f"kit_cells.py: {liberty} holds no cell with pin directions")
 
     with open(out, "w") as verilog:
         for name, ports in cells.items():

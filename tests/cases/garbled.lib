@@ -1,0 +1,3 @@
+library (nokit) {
+  cel ("nokit_nand2") {
+    pin ("A") { direct : input
