@@ -12,9 +12,10 @@ VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
 * TIMING
-* The slice is driven at the macro's own nominal timing at ss, 0.9 V, slow timing, taken from the
-* timing path (rf_timing, rf_sedly, rf_dec) with its real loads, so that only the cell and the latch
-* carry mismatch. Precharge ends at 0.5 ns, and the word line and SAE follow at the delays below.
+* The slice is driven at the macro's nominal timing so that only the cell and the latch carry
+* mismatch. The delays from the end of precharge to the word line and from the word line to SAE are
+* the access bench's pch_wl_ns and wl_sae_ns at ss, 0.9 V, slow timing, -40 and 105 C. They must be
+* taken again when rf_timing, rf_sedly or rf_dec change. Precharge ends at 0.5 ns.
 VTSEL tsel_probe 0 {tsel}
 RTSEL tsel_probe 0 1meg
 BTEMP temper_probe 0 V=temper
@@ -65,11 +66,11 @@ end
 let vfull = v(vdd)[0]
 let hot = v(temper_probe)[0] gt 32.5
 set vfull = "$&vfull"
-let tpw = 0.5n + 1.347n
-let tws = 2.787n
+let tpw = 0.5n + 1.438n
+let tws = 2.911n
 if hot
-  let tpw = 0.5n + 1.142n
-  let tws = 3.559n
+  let tpw = 0.5n + 1.204n
+  let tws = 3.598n
 end
 let twl = tpw
 let twl2 = tpw + 0.1n
@@ -115,15 +116,15 @@ end
 
 * OFFSET SEARCH
 * The latch is fired with the word lines off and BL lowered by x (BLB by -x when x is negative). The
-* latch difference lt - lc 2.4 ns after SAE grows with x, and its zero is the offset in the direction
-* of read 0. Regula falsi with the Illinois step, from a bracket of -100 to 100 mV and at most eight
+* latch difference lt - lc 1.6 ns after SAE grows with x, and its zero is the offset in the direction
+* of read 0. Regula falsi with the Illinois step, from a bracket of -100 to 100 mV and at most twelve
 * trials in all, stopping when a step moves x by under 0.2 mV.
 alter @vwl0[pwl] = [ 0 $vfull 1n $vfull ]
 alter @vwl1[pwl] = [ 0 $vfull 1n $vfull ]
 alter @vsen[pwl] = [ 0 0 0.5n 0 0.6n $vfull ]
 set trials = 0
 set found = 0
-foreach slot 1 2 3 4 5 6 7 8
+foreach slot 1 2 3 4 5 6 7 8 9 10 11 12
   if $found eq 0
     if $trials eq 0
       set x = -0.1
@@ -144,7 +145,7 @@ foreach slot 1 2 3 4 5 6 7 8
     end
     alter vos0 dc = $&vbl
     alter vos1 dc = $&vblb
-    tran 50p 3.0n uic
+    tran 50p 2.2n uic
     let last = length(v(xsa.lt)) - 1
     let m = v(xsa.lt)[last] - v(xsa.lc)[last]
     set m = "$&m"
@@ -190,7 +191,7 @@ foreach slot 1 2 3 4 5 6 7 8
   end
 end
 if $found eq 0
-  echo offset search did not settle in eight trials
+  echo offset search did not settle in twelve trials
   quit 1
 end
 set offset = $x

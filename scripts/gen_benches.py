@@ -5,6 +5,8 @@ import argparse
 import dataclasses
 import pathlib
 
+import gen_netlists
+
 WORDS = 16
 BITS = 16
 FLIP_BIT = 2
@@ -280,6 +282,29 @@ def energy_deck():
     return "\n".join(lines)
 
 
+def energy_groups_deck():
+    """The energy read with one supply for each block group, for the split of the read energy."""
+    cycles, measured = energy_sequence()
+    times = edges(cycles)
+    groups = [group.lower() for group in gen_netlists.TOP_GROUPS]
+    lines = bench("rf16x16 read energy by block group", cycles)
+    lines = [line.replace("../cells/rf16x16.spice", "../cells/rf16x16_groups.spice") for line in lines]
+    dut = next(number for number, line in enumerate(lines) if line.startswith("XDUT "))
+    lines[dut] = lines[dut].replace(" vdd 0 rf16x16", f" {' '.join(groups)} 0 rf16x16_groups")
+    lines[dut:dut] = [f"V{group} {group} 0 {{vdd}}" for group in groups]
+    lines += initial_cells({}) + ["", ".control", *saved(cycles), f"save {' '.join(f'i(v{group})' for group in groups)}",
+                                  "run", "let p = v(per)[0]", "let t0 = p",
+                                  f"let ta = t0 + {times[measured]:g}*p", f"let tb = t0 + {times[measured + 1]:g}*p",
+                                  "let total = 0"]
+    for group in groups:
+        name = group.removeprefix("vdd_")
+        lines += [f"meas tran charge_{name} integ i(v{group}) from=$&ta to=$&tb",
+                  f"let {name}_pj = -charge_{name}*v(vref)[0]*1e12", f"let total = total + {name}_pj",
+                  f"echo \"{name}_pj = $&{name}_pj\""]
+    lines += ["echo \"total_pj = $&total\"", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def leak_deck():
     cycles = [Cycle()] * 8
     lines = bench("rf16x16 standby leakage: clock low, chip disabled, inputs still", cycles, clock=False, timing=False)
@@ -296,7 +321,9 @@ def main():
     parser.add_argument("--out", default="benches", help="folder for the decks")
     folder = pathlib.Path(parser.parse_args().out)
     folder.mkdir(parents=True, exist_ok=True)
-    for name, deck in (("func", func_deck), ("access", access_deck), ("energy", energy_deck), ("leak", leak_deck)):
+    decks = (("func", func_deck), ("access", access_deck), ("energy", energy_deck), ("energy_groups", energy_groups_deck),
+             ("leak", leak_deck))
+    for name, deck in decks:
         (folder / f"{name}.sp").write_text(deck())
 
 

@@ -79,54 +79,67 @@ def decoder():
     return "\n".join(lines)
 
 
-def column(name, flip):
+# Supply groups of the energy split, and the blocks that each one feeds.
+COLUMN_GROUPS = ["VDD_CELL", "VDD_PRE", "VDD_WDRV", "VDD_SA", "VDD_XOR"]
+TOP_GROUPS = ["VDD_CTRL", "VDD_TIMING", "VDD_CHAIN", "VDD_DEC", *COLUMN_GROUPS, "VDD_OLAT"]
+
+
+def column(name, flip, groups=False):
     word_lines = " ".join(f"WL{r}" for r in range(WORDS))
     data = "D" if flip else "D F"
-    lines = [GENERATED, f".subckt {name} {word_lines} PCH_B SAE WDEN {data} F1 F0 S_B R_B VDD VSS", "", "* CELLS"]
-    lines += [f"XCELL{r} BL BLB WL{r} VDD VSS rf_cell" for r in range(WORDS)]
+    supply = {group: group if groups else "VDD" for group in COLUMN_GROUPS}
+    supplies = " ".join(COLUMN_GROUPS) if groups else "VDD"
+    lines = [GENERATED, f".subckt {name} {word_lines} PCH_B SAE WDEN {data} F1 F0 S_B R_B {supplies} VSS", "", "* CELLS"]
+    lines += [f"XCELL{r} BL BLB WL{r} {supply['VDD_CELL']} VSS rf_cell" for r in range(WORDS)]
     lines += [wire("BL", "BL", BIT_LINE_FF), wire("BLB", "BLB", BIT_LINE_FF), "", "* PERIPHERY"]
-    lines.append("XPRE BL BLB PCH_B VDD rf_pre")
-    lines.append(f"XWDRV D {'VSS' if flip else 'F'} WDEN BL BLB VDD VSS rf_wdrv")
-    lines.append("XSA BL BLB SAE D1 D0 VDD VSS rf_sa")
+    lines.append(f"XPRE BL BLB PCH_B {supply['VDD_PRE']} rf_pre")
+    lines.append(f"XWDRV D {'VSS' if flip else 'F'} WDEN BL BLB {supply['VDD_WDRV']} VSS rf_wdrv")
+    lines.append(f"XSA BL BLB SAE D1 D0 {supply['VDD_SA']} VSS rf_sa")
     if flip:
-        lines.append("XFLIP D1 D0 F1 F0 VDD VSS rf_flipbuf")
-        lines.append("XXOR D1 D0 VSS VDD S_B R_B VDD VSS rf_xor")
+        lines.append(f"XFLIP D1 D0 F1 F0 {supply['VDD_XOR']} VSS rf_flipbuf")
+        lines.append(f"XXOR D1 D0 VSS {supply['VDD_XOR']} S_B R_B {supply['VDD_XOR']} VSS rf_xor")
     else:
-        lines.append("XXOR D1 D0 F1 F0 S_B R_B VDD VSS rf_xor")
+        lines.append(f"XXOR D1 D0 F1 F0 S_B R_B {supply['VDD_XOR']} VSS rf_xor")
     lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
-def top():
+def top(groups=False):
     address = " ".join(f"A{k}" for k in range(4))
     data = " ".join(f"D{c}" for c in range(BITS))
     outputs = " ".join(f"Q{c}" for c in range(BITS))
     word_lines = " ".join(f"WL{r}" for r in range(WORDS))
-    lines = [GENERATED, *(f".include {name}.spice" for name in CHILDREN), ".include ../build/rf_ctrl.spice", "",
-             f".subckt rf16x16 CLK RST_N CE WE TSEL {address} {data} {outputs} VDD VSS", "", "* CONTROL"]
+    name = "rf16x16_groups" if groups else "rf16x16"
+    supply = {group: group if groups else "VDD" for group in TOP_GROUPS}
+    supplies = " ".join(TOP_GROUPS) if groups else "VDD"
+    column_supplies = " ".join(COLUMN_GROUPS) if groups else "VDD"
+    suffix = "_groups" if groups else ""
+    lines = [GENERATED, *(f".include {child}.spice" for child in CHILDREN), ".include ../build/rf_ctrl.spice", "",
+             *(column(f"{cell}{suffix}", cell == "rf_colf", True) for cell in ("rf_col", "rf_cold", "rf_colf") if groups),
+             f".subckt {name} CLK RST_N CE WE TSEL {address} {data} {outputs} {supplies} VSS", "", "* CONTROL"]
     nets = {"PCH_B": "PCH_B", "RST_N": "RST_N", "CE": "CE", "WE": "WE", "TSEL": "TSEL", "CE_L": "ce_l", "WE_L": "we_l",
             "TSEL_L": "tsel_l"}
     nets |= {f"A{k}": f"A{k}" for k in range(4)} | {f"A_L{k}": f"a_l{k}" for k in range(4)}
     nets |= {f"D{c}": f"D{c}" for c in range(BITS)} | {f"D_L{c}": f"d_l{c}" for c in range(BITS)}
-    nets |= {"VDD": "VDD", "VSS": "VSS"}
+    nets |= {"VDD": supply["VDD_CTRL"], "VSS": "VSS"}
     lines.append("XCTRL " + " ".join(nets[port] for port in CTRL_PORTS) + " rf_ctrl")
-    lines.append("XTIMING CLK ce_l we_l se_out PCH_B wlstart wlen SAE WDEN VDD VSS rf_timing")
-    lines.append("XSEDLY wlstart tsel_l se_out VDD VSS rf_sedly")
-    lines.append(f"XDEC a_l0 a_l1 a_l2 a_l3 wlen {word_lines} VDD VSS rf_dec")
+    lines.append(f"XTIMING CLK ce_l we_l se_out PCH_B wlstart wlen SAE WDEN {supply['VDD_TIMING']} VSS rf_timing")
+    lines.append(f"XSEDLY wlstart tsel_l se_out {supply['VDD_CHAIN']} VSS rf_sedly")
+    lines.append(f"XDEC a_l0 a_l1 a_l2 a_l3 wlen {word_lines} {supply['VDD_DEC']} VSS rf_dec")
     lines += [wire(net, net, CONTROL_LINE_FF) for net in ("PCH_B", "SAE", "WDEN")]
     lines += [wire(f"WL{r}", f"WL{r}", WORD_LINE_FF) for r in range(WORDS)]
     lines += [wire(f"D{c}", f"d_l{c}", FLIP_DATA_FF if c == FLIP_BIT else DATA_FF) for c in range(BITS)]
     lines += [wire("F1", "f1", FLIP_RAIL_FF), wire("F0", "f0", FLIP_RAIL_FF), "", "* COLUMNS"]
     for c in range(BITS):
-        ends = f"s_b{c} r_b{c} VDD VSS"
+        ends = f"s_b{c} r_b{c} {column_supplies} VSS"
         if c == FLIP_BIT:
-            lines.append(f"XCOL{c} {word_lines} PCH_B SAE WDEN d_l{c} f1 f0 {ends} rf_colf")
+            lines.append(f"XCOL{c} {word_lines} PCH_B SAE WDEN d_l{c} f1 f0 {ends} rf_colf{suffix}")
         else:
             cell = "rf_col" if c == CRITICAL_BIT else "rf_cold"
-            lines.append(f"XCOL{c} {word_lines} PCH_B SAE WDEN d_l{c} d_l{FLIP_BIT} f1 f0 {ends} {cell}")
+            lines.append(f"XCOL{c} {word_lines} PCH_B SAE WDEN d_l{c} d_l{FLIP_BIT} f1 f0 {ends} {cell}{suffix}")
     lines += ["", "* OUTPUT LATCHES"]
-    lines += [f"XOLAT{c} s_b{c} r_b{c} RST_N Q{c} VDD VSS rf_olat" for c in range(BITS)]
-    lines += [".ends rf16x16", ""]
+    lines += [f"XOLAT{c} s_b{c} r_b{c} RST_N Q{c} {supply['VDD_OLAT']} VSS rf_olat" for c in range(BITS)]
+    lines += [f".ends {name}", ""]
     return "\n".join(lines)
 
 
@@ -141,6 +154,7 @@ def main():
         "rf_cold": column("rf_cold", False),
         "rf_colf": column("rf_colf", True),
         "rf16x16": top(),
+        "rf16x16_groups": top(groups=True),
     }
     for name, text in texts.items():
         (folder / f"{name}.spice").write_text(text)

@@ -70,8 +70,8 @@ def test_access_pairs_toggle_the_outputs_and_sense_each_column_both_ways():
 # GENERATED FILES
 
 @pytest.mark.parametrize("script, folder, names", [
-    ("gen_netlists.py", "cells", ["rf_dec", "rf_col", "rf_cold", "rf_colf", "rf16x16"]),
-    ("gen_benches.py", "benches", ["func", "access", "energy", "leak"]),
+    ("gen_netlists.py", "cells", ["rf_dec", "rf_col", "rf_cold", "rf_colf", "rf16x16", "rf16x16_groups"]),
+    ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak"]),
 ])
 def test_committed_files_match_their_generator(tmp_path, script, folder, names):
     subprocess.run([sys.executable, str(ROOT / "scripts" / script), "--out", str(tmp_path)], check=True)
