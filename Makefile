@@ -1,5 +1,7 @@
 YOSYS ?= yosys
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/rf16x16.toml
 
 STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -9,7 +11,7 @@ BUILD = build
 
 export TMPDIR = /tmp
 
-.PHONY: all clean
+.PHONY: all clean netlists benches test saglitch energy-split func-ss-fast dr3-fault
 
 all: $(BUILD)/rf_ctrl.spice
 
@@ -21,6 +23,35 @@ $(BUILD)/sg13g2_stdcell.v: scripts/kit_cells.py $(CELL_SPICE) $(LIBERTY)
 $(BUILD)/rf_ctrl.spice: rtl/rf_ctrl.sv scripts/rf_ctrl.tcl $(BUILD)/sg13g2_stdcell.v
 	LIBERTY=$(LIBERTY) CELL_STUBS=$(BUILD)/sg13g2_stdcell.v NETLIST=$@ \
 		$(YOSYS) -q -l $(BUILD)/rf_ctrl.log -c scripts/rf_ctrl.tcl
+
+# GENERATED NETLISTS AND BENCHES
+netlists:
+	$(PYTHON) scripts/gen_netlists.py --out cells
+
+benches:
+	$(PYTHON) scripts/gen_benches.py --out benches
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# RUNS OUTSIDE THE SIGN-OFF
+saglitch:
+	$(SIGNOFF) sim $(CONFIG) saglitch --corner ss,sf --out $(BUILD)/saglitch
+
+energy-split: all
+	$(SIGNOFF) sim $(CONFIG) energy_groups --corner tt --at tsel=0,1 --out $(BUILD)/energy_split
+
+func-ss-fast: all
+	$(SIGNOFF) sim $(CONFIG) func --corner ss --at vdd=1.08 --at tsel=1 --out $(BUILD)/func_ss_fast
+
+# A copy whose critical column cannot write 0 must fail func.
+dr3-fault:
+	rm -rf $(BUILD)/dr3 && mkdir -p $(BUILD)/dr3
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(BUILD)/dr3
+	cd $(BUILD)/dr3 && patch -p1 < tests/faults/wdrv_bl_open.patch && $(MAKE) all
+	cd $(BUILD)/dr3 && $(SIGNOFF) sim $(CONFIG) func --corner tt --at tsel=1 | tee func.log
+	! grep -Eq 'fail_bits=0([^0-9.]|$$)' $(BUILD)/dr3/func.log
+	grep -Eq 'fail_bits=[0-9]' $(BUILD)/dr3/func.log
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-.subckt rf_timing CLK CE_L WE_L SE_OUT PCH_B WLSTART WLEN SAE WDEN VDD VSS
+.subckt rf_timing CLK CE_L WE_L SE_OUT WR PCH_B CAP_B CAPD_B WLSTART WLEN SAE WDEN VDD VSS
 * CLOCK BUFFER
 XCBP ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u    ; drives the PCH_B NAND and the delay line
 XCBN ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u
@@ -29,6 +29,20 @@ XPHP1 PCH_B ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u ; about 50 precharge gates a
 XPHP2 PCH_B ckdb VDD VDD sg13_lv_pmos w=4.0u l=0.13u
 XPHN1 PCH_B ckb ph VSS sg13_lv_nmos w=3.0u l=0.13u
 XPHN2 ph ckdb VSS VSS sg13_lv_nmos w=3.0u l=0.13u
+
+* CAPTURE CLOCKS
+* The input latches get PCH_B's phase from gates of their own. Their light load closes the latches
+* well inside a flip-flop's clock-to-Q after the rising edge, which the loaded PCH_B line does not.
+XCPP1 CAP_B ckb VDD VDD sg13_lv_pmos w=2.5u l=0.13u   ; seven latch gates and a short wire
+XCPP2 CAP_B ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XCPN1 CAP_B ckb cp1 VSS sg13_lv_nmos w=1.2u l=0.13u
+XCPN2 cp1 ckdb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+XCDP1 CAPD_B ckb VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; sixteen data latch gates
+XCDP2 CAPD_B ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XCDP3 CAPD_B WR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XCDN1 CAPD_B ckb cd1 VSS sg13_lv_nmos w=1.5u l=0.13u
+XCDN2 cd1 ckdb cd2 VSS sg13_lv_nmos w=1.5u l=0.13u
+XCDN3 cd2 WR VSS VSS sg13_lv_nmos w=1.5u l=0.13u
 
 * WLSTART
 XWSP1 wsb ck VDD VDD sg13_lv_pmos w=0.60u l=0.13u

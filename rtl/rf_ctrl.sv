@@ -1,12 +1,14 @@
-// Input capture latches of rf16x16, open while PCH_B is low.
+// Input capture latches of rf16x16, open while the precharge phase is on.
 module rf_ctrl (
-  input  logic        PCH_B,
+  input  logic        CAP_B,   // PCH_B's phase from a lightly loaded gate
+  input  logic        CAPD_B,  // as CAP_B, but low only ahead of a write
   input  logic        RST_N,
   input  logic        CE,
   input  logic        WE,
   input  logic        TSEL,
   input  logic [3:0]  A,
   input  logic [15:0] D,
+  output logic        WR,
   output logic        CE_L,
   output logic        WE_L,
   output logic        TSEL_L,
@@ -17,13 +19,20 @@ module rf_ctrl (
   // RST_N only gates the data of the CE and WE latches. A closed latch ignores it,
   // so an access already in flight completes.
   always_latch begin
-    if (!PCH_B) begin
+    if (!CAP_B) begin
       CE_L   <= CE & RST_N;
       WE_L   <= WE & RST_N;
       TSEL_L <= TSEL;
       A_L    <= A;
-      D_L    <= D;
     end
+  end
+
+  // rf_timing opens the data latches only ahead of a write, so a read spends no clock charge on them.
+  assign WR = CE & WE;
+
+  always_latch begin
+    if (!CAPD_B)
+      D_L <= D;
   end
 
 endmodule

@@ -17,7 +17,7 @@ hierarchy -check -top rf_ctrl
 synth -top rf_ctrl -flatten
 
 # KIT CELLS
-# Only dllrq_1 has an active-low gate, so PCH_B reaches every latch without an inverter
+# Only dllrq_1 has an active-low gate, so CAP_B and CAPD_B reach the latches without an inverter
 # that would add to the hold time. Its RESET_B is tied high.
 dfflibmap -liberty $liberty -dont_use sg13g2_dlh* -dont_use sg13g2_dllr_1
 abc -liberty $liberty
