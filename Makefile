@@ -11,7 +11,7 @@ BUILD = build
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test saglitch energy-split func-ss-fast dr3-fault
+.PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault
 
 all: $(BUILD)/rf_ctrl.spice
 
@@ -33,6 +33,15 @@ benches:
 
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# The sign-off of every configuration, with the open items printed first.
+check: test
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep .
+	@status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # RUNS OUTSIDE THE SIGN-OFF
 saglitch:
