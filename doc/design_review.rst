@@ -36,9 +36,9 @@ status says what that test or run showed on the schematic, and which run made th
        before a flip-flop's clock-to-Q at ss.
      - func and access feed every input from a kit flip-flop clocked by the bench clock, so each input
        changes one clock-to-Q after the rising edge, and func includes writes followed by reads of
-       other words. Q is compared every cycle and every stored node after each write pass.
-     - Met at tt (func_tt). Stored nodes are compared after each pass, not each cycle. The run at
-       ss, 1.08 V with fast timing is the make target ``func-ss-fast`` and has not been run yet.
+       other words. Q and all 256 stored nodes are compared at the end of every cycle.
+     - Met at tt (func_tt). The run at ss, 1.08 V with fast timing is the make target
+       ``func-ss-fast`` and has not been run yet.
    * - DR-3
      - A word and its inverse store the same fifteen bits, so the checkerboard test leaves each data
        column holding one value and hides a column that cannot write 0.
@@ -81,7 +81,10 @@ status says what that test or run showed on the schematic, and which run made th
      - Energy is measured and split by block group (energy_groups bench, one supply per group). The
        data latches now open only ahead of a write.
      - energy at tt with both timings, and the make target ``energy-split``.
-     - See the results table in the README and signoff/pending for the current figure.
+     - Met: 1.93 pJ with slow timing and 1.87 pJ with fast timing at tt (energy bench). The split
+       with slow timing is 0.49 pJ rf_timing, 0.33 pJ bit-line restore, 0.31 pJ sense amplifiers,
+       0.28 pJ output latches and Q loads, 0.17 pJ XORs and flip rails, 0.12 pJ capture latches,
+       0.12 pJ decoder and 0.11 pJ delay chain (``make energy-split``).
    * - DR-8
      - Mismatch rows at 2 s a sample and 6-minute whole-macro runs made the sign-off about
        180 CPU minutes.

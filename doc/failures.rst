@@ -69,6 +69,9 @@ latches, 0.33 pJ to restore the bit lines, 0.31 pJ in the sense amplifiers, 0.29
 latches and Q loads, 0.17 pJ in the XORs and flip rails, 0.12 pJ in the decoder and 0.11 pJ in the
 delay chain. Each of the 23 kit latches spent about 16 fJ a cycle on its internal clock buffer. The
 sixteen data latches now open only ahead of a write (CAPD_B), and PCH_B no longer carries latch gates.
+The next run gave 1.93 pJ with slow timing and 1.87 pJ with fast timing, with the capture latches at
+0.12 pJ and rf_timing at 0.49 pJ (``make energy-split``, slow timing). The row is met by 4%, so the
+next largest groups (rf_timing, bit-line restore, sense amplifiers) are where a later cut must come from.
 
 Sense amplifier slow to resolve near its offset at ss
 -----------------------------------------------------

@@ -71,18 +71,16 @@ def edges(cycles):
 def func_sequence():
     passes = [CHECKERBOARD, [word ^ MASK for word in CHECKERBOARD],
               [stored(word) for word in CHECKERBOARD], [stored(word ^ MASK) for word in CHECKERBOARD]]
-    cycles, node_checks = [Cycle(), Cycle()], []
+    cycles = [Cycle(), Cycle()]
     for number, words in enumerate(passes):
         cycles += [Cycle("write", address, words[address]) for address in range(WORDS)]
-        node_checks.append(len(cycles) - 1)
         if number < len(passes) - 1:
             cycles += [Cycle("read", address) for address in range(WORDS)]
     # Reset in mid-write, an ignored write, reset in mid-read, an ignored read.
     cycles += [Cycle("write", 5, 0x1234, reset=True), Cycle("write", 7, MASK), Cycle("read", 5),
                Cycle("read", 6, reset=True), Cycle("read", 8), Cycle("read", 6)]
-    node_checks.append(len(cycles) - 1)
     cycles += [Cycle("read", address) for address in range(WORDS)]
-    return cycles, node_checks
+    return cycles, range(len(cycles))
 
 
 def access_sequence():
@@ -194,7 +192,7 @@ def pulse_count(node, start, end, expected, total):
 
 
 def checks(cycles, node_checks=(), count_pulses=True):
-    """Q at the end of every cycle, stored nodes after each write pass, and word-line and SAE pulses."""
+    """Q and the chosen cycles' stored nodes at the end of the cycle, and word-line and SAE pulses."""
     expects, times = model(cycles), edges(cycles)
     lines = ["linearize", "let h = v(vref)[0]/2", "let p = v(per)[0]", "let t0 = p",
              "let q_fails = 0", "let node_fails = 0", "let pulse_fails = 0"]
@@ -202,7 +200,8 @@ def checks(cycles, node_checks=(), count_pulses=True):
         lines.append(f"let i = {index(times[number + 1] - 0.05)}")
         lines += [f"let q_fails = q_fails + (v(q{k})[i] {'lt' if expect.q >> k & 1 else 'gt'} h)" for k in range(BITS)]
         if number in node_checks:
-            for row, word in expect.image.items():
+            for row in range(WORDS):
+                word = expect.image.get(row, 0)
                 for column in range(BITS):
                     compare = "lt" if word >> column & 1 else "gt"
                     lines.append(f"let node_fails = node_fails + (v(xdut.xcol{column}.xcell{row}.q)[i] {compare} h)")
