@@ -117,20 +117,20 @@ end
 * OFFSET SEARCH
 * The latch is fired with the word lines off and BL lowered by x (BLB by -x when x is negative). The
 * latch difference lt - lc 1.6 ns after SAE grows with x, and its zero is the offset in the direction
-* of read 0. Regula falsi with the Illinois step, from a bracket of -100 to 100 mV and at most twelve
+* of read 0. Regula falsi with the Illinois step, from a bracket of -300 to 300 mV and at most sixteen
 * trials in all, stopping when a step moves x by under 0.2 mV.
 alter @vwl0[pwl] = [ 0 $vfull 1n $vfull ]
 alter @vwl1[pwl] = [ 0 $vfull 1n $vfull ]
 alter @vsen[pwl] = [ 0 0 0.5n 0 0.6n $vfull ]
 set trials = 0
 set found = 0
-foreach slot 1 2 3 4 5 6 7 8 9 10 11 12
+foreach slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   if $found eq 0
     if $trials eq 0
-      set x = -0.1
+      set x = -0.3
     end
     if $trials eq 1
-      set x = 0.1
+      set x = 0.3
     end
     if $trials ge 2
       let x = $xlo - $mlo * ($xhi - $xlo) / ($mhi - $mlo)
@@ -191,7 +191,7 @@ foreach slot 1 2 3 4 5 6 7 8 9 10 11 12
   end
 end
 if $found eq 0
-  echo offset search did not settle in twelve trials
+  echo offset search did not settle in sixteen trials
   quit 1
 end
 set offset = $x

@@ -48,7 +48,8 @@ status says what that test or run showed on the schematic, and which run made th
      - A unit test checks that the access pairs sense each column both ways and that func writes a
        stored checkerboard. The copy whose write driver cannot pull BL low is the make target
        ``dr3-fault``.
-     - Passes and unit tests in place. The write-driver copy has not been run yet.
+     - Met: the copy failed func at tt with 38 bits (15 Q bits and 23 stored nodes, stored nodes then
+       compared after each write pass), ``make dr3-fault``.
    * - DR-4
      - RST_N cleared the latches mid-access, cutting a write short, and the output latch held
        Q = NOT S_B under reset.

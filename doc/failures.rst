@@ -58,7 +58,10 @@ The access probes showed PCH_B rising 0.54 ns after the clock at ss, 0.9 V, -40 
 1.08 V. A kit flip-flop's clock-to-Q is 0.63 ns and 0.33 ns there, so the latches held the inputs of
 the access with 30 to 90 ps to spare, before the latch's own hold. The latches now take their phase
 from two small gates in rf_timing (CAP_B and CAPD_B), which carry 7 and 16 latch gates instead of
-the whole precharge line.
+the whole precharge line. The access probes of the sign-off run give CAP_B rising 0.49 ns after the
+clock at ss, 0.9 V, -40 C and 0.26 ns at 1.08 V, so the margin grew only to 0.14 ns and 0.07 ns.
+Most of the delay is now the clock input inverter, which drives about 25 fF of gates. A stronger
+input stage is the next step, and the datasheet must give the hold time.
 
 Read energy over its limit
 --------------------------

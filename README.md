@@ -8,22 +8,24 @@ bits are stored inverted whenever it is one. On a read the stored flip bit resto
 column is needed and each cell holds one and zero about equally often.
 
 ```
-            CLK  CE WE TSEL A[3:0] D[15:0] RST_N
-             |    |   |   |    |      |      |
-             |  +-v---v---v----v------v------v-+
-             |  | rf_ctrl  capture latches      |<-- CAP_B, CAPD_B
-             |  +--+--------+--------+---------+
-             |     | CE_L   | A_L    | D_L, D_L[2]
-   +---------v-----v--+     |        |
-   | rf_timing        |  +--v-----+  |   +------------------------------------------+
-   | clock, PCH_B,    |  | rf_dec |  |   | 16 columns: rf_cold x 14, rf_colf (bit 2), |
-   | CAP_B, WLSTART,  +->| WL[15:0]+-+-->| rf_col (bit 15, critical)                 |
-   | WLEN, SAE, WDEN  |  +--------+      |  16 x rf_cell, rf_pre, rf_wdrv (flip XOR), |
-   +--+-----------^---+                  |  rf_sa, rf_xor; rf_flipbuf in rf_colf      |
-      | WLSTART   | SE_OUT               +---------------+---------------------------+
-   +--v-----------+--+      PCH_B, SAE, WDEN, F1/F0 rails  | S_B, R_B
-   | rf_sedly (TSEL) |                                     v
-   +-----------------+                         16 x rf_olat --> Q[15:0]
+ CE WE TSEL A D RST_N                     CLK
+      |                                    |
++-----v------------+  CAP_B, CAPD_B  +-----v--------------------+     +-----------+
+| rf_ctrl          |<----------------| rf_timing                |<----| rf_sedly  |
+| capture latches  |  CE_L, WE_L --->| clock, PCH_B, WLSTART,   |---->| chain and |
++--+-------+-------+                 | WLEN, SAE, WDEN          |     | TSEL tap  |
+   | A_L   | D_L                     +--+---------+-------------+     +-----------+
++--v-----+ |                     WLEN  |         | PCH_B, SAE, WDEN
+| rf_dec |<---------------------------+         |
++--+-----+ |                                     |
+   | WL[15:0]                                    |
++--v-------v-------------------------------------v---------------------------------+
+| 16 columns: 16 x rf_cell, rf_pre, rf_wdrv (D XOR D[2]), rf_sa, rf_xor            |
+|   rf_colf (bit 2) adds rf_flipbuf, which drives the flip rails F1, F0 to the XORs |
+|   rf_col (bit 15) is the critical column, rf_cold the other fourteen              |
++----------------------------------------+-----------------------------------------+
+                                         | S_B, R_B
+                                  16 x rf_olat --> Q[15:0]
 ```
 
 ## Results
