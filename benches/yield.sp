@@ -66,11 +66,11 @@ end
 let vfull = v(vdd)[0]
 let hot = v(temper_probe)[0] gt 32.5
 set vfull = "$&vfull"
-let tpw = 0.5n + 1.438n
-let tws = 2.911n
+let tpw = 0.5n + 1.386n
+let tws = 3.015n
 if hot
-  let tpw = 0.5n + 1.204n
-  let tws = 3.598n
+  let tpw = 0.5n + 1.198n
+  let tws = 3.803n
 end
 let twl = tpw
 let twl2 = tpw + 0.1n

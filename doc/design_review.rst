@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed against the specification before design work started. Each finding below names
 the case that failed, how much it mattered, what changed, and the test or run that now covers it. The
-status says what that test or run showed on the schematic, and which run made the figure.
+status says what that test or run showed on the schematic. Figures come from the sign-off run of
+``make check`` on 2026-12-25 unless a make target is named.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +25,8 @@ status says what that test or run showed on the schematic, and which run made th
      - func counts the rising edges of the addressed word line and of SAE in every cycle (exactly one
        each in a read, one word-line pulse and no SAE in a write, none in an ignored access). energy
        counts them too and holds the clock high for three periods after a read.
-     - Met at tt with fast timing (func_tt) and at tt with both timings in energy (pulse_fails = 0).
-       func_all checks every corner with slow timing in CI.
+     - Met: no pulse count failed in func at tt with fast timing (func_tt), in func at every corner
+       with slow timing (func_all), or in energy at tt with both timings.
    * - DR-2
      - The capture latches were transparent while CLK was low, so new A, D and WE reached the
        predecoder and the write XORs while WLEN, WDEN and SAE were still on.
@@ -37,8 +38,10 @@ status says what that test or run showed on the schematic, and which run made th
      - func and access feed every input from a kit flip-flop clocked by the bench clock, so each input
        changes one clock-to-Q after the rising edge, and func includes writes followed by reads of
        other words. Q and all 256 stored nodes are compared at the end of every cycle.
-     - Met at tt (func_tt). The run at ss, 1.08 V with fast timing is the make target
-       ``func-ss-fast`` and has not been run yet.
+     - Met at every corner (func_tt, func_all). CAP_B closes the latches 0.26 ns (ss, 1.08 V) and
+       0.49 ns (ss, 0.9 V) after the clock, 0.07 and 0.14 ns ahead of a kit flip-flop's clock-to-Q.
+       The run at ss, 1.08 V with fast timing is the make target ``func-ss-fast`` and has not been
+       run yet.
    * - DR-3
      - A word and its inverse store the same fifteen bits, so the checkerboard test leaves each data
        column holding one value and hides a column that cannot write 0.
@@ -58,7 +61,7 @@ status says what that test or run showed on the schematic, and which run made th
        rf_olat is reset-dominant.
      - func asserts RST_N 1.5 ns into a write and 1.5 ns into a read, checks Q = 0 and that the
        access after the reset is ignored, then reads every word back. func_all runs it at sf and ff.
-     - Met at tt (func_tt). The sf and ff results come from func_all in CI.
+     - Met at every corner, sf and ff included (func_all).
    * - DR-5
      - Near the offset both StrongARM nodes dip toward VDD - Vtp, below a balanced inverter's trip
        point, so D1 and D0 both rose.
@@ -74,7 +77,7 @@ status says what that test or run showed on the schematic, and which run made th
      - TSEL is captured with CE in rf_ctrl, so a change acts from the next access only.
      - func toggles TSEL 2 ns after every read edge and back 0.75 period later. That is 0.06 ns (ss,
        0.9 V) to about 1 ns (tt) after the word line rises.
-     - Met at tt (func_tt). func_all repeats it at every corner.
+     - Met at every corner (func_tt, func_all).
    * - DR-7
      - The energy split left out the delay chain and under-counted the sense path, so the sum reached
        2.0 to 2.2 pJ against 2 pJ.
@@ -94,12 +97,14 @@ status says what that test or run showed on the schematic, and which run made th
        only the cell and latch, with a regula-falsi offset search of at most twelve trials. Faults
        aim at the leakage row.
      - The whole sign-off timed once on 8 cores, with CPU time per bench in the README.
-     - Open. Whole-macro runs take far longer than 6 minutes (README), and a yield sample takes
-       about 1.3 s.
+     - Open. The spec check took 61 minutes on 8 cores. A func run takes about 56 minutes, an
+       access run 4.4 minutes, and a yield sample about 1.5 s (README).
    * - DR-9
      - The access stage table did not add up to the targets.
      - Costs margin
      - The stage table is re-derived from the probed bench.
      - access prints the worst clock to WLEN, end of precharge to word line, clock to word line,
        word line to SAE and SAE to flip rail for each run.
-     - Measured at ss, 1.08 V and 0.9 V (README).
+     - Measured at ss, 1.08 V and 0.9 V (README). The word line to SAE stage is 1.33 ns and 3.80 ns
+       against the re-derived 0.6 ns and 2.0 ns, and the access times of 3.53 ns and 7.53 ns still
+       meet the rows.

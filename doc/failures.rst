@@ -38,6 +38,15 @@ Deciding each offset trial 0.7 ns after SAE gave offsets up to 5 mV larger than 
 because at ss, 0.9 V the input pair has not yet handed over to the cross-coupled pair. The trials now
 decide 1.6 ns after SAE, where the result moved by under 0.4 mV against the later decision.
 
+Latch offsets beyond the search bracket
+---------------------------------------
+
+The first whole sign-off stopped on five of the 400 yield samples, whose latch offset lay beyond the
+bracket of 100 mV (sample 66 at -40 C needed 107.5 mV). The offset in the worse direction spread with
+a sigma of about 25 mV over 130 samples, twice the plan's 12 mV. The bracket is now 300 mV with up to
+sixteen trials. The split at SAE is about 940 mV, so the margin stays above 800 mV, but the latch's
+offset is a target to meet again when the read is timed tighter.
+
 Figures lost across ``linearize``
 ---------------------------------
 

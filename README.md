@@ -34,7 +34,37 @@ Figures from `signoff sim` runs of the benches on the schematic (no block is dra
 conditions of each row. The access rows run on the schematic column until rf_col is drawn and
 extracted. Rows not yet met or built stand in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Value | From | Conditions of the worst value |
+|---|---|---|---|---|
+| func_tt | 0 bits | 0 bits | schematic | tt, 1.2 V, 25 C, fast timing |
+| func_all | 0 bits | 0 bits at every corner | schematic | tt, ss, ff, sf, fs, slow timing |
+| access_fast | at most 4 ns | 3.53 ns | schematic, column not yet drawn | ss, 1.08 V, 105 C, fast timing |
+| access_slow | at most 10 ns | 7.53 ns | schematic, column not yet drawn | ss, 0.9 V, 105 C, slow timing |
+| read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
+| write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
+| read_yield | at least 20 mV | YIELD_MV mV | schematic | YIELD_WHERE, slow timing, mean - 3 sigma of 200 samples |
+| standby_leakage | at most 30 nA a bit | 17.8 nA | schematic | ff, 1.32 V, 105 C |
+| read_energy | at most 2 pJ | 1.93 pJ | schematic | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
+| read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
+| model_agreement | within 15% | not built | | open in signoff/pending |
+| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
+
+Every value comes from the sign-off run of `make check` (`.ci/run`) on a fresh clone on
+2026-12-25, on 8 cores. Its verdict was SIGNOFF OPEN, with the unbuilt rows as the open items.
+
+The access probes of the same run, worst over the four read pairs:
+
+| Stage | ss, 1.08 V, fast timing | ss, 0.9 V, slow timing |
+|---|---|---|
+| clock to CAP_B (capture latches close) | 0.26 ns | 0.49 ns |
+| clock to WLEN | 0.55 ns | 1.07 ns |
+| clock to word line | 1.00 ns | 1.92 ns |
+| word line to SAE | 1.33 ns | 3.80 ns |
+| SAE to flip rail | 0.61 ns | 1.27 ns |
+| clock to last Q (access) | 3.53 ns | 7.53 ns |
+
+The sense amplifier near its offset (``make saglitch``, nominal devices, 0.9 V, -40 C, split 1 mV above
+the offset) kept the lower of D1 and D0 at 0.86% of VDD at ss and 3.3% at sf.
 
 ## Build and test
 
@@ -66,4 +96,21 @@ regular netlists and the whole-macro benches from `scripts/gen_netlists.py` and
 
 ## CPU time per bench
 
-CPU_TABLE
+Measured in the sign-off run above. Each run is one ngspice thread, so its time from start to end
+on the loaded machine is close to its CPU time.
+
+| Bench | Runs | Time a run | CPU minutes in all |
+|---|---|---|---|
+| func | 6 | 56 min (61 at most) | 337 |
+| access | 4 | 4.4 min | 17.5 |
+| energy | 2 | 3.1 min | 6.2 |
+| leak | 1 | 34 s | 0.6 |
+| snm | 2000 samples | 0.27 s | 9.0 |
+| write | 1000 samples | 0.44 s | 7.3 |
+| yield | 400 samples | YIELD_S s | YIELD_MIN |
+| leakage fault | 1 | 35 s | 0.6 |
+
+The spec check took 61 minutes on 8 cores, and `.ci/run` about 63 minutes in all. This misses the
+plan's budgets of 6 minutes for a whole-macro run, 1 s for a mismatch sample and 25 minutes for the
+whole sign-off on 8 cores. The func runs set the total, at about 30 ms for each Newton iteration of
+the whole macro in the PSP model (doc/failures.rst).
