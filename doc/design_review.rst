@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each finding below names
+The architecture was reviewed against the specification before design work started. Each finding below names
 the case that failed, how much it mattered, what changed, and the test or run that now covers it. The
 status says what that test or run showed on the schematic. Figures come from the sign-off run of
 ``make check`` on 2026-12-25 unless a make target is named.

@@ -43,7 +43,7 @@ Latch offsets beyond the search bracket
 
 The first whole sign-off stopped on five of the 400 yield samples, whose latch offset lay beyond the
 bracket of 100 mV (sample 66 at -40 C needed 107.5 mV). The offset in the worse direction spread with
-a sigma of about 25 mV over 130 samples, twice the plan's 12 mV. The bracket is now 300 mV with up to
+a sigma of about 25 mV over 130 samples, twice the 12 mV budget of rf_sa. The bracket is now 300 mV with up to
 sixteen trials. The split at SAE is about 940 mV, so the margin stays above 800 mV, but the latch's
 offset is a target to meet again when the read is timed tighter.
 

@@ -111,6 +111,6 @@ on the loaded machine is close to its CPU time.
 | leakage fault | 1 | 35 s | 0.6 |
 
 The spec check took 61 minutes on 8 cores, and `.ci/run` about 63 minutes in all. This misses the
-plan's budgets of 6 minutes for a whole-macro run, 1 s for a mismatch sample and 25 minutes for the
+budgets of DR-8: 6 minutes for a whole-macro run, 1 s for a mismatch sample and 25 minutes for the
 whole sign-off on 8 cores. The func runs set the total, at about 30 ms for each Newton iteration of
 the whole macro in the PSP model (doc/failures.rst).
