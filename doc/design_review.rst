@@ -97,8 +97,8 @@ status says what that test or run showed on the schematic. Figures come from the
        only the cell and latch, with a regula-falsi offset search of at most twelve trials. Faults
        aim at the leakage row.
      - The whole sign-off timed once on 8 cores, with CPU time per bench in the README.
-     - Open. The spec check took 61 minutes on 8 cores. A func run takes about 56 minutes, an
-       access run 4.4 minutes, and a yield sample about 1.5 s (README).
+     - Open. The spec check took 63 minutes on 8 cores. A func run takes about 58 minutes, an
+       access run 5 minutes, and a yield sample about 1.6 s (README).
    * - DR-9
      - The access stage table did not add up to the targets.
      - Costs margin

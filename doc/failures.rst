@@ -29,7 +29,7 @@ The first yield bench simulated rf_timing, rf_sedly, rf_dec and sixteen cells wi
 searched the latch offset by bisection with an operating point before each trial. A sample took 72 s.
 The slice now holds the two read cells, precharge, latch and its load, driven at the macro's nominal
 timing from the access probes. Idle cells and the write driver are a measured 5.1 fF on each bit line.
-The offset search starts from initial conditions and uses regula falsi. A sample takes about 1.3 s.
+The offset search starts from initial conditions and uses regula falsi. A sample takes about 1.6 s.
 
 Latch offset taken too early
 ----------------------------

@@ -42,7 +42,7 @@ extracted. Rows not yet met or built stand in `signoff/pending`.
 | access_slow | at most 10 ns | 7.53 ns | schematic, column not yet drawn | ss, 0.9 V, 105 C, slow timing |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | YIELD_MV mV | schematic | YIELD_WHERE, slow timing, mean - 3 sigma of 200 samples |
+| read_yield | at least 20 mV | 832 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples |
 | standby_leakage | at most 30 nA a bit | 17.8 nA | schematic | ff, 1.32 V, 105 C |
 | read_energy | at most 2 pJ | 1.93 pJ | schematic | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
@@ -63,7 +63,7 @@ The access probes of the same run, worst over the four read pairs:
 | SAE to flip rail | 0.61 ns | 1.27 ns |
 | clock to last Q (access) | 3.53 ns | 7.53 ns |
 
-The sense amplifier near its offset (``make saglitch``, nominal devices, 0.9 V, -40 C, split 1 mV above
+The sense amplifier near its offset (`make saglitch`, nominal devices, 0.9 V, -40 C, split 1 mV above
 the offset) kept the lower of D1 and D0 at 0.86% of VDD at ss and 3.3% at sf.
 
 ## Build and test
@@ -101,16 +101,16 @@ on the loaded machine is close to its CPU time.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 56 min (61 at most) | 337 |
-| access | 4 | 4.4 min | 17.5 |
-| energy | 2 | 3.1 min | 6.2 |
-| leak | 1 | 34 s | 0.6 |
-| snm | 2000 samples | 0.27 s | 9.0 |
-| write | 1000 samples | 0.44 s | 7.3 |
-| yield | 400 samples | YIELD_S s | YIELD_MIN |
-| leakage fault | 1 | 35 s | 0.6 |
+| func | 6 | 58 min (63 at most) | 349 |
+| access | 4 | 5.1 min | 20.2 |
+| energy | 2 | 2.8 min | 5.5 |
+| leak | 1 | 37 s | 0.6 |
+| snm | 2000 samples | 0.32 s | 10.6 |
+| write | 1000 samples | 0.53 s | 8.9 |
+| yield | 400 samples | 1.6 s | 10.5 |
+| leakage fault | 1 | 28 s | 0.5 |
 
-The spec check took 61 minutes on 8 cores, and `.ci/run` about 63 minutes in all. This misses the
+The spec check took 63 minutes on 8 cores, and `.ci/run` about 64 minutes in all. This misses the
 budgets of DR-8: 6 minutes for a whole-macro run, 1 s for a mismatch sample and 25 minutes for the
 whole sign-off on 8 cores. The func runs set the total, at about 30 ms for each Newton iteration of
 the whole macro in the PSP model (doc/failures.rst).
