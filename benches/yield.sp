@@ -66,15 +66,14 @@ end
 let vfull = v(vdd)[0]
 let hot = v(temper_probe)[0] gt 32.5
 set vfull = "$&vfull"
-let tpw = 0.5n + 1.386n
+let twl = 0.5n + 1.386n
 let tws = 3.015n
 if hot
-  let tpw = 0.5n + 1.198n
+  let twl = 0.5n + 1.198n
   let tws = 3.803n
 end
-let twl = tpw
-let twl2 = tpw + 0.1n
-let tsae = tpw + tws
+let twl2 = twl + 0.1n
+let tsae = twl + tws
 let tsae2 = tsae + 0.1n
 alter @vsen[pwl] = [ 0 0 $&tsae 0 $&tsae2 $&vfull ]
 let tstop = tsae + 0.3n

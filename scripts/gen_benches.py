@@ -114,9 +114,10 @@ def source(name, node, changes, initial):
     return lines
 
 
-def bench(title, cycles, toggle_tsel=False, clock=True, timing=True):
+def bench(title, cycles, toggle_tsel=False, clock=True, timing=True, top="rf16x16", groups=()):
+    """The macro, or its variant with a supply for each group, with its clock, launch flops and loads."""
     times = edges(cycles)
-    lines = [f"* {title}", GENERATED, ".include ../cells/rf16x16.spice", "",
+    lines = [f"* {title}", GENERATED, f".include ../cells/{top}.spice", "",
              ".param period={vdd < 1.079 ? 20n : 10n}", ".param t0={period}",
              f".param tstop={{{at(times[-1] + 0.5)}}}", "", "* SUPPLIES",
              "VDD vdd 0 {vdd}", "VBENCH vbench 0 {vdd}", "VREF vref 0 {vdd}", "RREF vref 0 1meg",
@@ -161,7 +162,9 @@ def bench(title, cycles, toggle_tsel=False, clock=True, timing=True):
     address = " ".join(f"a{k}" for k in range(4))
     data = " ".join(f"d{k}" for k in range(BITS))
     outputs = " ".join(f"q{k}" for k in range(BITS))
-    lines += ["* MACRO", f"XDUT clk rst_n ce we tsel {address} {data} {outputs} vdd 0 rf16x16", "", "* OUTPUT LOADS"]
+    supplies = " ".join(groups) or "vdd"
+    lines += ["* MACRO", *(f"V{group} {group} 0 {{vdd}}" for group in groups),
+              f"XDUT clk rst_n ce we tsel {address} {data} {outputs} {supplies} 0 {top}", "", "* OUTPUT LOADS"]
     for k in range(BITS):
         lines += [f"XL{k} q{k}_f q{k}_fn 0 q{k} vbench vbench 0 sg13g2_dfrbp_1", f"CL{k} q{k} 0 5f"]
     # The output step is fine enough for the pulse counts, and the largest internal step is ten of them.
@@ -286,11 +289,7 @@ def energy_groups_deck():
     cycles, measured = energy_sequence()
     times = edges(cycles)
     groups = [group.lower() for group in gen_netlists.TOP_GROUPS]
-    lines = bench("rf16x16 read energy by block group", cycles)
-    lines = [line.replace("../cells/rf16x16.spice", "../cells/rf16x16_groups.spice") for line in lines]
-    dut = next(number for number, line in enumerate(lines) if line.startswith("XDUT "))
-    lines[dut] = lines[dut].replace(" vdd 0 rf16x16", f" {' '.join(groups)} 0 rf16x16_groups")
-    lines[dut:dut] = [f"V{group} {group} 0 {{vdd}}" for group in groups]
+    lines = bench("rf16x16 read energy by block group", cycles, top="rf16x16_groups", groups=groups)
     lines += initial_cells({}) + ["", ".control", *saved(cycles), f"save {' '.join(f'i(v{group})' for group in groups)}",
                                   "run", "let p = v(per)[0]", "let t0 = p",
                                   f"let ta = t0 + {times[measured]:g}*p", f"let tb = t0 + {times[measured + 1]:g}*p",
