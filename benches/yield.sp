@@ -6,207 +6,187 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .include ../cells/rf_pre.spice
 .include ../cells/rf_sa.spice
 .include ../cells/rf_xor.spice
+.include ../cells/rf_dec.spice
+.include ../cells/rf_sedly.spice
+.include ../cells/rf_timing.spice
+
+.param period={tsel > 0.5 ? 8n : 12n}
+.param edge=1n
+.csparam period={period}
+.csparam edge={edge}
+.csparam vfull={vdd}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
-* TIMING
-* The slice is driven at the macro's nominal timing so that only the cell and the latch carry
-* mismatch. The delays from the end of precharge to the word line and from the word line to SAE are
-* the access bench's pch_wl_ns and wl_sae_ns at ss, 0.9 V, slow timing, -40 and 105 C. They must be
-* taken again when rf_timing, rf_sedly or rf_dec change. Precharge ends at 0.5 ns.
-VTSEL tsel_probe 0 {tsel}
-RTSEL tsel_probe 0 1meg
-BTEMP temper_probe 0 V=temper
-RTEMP temper_probe 0 1meg
+* CLOCK
+* Two reads and then the offset trials, one a cycle, at the datasheet's cycle time with 50% duty.
+VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
+XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
-VPCH pch_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
-XBPCH pch_b pch_src vbench 0 sg13g2_buf_8
-XCPCH pch_b 0 cparasitic c=42.4f
+* CAPTURED INPUTS
+* The capture latches' outputs. The control script steps the address while the transient is
+* stopped in a low phase, and kit buffers give the edges.
+VA0 a0_src 0 0
+VA1 a1_src 0 0
+VTSEL tsel_src 0 {tsel*vdd}
+XBA0 a_l0 a0_src vbench 0 sg13g2_buf_2
+XBA1 a_l1 a1_src vbench 0 sg13g2_buf_2
+XBTSEL tsel_l tsel_src vbench 0 sg13g2_buf_2
 
-VWL0 wl0_src 0 PWL(0 {vdd} 1n {vdd})
-XBWL0 wl0 wl0_src vbench 0 sg13g2_inv_4
+* TIMING AND WORD-LINE PATH
+XTIMING clk vdd 0 se_out 0 pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
+XSEDLY wlstart tsel_l se_out vdd 0 rf_sedly
+XDEC a_l0 a_l1 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ vdd 0 rf_dec
+
+* LOADS OF THE OTHER FIFTEEN COLUMNS
+* Gate charge of one rf_pre, rf_sa, rf_wdrv and cell, measured from 0 to VDD at ss, 0.9 V, -40 C,
+* times the columns and cells not simulated, plus the line's wire. They must be measured again when
+* the gates of those blocks change.
+XCPCH pch_b 0 cparasitic c=41.9f
+XCSAE sae 0 cparasitic c=72.4f
+XCWDEN wden 0 cparasitic c=49.9f
+XCCAP cap 0 cparasitic c=28.9f
+XCCAPD capd 0 cparasitic c=55.7f
 XCWL0 wl0 0 cparasitic c=22.4f
-VWL1 wl1_src 0 PWL(0 {vdd} 1n {vdd})
-XBWL1 wl1 wl1_src vbench 0 sg13g2_inv_4
 XCWL1 wl1 0 cparasitic c=22.4f
-
-VSEN sae_src 0 PWL(0 0 1n 0)
-XBSAE sae_drv sae_src vbench 0 sg13g2_buf_8
-XCSAE sae_drv 0 cparasitic c=69.1f
+XCWL2 wl2 0 cparasitic c=23.2f
+XCWL3 wl3 0 cparasitic c=23.2f
 
 * COLUMN SLICE
 * Word 0 holds 0 and word 1 holds 1. The fourteen idle cells and the write driver load each bit line
-* by 5.1 fF, measured at ss, 0.9 V. Their leakage (0.65 nA at 105 C) moves the split by under 1 mV
-* and is left out.
+* by 5.1 fF, measured at ss, 0.9 V, beside 7.0 fF of wire. Their leakage (0.65 nA at 105 C) moves the
+* split by under 1 mV and is left out.
 XCELL0 bl blb wl0 vdd 0 rf_cell
 XCELL1 bl blb wl1 vdd 0 rf_cell
 XCBL bl 0 cparasitic c=12.1f
 XCBLB blb 0 cparasitic c=12.1f
 XPRE bl blb pch_b vdd rf_pre
-XSA sa_bl sa_blb sae_drv d1 d0 vdd 0 rf_sa
+XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
 XXOR d1 d0 0 vdd s_b r_b vdd 0 rf_xor
 
 * MEASUREMENT SOURCES
-* Both are 0 V through the reads. The offset search then lowers one input of the same latch with the
-* word lines off, so the offset belongs to the latch whose split was measured.
+* Both are 0 V through the reads. The offset trials lower one input of the same latch.
 VOS0 sa_bl bl 0
 VOS1 sa_blb blb 0
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
 
 .control
-save v(vdd) v(tsel_probe) v(temper_probe) v(sae_drv) v(bl) v(blb) v(xsa.lt) v(xsa.lc)
-tran 1p 1p uic
-if v(tsel_probe)[0] ne 0
-  echo the timing is tabulated for slow timing only
+save v(clk) v(sae) v(bl) v(blb) v(xsa.lt) v(xsa.lc)
+let half = vfull/2
+set vfull = "$&vfull"
+set half = "$&half"
+
+* READS
+* Address 0 (word 0) at the first edge and address 1 at the second. The transient stops in each low
+* phase for the next address.
+let tpause = edge + 0.75*period
+stop when time > $&tpause
+let tend = edge + 10*period
+tran 20p $&tend 0 0.5n
+rusage time totiter
+alter va0 dc = $vfull
+delete all
+let tpause = edge + 1.75*period
+stop when time > $&tpause
+resume
+
+let tclk = -1
+let tsae0 = -1
+let tsae1 = -1
+meas tran tclk when v(clk)=$half rise=1
+meas tran tsae0 when v(sae)=$half rise=1
+meas tran tsae1 when v(sae)=$half rise=2
+if tclk lt 0 or tsae0 lt 0 or tsae1 lt 0
+  echo sense enable missing
   quit 1
 end
-let vfull = v(vdd)[0]
-let hot = v(temper_probe)[0] gt 32.5
-set vfull = "$&vfull"
-let twl = 0.5n + 1.386n
-let tws = 3.015n
-if hot
-  let twl = 0.5n + 1.198n
-  let tws = 3.803n
+let bl0 = -1
+let blb0 = -1
+let bl1 = -1
+let blb1 = -1
+meas tran bl0 find v(bl) at=$&tsae0
+meas tran blb0 find v(blb) at=$&tsae0
+meas tran bl1 find v(bl) at=$&tsae1
+meas tran blb1 find v(blb) at=$&tsae1
+if bl0 lt 0 or blb0 lt 0 or bl1 lt 0 or blb1 lt 0
+  echo bit lines not found at sense enable
+  quit 1
 end
-let twl2 = twl + 0.1n
-let tsae = twl + tws
-let tsae2 = tsae + 0.1n
-alter @vsen[pwl] = [ 0 0 $&tsae 0 $&tsae2 $&vfull ]
-let tstop = tsae + 0.3n
-set tstop = "$&tstop"
-set twl = "$&twl"
-set twl2 = "$&twl2"
-
-* SPLIT AT SENSE ENABLE
-foreach dir 0 1
-  if $dir eq 0
-    alter @vwl0[pwl] = [ 0 $vfull $twl $vfull $twl2 0 ]
-    alter @vwl1[pwl] = [ 0 $vfull 1n $vfull ]
-  else
-    alter @vwl0[pwl] = [ 0 $vfull 1n $vfull ]
-    alter @vwl1[pwl] = [ 0 $vfull $twl $vfull $twl2 0 ]
-  end
-  tran 100p $tstop uic
-  let half = $vfull / 2
-  let t50 = -1
-  meas tran t50 when v(sae_drv)=$&half rise=1
-  if t50 lt 0
-    echo sense enable missing
-    quit 1
-  end
-  let bl_at = -1
-  let blb_at = -1
-  meas tran bl_at find v(bl) at=$&t50
-  meas tran blb_at find v(blb) at=$&t50
-  if bl_at lt 0 or blb_at lt 0
-    echo bit lines not found at sense enable
-    quit 1
-  end
-  let split = blb_at - bl_at
-  if $dir eq 1
-    let split = -split
-  end
-  set split$dir = "$&split"
-end
+let split0 = blb0 - bl0
+let split1 = bl1 - blb1
+let clk_sae_ns = 1e9*(tsae0 - tclk)
 
 * OFFSET SEARCH
-* The latch is fired with the word lines off and BL lowered by x (BLB by -x when x is negative). The
-* latch difference lt - lc 1.6 ns after SAE grows with x, and its zero is the offset in the direction
-* of read 0. Regula falsi with the Illinois step, from a bracket of -300 to 300 mV and at most sixteen
-* trials in all, stopping when a step moves x by under 0.2 mV.
-alter @vwl0[pwl] = [ 0 $vfull 1n $vfull ]
-alter @vwl1[pwl] = [ 0 $vfull 1n $vfull ]
-alter @vsen[pwl] = [ 0 0 0.5n 0 0.6n $vfull ]
-set trials = 0
-set found = 0
-foreach slot 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  if $found eq 0
-    if $trials eq 0
-      set x = -0.3
-    end
-    if $trials eq 1
-      set x = 0.3
-    end
-    if $trials ge 2
-      let x = $xlo - $mlo * ($xhi - $xlo) / ($mhi - $mlo)
-      set x = "$&x"
-    end
-    let vbl = 0
-    let vblb = 0
-    if $x gt 0
-      let vbl = -$x
-    else
-      let vblb = $x
-    end
-    alter vos0 dc = $&vbl
-    alter vos1 dc = $&vblb
-    tran 50p 2.2n uic
-    let last = length(v(xsa.lt)) - 1
-    let m = v(xsa.lt)[last] - v(xsa.lc)[last]
-    set m = "$&m"
-    if $trials eq 0
-      set xlo = $x
-      set mlo = $m
-      set side = 0
-    end
-    if $trials eq 1
-      set xhi = $x
-      set mhi = $m
-      if $mlo ge 0 or $mhi le 0
-        echo offset outside the search interval
-        quit 1
-      end
-    end
-    if $trials ge 2
-      let step = abs($x - $xprev)
-      if step lt 0.2m
-        set found = 1
-      end
-      if $m lt 0
-        set xlo = $x
-        set mlo = $m
-        if $side eq -1
-          let mhi = $mhi / 2
-          set mhi = "$&mhi"
-        end
-        set side = -1
-      else
-        set xhi = $x
-        set mhi = $m
-        if $side eq 1
-          let mlo = $mlo / 2
-          set mlo = "$&mlo"
-        end
-        set side = 1
-      end
-    end
-    set xprev = $x
-    let trials = $trials + 1
-    set trials = "$&trials"
+* From the third edge on, each cycle reads address 2, whose word line reaches no cell of the slice,
+* so the latch sees the precharged bit lines and the offset source alone. The source is stepped in
+* the low phase before each trial, and the sign of lt - lc 1.6 ns after SAE tells on which side of
+* the offset x lies. Bisection over -64 to 64 mV in seven trials.
+alter va0 dc = 0
+alter va1 dc = $vfull
+let xlo = -0.064
+let xhi = 0.064
+foreach trial 1 2 3 4 5 6 7
+  let x = (xlo + xhi)/2
+  if x gt 0
+    alter vos0 dc = -$&x
+    alter vos1 dc = 0
+  else
+    alter vos0 dc = 0
+    alter vos1 dc = $&x
   end
+  let tpause = tsae0 + ($trial + 1)*period + 1.7n
+  delete all
+  stop when time > $&tpause
+  resume
+  let tfire = -1
+  let rise = $trial + 2
+  meas tran tfire when v(sae)=$half rise=$&rise
+  if tfire lt 0
+    echo sense enable missing in an offset trial
+    quit 1
+  end
+  let tdecide = tfire + 1.6n
+  let vt = -1
+  let vc = -1
+  meas tran vt find v(xsa.lt) at=$&tdecide
+  meas tran vc find v(xsa.lc) at=$&tdecide
+  if vt lt 0 or vc lt 0
+    echo latch not found in an offset trial
+    quit 1
+  end
+  if vt lt vc
+    let xlo = x
+  else
+    let xhi = x
+  end
+  let tpause = edge + ($trial + 1.75)*period
+  delete all
+  stop when time > $&tpause
+  resume
 end
-if $found eq 0
-  echo offset search did not settle in sixteen trials
+let offset = (xlo + xhi)/2
+if xlo lt -0.063 or xhi gt 0.063
+  echo offset outside the search interval
   quit 1
 end
-set offset = $x
 
 * MARGIN
 * Read 1 needs BLB below BL by minus the offset of read 0.
-let margin0 = $split0 - $offset
-let margin1 = $split1 + $offset
-let split_mv = 1000 * $split0
-let offset_mv = 1000 * $offset
-let margin_mv = 1000 * margin0
+let margin0 = split0 - offset
+let margin1 = split1 + offset
+let split_mv = 1000*split0
+let offset_mv = 1000*offset
+let margin_mv = 1000*margin0
 if margin1 lt margin0
-  let split_mv = 1000 * $split1
-  let offset_mv = -1000 * $offset
-  let margin_mv = 1000 * margin1
+  let split_mv = 1000*split1
+  let offset_mv = -1000*offset
+  let margin_mv = 1000*margin1
 end
+echo clk_sae_ns = $&clk_sae_ns
 echo split_mv = $&split_mv
 echo offset_mv = $&offset_mv
 echo margin_mv = $&margin_mv

@@ -1,4 +1,4 @@
-.subckt rf_timing CLK CE_L WE_L SE_OUT WR PCH_B CAP_B CAPD_B WLSTART WLEN SAE WDEN VDD VSS
+.subckt rf_timing CLK CE_L WE_L SE_OUT WR PCH_B CAP CAPD WLSTART WLEN SAE WDEN VDD VSS
 * CLOCK BUFFER
 XCBP ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u    ; drives the PCH_B NAND and the delay line
 XCBN ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u
@@ -31,18 +31,22 @@ XPHN1 PCH_B ckb ph VSS sg13_lv_nmos w=3.0u l=0.13u
 XPHN2 ph ckdb VSS VSS sg13_lv_nmos w=3.0u l=0.13u
 
 * CAPTURE CLOCKS
-* The input latches get PCH_B's phase from gates of their own. Their light load closes the latches
-* well inside a flip-flop's clock-to-Q after the rising edge, which the loaded PCH_B line does not.
-XCPP1 CAP_B ckb VDD VDD sg13_lv_pmos w=2.5u l=0.13u   ; seven latch gates and a short wire
-XCPP2 CAP_B ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCPN1 CAP_B ckb cp1 VSS sg13_lv_nmos w=1.2u l=0.13u
-XCPN2 cp1 ckdb VSS VSS sg13_lv_nmos w=1.2u l=0.13u
-XCDP1 CAPD_B ckb VDD VDD sg13_lv_pmos w=3.0u l=0.13u  ; sixteen data latch gates
-XCDP2 CAPD_B ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCDP3 CAPD_B WR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XCDN1 CAPD_B ckb cd1 VSS sg13_lv_nmos w=1.5u l=0.13u
-XCDN2 cd1 ckdb cd2 VSS sg13_lv_nmos w=1.5u l=0.13u
-XCDN3 cd2 WR VSS VSS sg13_lv_nmos w=1.5u l=0.13u
+* The clock pin closes the input latches through one NOR each, so the hold time stays short. The
+* delayed clock reopens them only once precharge is back on.
+XCKDP ckd ckdb VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XCKDN ckd ckdb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XCPP1 cp1 ckd VDD VDD sg13_lv_pmos w=2.0u l=0.13u
+XCPP2 CAP CLK cp1 VDD sg13_lv_pmos w=2.0u l=0.13u
+XCPN1 CAP CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; seven latch gates and a short wire
+XCPN2 CAP ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWRP1 wrb ckdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWRP2 wrb WR VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XWRN1 wrb ckdb wr1 VSS sg13_lv_nmos w=0.3u l=0.13u
+XWRN2 wr1 WR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCDP1 cd1 wrb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
+XCDP2 CAPD CLK cd1 VDD sg13_lv_pmos w=3.0u l=0.13u
+XCDN1 CAPD CLK VSS VSS sg13_lv_nmos w=2.5u l=0.13u    ; sixteen data latch gates
+XCDN2 CAPD wrb VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * WLSTART
 XWSP1 wsb ck VDD VDD sg13_lv_pmos w=0.60u l=0.13u

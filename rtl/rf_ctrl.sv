@@ -1,7 +1,7 @@
 // Input capture latches of rf16x16, open while the precharge phase is on.
 module rf_ctrl (
-  input  logic        CAP_B,   // PCH_B's phase from a lightly loaded gate
-  input  logic        CAPD_B,  // as CAP_B, but low only ahead of a write
+  input  logic        CAP,     // high in the precharge phase, falls straight from the clock pin
+  input  logic        CAPD,    // as CAP, but high only ahead of a write
   input  logic        RST_N,
   input  logic        CE,
   input  logic        WE,
@@ -19,7 +19,7 @@ module rf_ctrl (
   // RST_N only gates the data of the CE and WE latches. A closed latch ignores it,
   // so an access already in flight completes.
   always_latch begin
-    if (!CAP_B) begin
+    if (CAP) begin
       CE_L   <= CE & RST_N;
       WE_L   <= WE & RST_N;
       TSEL_L <= TSEL;
@@ -31,7 +31,7 @@ module rf_ctrl (
   assign WR = CE & WE;
 
   always_latch begin
-    if (!CAPD_B)
+    if (CAPD)
       D_L <= D;
   end
 

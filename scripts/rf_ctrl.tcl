@@ -17,9 +17,9 @@ hierarchy -check -top rf_ctrl
 synth -top rf_ctrl -flatten
 
 # KIT CELLS
-# Only dllrq_1 has an active-low gate, so CAP_B and CAPD_B reach the latches without an inverter
-# that would add to the hold time. Its RESET_B is tied high.
-dfflibmap -liberty $liberty -dont_use sg13g2_dlh* -dont_use sg13g2_dllr_1
+# dlhq_1 is the plain latch with an active-high gate, so CAP and CAPD come straight from their
+# NOR gates in rf_timing with no inverter to add to the hold time.
+dfflibmap -liberty $liberty -dont_use sg13g2_dll* -dont_use sg13g2_dlhr*
 abc -liberty $liberty
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
