@@ -8,10 +8,11 @@ LIBERTY = $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE = $(STDCELL)/spice/sg13g2_stdcell.spice
 
 BUILD = build
+SIMFLAGS ?=
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault
+.PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault yield-fast capture
 
 all: $(BUILD)/rf_ctrl.spice
 
@@ -49,6 +50,19 @@ saglitch:
 
 energy-split: all
 	$(SIGNOFF) sim $(CONFIG) energy_groups --corner tt --at tsel=0,1 --out $(BUILD)/energy_split
+
+# The read-yield slice with fast timing at the corners that bound it.
+yield-fast:
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner ss,sf,fs --at vdd=1.08 --at tsel=1 --at temp=-40,105 \
+		--samples 200 --out $(BUILD)/yield_fast
+
+# Hold and setup of the capture latches at every corner and where the hold is worst.
+capture: all
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) capture --corner tt,ss,ff,sf,fs --samples 0 --out $(BUILD)/capture
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) capture --corner ff,sf --at vdd=1.32 --at temp=-40 --samples 0 \
+		--out $(BUILD)/capture_cold
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) capture --corner ss --at vdd=1.08 --at temp=-40,105 --samples 0 \
+		--out $(BUILD)/capture_ss
 
 func-ss-fast: all
 	$(SIGNOFF) sim $(CONFIG) func --corner ss --at vdd=1.08 --at tsel=1 --out $(BUILD)/func_ss_fast

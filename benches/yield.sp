@@ -42,9 +42,9 @@ XDEC a_l0 a_l1 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 + vdd 0 rf_dec
 
 * LOADS OF THE OTHER FIFTEEN COLUMNS
-* Gate charge of one rf_pre, rf_sa, rf_wdrv and cell, measured from 0 to VDD at ss, 0.9 V, -40 C,
-* times the columns and cells not simulated, plus the line's wire. They must be measured again when
-* the gates of those blocks change.
+* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
+* (1.89, 3.92, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
+* rf16x16 estimates it. Run loads again when the gates of those blocks change.
 XCPCH pch_b 0 cparasitic c=41.9f
 XCSAE sae 0 cparasitic c=72.4f
 XCWDEN wden 0 cparasitic c=49.9f
@@ -112,7 +112,7 @@ meas tran bl0 find v(bl) at=$&tsae0
 meas tran blb0 find v(blb) at=$&tsae0
 meas tran bl1 find v(bl) at=$&tsae1
 meas tran blb1 find v(blb) at=$&tsae1
-if bl0 lt 0 or blb0 lt 0 or bl1 lt 0 or blb1 lt 0
+if bl0 lt -0.5 or blb0 lt -0.5 or bl1 lt -0.5 or blb1 lt -0.5
   echo bit lines not found at sense enable
   quit 1
 end
@@ -154,7 +154,7 @@ foreach trial 1 2 3 4 5 6 7
   let vc = -1
   meas tran vt find v(xsa.lt) at=$&tdecide
   meas tran vc find v(xsa.lc) at=$&tdecide
-  if vt lt 0 or vc lt 0
+  if vt lt -0.5 or vc lt -0.5
     echo latch not found in an offset trial
     quit 1
   end

@@ -1,8 +1,8 @@
 .subckt rf_sa BL BLB SAE D1 D0 VDD VSS
 * STRONGARM LATCH
 XTAIL tail SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
-* Each input is two equal devices, drawn as a common-centroid quad. The pair and the long latch
-* devices hold the offset sigma near 9 mV at ss, 0.9 V, -40 C.
+* Each input is two equal devices, drawn as a common-centroid quad. The offset budget needs long
+* gates in the latch pair as well as a large input pair.
 XINT1 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
 XINT2 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
 XINC1 pc BLB tail VSS sg13_lv_nmos w=1.5u l=0.5u
