@@ -107,15 +107,15 @@ set half = "$&half"
 set vfull = "$&vfull"
 
 * SETUP
-* A write. CE and WE rise 3 ns before the edge, and A, TSEL and D 1 ns later, so every latch is open
-* and its output follows its pin. The setup of each input is the time from its pin to the latched
+* A write. CE and WE rise 5 ns before the edge, and A, TSEL and D 2.5 ns later, once the data
+* latches are open, so every latch output follows its pin. The setup of each input is the time from its pin to the latched
 * signal less the time from the clock pin to the enable that uses it: WLEN for A and CE, WDEN for D
 * (taken at the buffered flip bit) and for WE, whose path adds the opening of the data latches.
-let tin = edge + 3n
+let tin = edge + 5n
 let tin2 = tin + 100p
 alter @vctl[pwl] = [ 0 0 0.2n 0 0.3n $vfull ]
-alter @vadr[pwl] = [ 0 0 1.2n 0 1.3n $vfull ]
-alter @vdat[pwl] = [ 0 0 1.2n 0 1.3n $vfull ]
+alter @vadr[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
+alter @vdat[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
 alter @vclk[pwl] = [ 0 0 $&tin 0 $&tin2 $vfull ]
 let tend = tin + 1.6n
 tran 10p $&tend 0 50p

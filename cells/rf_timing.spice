@@ -39,10 +39,10 @@ XCPP1 cp1 ckd VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XCPP2 CAP CLK cp1 VDD sg13_lv_pmos w=2.0u l=0.13u
 XCPN1 CAP CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; seven latch gates and a short wire
 XCPN2 CAP ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XWRP1 wrb ckdb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWRP2 wrb WR VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XWRN1 wrb ckdb wr1 VSS sg13_lv_nmos w=0.3u l=0.13u
-XWRN2 wr1 WR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XWRP1 wrb ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWRP2 wrb WR VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XWRN1 wrb ckdb wr1 VSS sg13_lv_nmos w=0.6u l=0.13u      ; sets the write data setup at ss
+XWRN2 wr1 WR VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 XCDP1 cd1 wrb VDD VDD sg13_lv_pmos w=3.0u l=0.13u
 XCDP2 CAPD CLK cd1 VDD sg13_lv_pmos w=3.0u l=0.13u
 XCDN1 CAPD CLK VSS VSS sg13_lv_nmos w=2.5u l=0.13u    ; sixteen data latch gates
