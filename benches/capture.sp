@@ -52,7 +52,7 @@ XBD15 d15 dat_src vbench 0 sg13g2_buf_2
 XCTRL cap capd rst_n ce we tsel a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + wr ce_l we_l tsel_l a_l0 a_l1 a_l2 a_l3 d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10
 + d_l11 d_l12 d_l13 d_l14 d_l15 vdd 0 rf_ctrl
-XTIMING clk ce_l we_l 0 wr pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
+XTIMING clk ce_l we_l 0 0 wr pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
 XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 rf_dec
 
@@ -60,7 +60,7 @@ XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 
 * Line loads of the sixteen columns and the word lines as in the yield bench, the wires of rf16x16,
 * and the gates that the latched data reach in each column (write driver inputs, 1.4 fF each).
 XCPCH pch_b 0 cparasitic c=43.8f
-XCSAE sae 0 cparasitic c=76.3f
+XCSAE sae 0 cparasitic c=66.1f
 XCWDEN wden 0 cparasitic c=49.9f
 XCCAP cap 0 cparasitic c=8f
 XCCAPD capd 0 cparasitic c=8f

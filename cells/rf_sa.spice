@@ -7,10 +7,10 @@ XINT1 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
 XINT2 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
 XINC1 pc BLB tail VSS sg13_lv_nmos w=1.5u l=0.5u
 XINC2 pc BLB tail VSS sg13_lv_nmos w=1.5u l=0.5u
-XNT lt lc pt VSS sg13_lv_nmos w=1.5u l=0.4u
-XNC lc lt pc VSS sg13_lv_nmos w=1.5u l=0.4u
-XPT lt lc VDD VDD sg13_lv_pmos w=1.0u l=0.4u
-XPC lc lt VDD VDD sg13_lv_pmos w=1.0u l=0.4u
+XNT lt lc pt VSS sg13_lv_nmos w=0.8u l=0.5u
+XNC lc lt pc VSS sg13_lv_nmos w=0.8u l=0.5u
+XPT lt lc VDD VDD sg13_lv_pmos w=0.5u l=0.5u
+XPC lc lt VDD VDD sg13_lv_pmos w=0.5u l=0.5u
 
 * RESET
 XRLT lt SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u

@@ -1,18 +1,18 @@
-.subckt rf_sedly IN TSEL OUT VDD VSS
+.subckt rf_sedly IN TSEL OUT EARLY VDD VSS
 * FAST SECTION
 * Short gates like those of the word-line path, so the tap tracks it over corners and temperature.
-XP1 n1 IN VDD VDD sg13_lv_pmos w=0.60u l=0.13u   ; wide for low delay mismatch
-XN1 n1 IN VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP2 n2 n1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XN2 n2 n1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP3 n3 n2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XN3 n3 n2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP4 n4 n3 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XN4 n4 n3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP5 n5 n4 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XN5 n5 n4 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XP6 fast n5 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XN6 fast n5 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XP1 n1 IN VDD VDD sg13_lv_pmos w=0.60u l=0.15u   ; wide for low delay mismatch
+XN1 n1 IN VSS VSS sg13_lv_nmos w=0.30u l=0.15u
+XP2 n2 n1 VDD VDD sg13_lv_pmos w=0.60u l=0.15u
+XN2 n2 n1 VSS VSS sg13_lv_nmos w=0.30u l=0.15u
+XP3 n3 n2 VDD VDD sg13_lv_pmos w=0.60u l=0.15u
+XN3 n3 n2 VSS VSS sg13_lv_nmos w=0.30u l=0.15u
+XP4 n4 n3 VDD VDD sg13_lv_pmos w=0.60u l=0.15u
+XN4 n4 n3 VSS VSS sg13_lv_nmos w=0.30u l=0.15u
+XP5 n5 n4 VDD VDD sg13_lv_pmos w=0.60u l=0.15u
+XN5 n5 n4 VSS VSS sg13_lv_nmos w=0.30u l=0.15u
+XP6 fast n5 VDD VDD sg13_lv_pmos w=0.60u l=0.15u
+XN6 fast n5 VSS VSS sg13_lv_nmos w=0.30u l=0.15u
 
 * SELECT INVERTER
 XPS tselb TSEL VDD VDD sg13_lv_pmos w=0.30u l=0.13u
@@ -40,4 +40,13 @@ XPO OUT mf VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XPO2 OUT ms VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XNO OUT mf on VSS sg13_lv_nmos w=0.40u l=0.13u
 XNO2 on ms VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+
+* EARLY TAP
+* Two stages ahead of the fast tap for either timing. The word line closes through more gates than
+* SAE takes, so it falls soon after SAE rises, and the bit lines swing little further than the
+* latch needs.
+XPE1 eb n2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XNE1 eb n2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XPE2 EARLY eb VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XNE2 EARLY eb VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 .ends rf_sedly

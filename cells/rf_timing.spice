@@ -1,4 +1,4 @@
-.subckt rf_timing CLK CE_L WE_L SE_OUT WR PCH_B CAP CAPD WLSTART WLEN SAE WDEN VDD VSS
+.subckt rf_timing CLK CE_L WE_L SE_OUT SE_EARLY WR PCH_B CAP CAPD WLSTART WLEN SAE WDEN VDD VSS
 * CLOCK BUFFER
 XCBP ckb CLK VDD VDD sg13_lv_pmos w=2.0u l=0.13u    ; drives the PCH_B NAND and the delay line
 XCBN ckb CLK VSS VSS sg13_lv_nmos w=1.0u l=0.13u
@@ -70,15 +70,23 @@ XSAP SAE saen VDD VDD sg13_lv_pmos w=4.0u l=0.13u    ; 16 latch tails and the li
 XSAN SAE saen VSS VSS sg13_lv_nmos w=2.0u l=0.13u
 
 * WORD-LINE ENABLE
-* Taken from the far PCH_B so no word line opens on a precharging bit line.
+* Taken from the far PCH_B so no word line opens on a precharging bit line. A read closes it from the
+* chain's early tap, so it falls about when SAE rises and the bit lines swing no further than the
+* latch needs. A write keeps it to the falling edge.
+XCLP1 cls SE_EARLY VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XCLP2 cls WLSTART VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XCLP3 cls web VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XCLN1 cls SE_EARLY cl1 VSS sg13_lv_nmos w=0.45u l=0.13u
+XCLN2 cl1 WLSTART cl2 VSS sg13_lv_nmos w=0.45u l=0.13u
+XCLN3 cl2 web VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 XWLP1 wlb WLSTART VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XWLP2 wlb PCH_B VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XWLP3 wlb saen VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XWLP3 wlb cls VDD VDD sg13_lv_pmos w=1.20u l=0.13u   ; quick close
 XWLN1 wlb WLSTART wl1 VSS sg13_lv_nmos w=0.90u l=0.13u
 XWLN2 wl1 PCH_B wl2 VSS sg13_lv_nmos w=0.90u l=0.13u
-XWLN3 wl2 saen VSS VSS sg13_lv_nmos w=0.90u l=0.13u
+XWLN3 wl2 cls VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 XWLIP WLEN wlb VDD VDD sg13_lv_pmos w=1.60u l=0.13u   ; four predecoder gates and 60 um
-XWLIN WLEN wlb VSS VSS sg13_lv_nmos w=0.80u l=0.13u
+XWLIN WLEN wlb VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 
 * WRITE ENABLE
 XWDP1 wdb WLSTART VDD VDD sg13_lv_pmos w=0.60u l=0.13u

@@ -124,8 +124,8 @@ def top(groups=False):
     nets |= {f"D{c}": f"D{c}" for c in range(BITS)} | {f"D_L{c}": f"d_l{c}" for c in range(BITS)}
     nets |= {"VDD": supply["VDD_CTRL"], "VSS": "VSS"}
     lines.append("XCTRL " + " ".join(nets[port] for port in CTRL_PORTS) + " rf_ctrl")
-    lines.append(f"XTIMING CLK ce_l we_l se_out wr PCH_B cap capd wlstart wlen SAE WDEN {supply['VDD_TIMING']} VSS rf_timing")
-    lines.append(f"XSEDLY wlstart tsel_l se_out {supply['VDD_CHAIN']} VSS rf_sedly")
+    lines.append(f"XTIMING CLK ce_l we_l se_out se_early wr PCH_B cap capd wlstart wlen SAE WDEN {supply['VDD_TIMING']} VSS rf_timing")
+    lines.append(f"XSEDLY wlstart tsel_l se_out se_early {supply['VDD_CHAIN']} VSS rf_sedly")
     lines.append(f"XDEC a_l0 a_l1 a_l2 a_l3 wlen {word_lines} {supply['VDD_DEC']} VSS rf_dec")
     lines += [wire(net, net, CONTROL_LINE_FF) for net in ("PCH_B", "SAE", "WDEN")]
     lines += [wire(net, net.lower(), CAPTURE_FF) for net in ("CAP", "CAPD")]
