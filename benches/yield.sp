@@ -43,10 +43,10 @@ XDEC a_l0 a_l1 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 w
 
 * LOADS OF THE OTHER FIFTEEN COLUMNS
 * The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
-* (1.89, 3.28, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
+* (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
 * rf16x16 estimates it. Run loads again when the gates of those blocks change.
 XCPCH pch_b 0 cparasitic c=41.9f
-XCSAE sae 0 cparasitic c=62.8f
+XCSAE sae 0 cparasitic c=58.9f
 XCWDEN wden 0 cparasitic c=49.9f
 XCCAP cap 0 cparasitic c=28.9f
 XCCAPD capd 0 cparasitic c=55.7f
