@@ -99,7 +99,7 @@ XCWL14 wl14 0 cparasitic c=23.2f
 XCWL15 wl15 0 cparasitic c=23.2f
 
 .control
-save v(clk) v(clk_src) v(ctl_src) v(ce) v(we) v(tsel) v(a0) v(d0) v(d2) v(cap) v(capd) v(wlen) v(wden)
+save v(wl15) v(clk) v(clk_src) v(ctl_src) v(ce) v(we) v(tsel) v(a0) v(d0) v(d2) v(cap) v(capd) v(wlen) v(wden)
 + v(ce_l) v(we_l) v(tsel_l) v(a_l0) v(a_l1) v(a_l2) v(a_l3) v(d_l0) v(d_l1) v(d_l2) v(d_l3) v(d_l4)
 + v(d_l5) v(d_l6) v(d_l7) v(d_l8) v(d_l9) v(d_l10) v(d_l11) v(d_l12) v(d_l13) v(d_l14) v(d_l15)
 let half = vfull/2
@@ -113,11 +113,13 @@ set vfull = "$&vfull"
 * (taken at the buffered flip bit) and for WE, whose path adds the opening of the data latches.
 let tin = edge + 5n
 let tin2 = tin + 100p
+let tfall = tin + 2n
+let tfall2 = tfall + 100p
 alter @vctl[pwl] = [ 0 0 0.2n 0 0.3n $vfull ]
 alter @vadr[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
 alter @vdat[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
-alter @vclk[pwl] = [ 0 0 $&tin 0 $&tin2 $vfull ]
-let tend = tin + 1.6n
+alter @vclk[pwl] = [ 0 0 $&tin 0 $&tin2 $vfull $&tfall $vfull $&tfall2 0 ]
+let tend = tin + 6n
 tran 10p $&tend 0 50p
 foreach name tclk tpin tdpin tce tcapd tal tdl2 tcel twlen twden
   let $name = -1
@@ -136,6 +138,31 @@ if tclk lt 0 or tpin lt 0 or tdpin lt 0 or tce lt 0 or tcapd lt 0 or tal lt 0 or
   echo a setup measure failed
   quit 1
 end
+* The write's falling edge: the latches must open only after the word line and WDEN are off.
+let tfclk = -1
+let twlf = -1
+let twdf = -1
+let tcapr = -1
+let tcapdr = -1
+meas tran tfclk when v(clk)=$half fall=1
+meas tran twlf when v(wl15)=$half fall=1
+meas tran twdf when v(wden)=$half fall=1
+meas tran tcapr when v(cap)=$half rise=1 td=$&tfclk
+meas tran tcapdr when v(capd)=$half rise=1 td=$&tfclk
+if tfclk lt 0 or twlf lt 0 or twdf lt 0 or tcapr lt 0 or tcapdr lt 0
+  echo a falling-edge measure failed
+  quit 1
+end
+let toff = twlf
+if twdf gt toff
+  let toff = twdf
+end
+let topen = tcapr
+if tcapdr lt topen
+  let topen = tcapdr
+end
+let open_after_off_ns = 1e9*(topen - toff)
+set open_after_off_ns = "$&open_after_off_ns"
 let setup_a = (tal - tpin) - (twlen - tclk)
 let setup_ce = (tcel - tce) - (twlen - tclk)
 let setup_d = (tdl2 - tdpin) - (twden - tclk)
@@ -289,6 +316,7 @@ echo setup_ce_ns = $setup_ce_ns
 echo setup_d_ns = $setup_d_ns
 echo setup_we_ns = $setup_we_ns
 echo setup_ns = $setup_ns
+echo open_after_off_ns = $open_after_off_ns
 echo hold_ns = $hold
 .endc
 
