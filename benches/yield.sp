@@ -10,6 +10,11 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .include ../cells/rf_sedly.spice
 .include ../cells/rf_timing.spice
 
+* The latch's input near its offset is a few millivolts, below what the default tolerance holds, and
+* with it the decisions and the split moved by several millivolts. The shunt keeps the solver off
+* floating stack nodes, where it stopped on a too-small timestep in 3% of the samples.
+.option reltol=2e-4 rshunt=1e9
+
 .param period={tsel > 0.5 ? 8n : 12n}
 .param edge=1n
 .csparam period={period}
@@ -36,6 +41,7 @@ XBA1 a_l1 a1_src vbench 0 sg13g2_buf_2
 XBTSEL tsel_l tsel_src vbench 0 sg13g2_buf_2
 
 * TIMING AND WORD-LINE PATH
+* A read: CE_L is tied high, WE_L and WR low.
 XTIMING clk vdd 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
 XDEC a_l0 a_l1 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -56,7 +62,8 @@ XCWL2 wl2 0 cparasitic c=23.2f
 XCWL3 wl3 0 cparasitic c=23.2f
 
 * COLUMN SLICE
-* Word 0 holds 0 and word 1 holds 1. The fourteen idle cells and the write driver load each bit line
+* Word 0 holds 0 and word 1 holds 1. The flip rails rest low while the latch decides, as in the
+* macro, so the latch outputs see equal loads. The fourteen idle cells and the write driver load each bit line
 * by 5.1 fF, measured at ss, 0.9 V, beside 7.0 fF of wire. Their leakage (0.65 nA at 105 C) moves the
 * split by under 1 mV and is left out.
 XCELL0 bl blb wl0 vdd 0 rf_cell
@@ -65,7 +72,7 @@ XCBL bl 0 cparasitic c=12.1f
 XCBLB blb 0 cparasitic c=12.1f
 XPRE bl blb pch_b vdd rf_pre
 XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
-XXOR d1 d0 0 vdd s_b r_b vdd 0 rf_xor
+XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
 
 * MEASUREMENT SOURCES
 * Both are 0 V through the reads. The offset trials lower one input of the same latch.
@@ -87,7 +94,6 @@ let tpause = edge + 0.75*period
 stop when time > $&tpause
 let tend = edge + 10*period
 tran 20p $&tend 0 0.5n
-rusage time totiter
 alter va0 dc = $vfull
 delete all
 let tpause = edge + 1.75*period
