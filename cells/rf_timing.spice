@@ -21,8 +21,12 @@ XD6P d6 d5 VDD VDD sg13_lv_pmos w=0.30u l=0.30u
 XD6N d6 d5 VSS VSS sg13_lv_nmos w=0.15u l=0.30u
 XD7P d7 d6 VDD VDD sg13_lv_pmos w=0.30u l=0.30u
 XD7N d7 d6 VSS VSS sg13_lv_nmos w=0.15u l=0.30u
-XD8P ckdb d7 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XD8N ckdb d7 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XD8P d8 d7 VDD VDD sg13_lv_pmos w=0.30u l=0.30u   ; a write's word line falls late at ss, 0.9 V
+XD8N d8 d7 VSS VSS sg13_lv_nmos w=0.15u l=0.30u
+XD9P d9 d8 VDD VDD sg13_lv_pmos w=0.30u l=0.30u
+XD9N d9 d8 VSS VSS sg13_lv_nmos w=0.15u l=0.30u
+XD10P ckdb d9 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XD10N ckdb d9 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * PCH_B DRIVER
 XPHP1 PCH_B ckb VDD VDD sg13_lv_pmos w=4.0u l=0.13u ; about 50 precharge gates and the line
