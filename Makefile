@@ -13,7 +13,16 @@ export TMPDIR = /tmp
 
 .PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault
 
-all: $(BUILD)/rf_ctrl.spice
+all: $(BUILD)/rf_ctrl.spice $(BUILD)/gds/rf_col.gds
+
+# LAYOUT
+KLAYOUT ?= klayout
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+$(BUILD)/gds/rf_col.gds: layout/rf_col.py cells/rf_col.spice cells/rf_cell.spice cells/rf_half.spice cells/rf_pre.spice \
+		cells/rf_wdrv.spice cells/rf_sa.spice cells/rf_xor.spice
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/rf_col.py -rd out=$@
 
 # LOGIC
 $(BUILD)/sg13g2_stdcell.v: scripts/kit_cells.py $(CELL_SPICE) $(LIBERTY)

@@ -92,7 +92,10 @@ def column(name, flip, groups=False):
     supplies = " ".join(COLUMN_GROUPS) if groups else "VDD"
     lines = [GENERATED, f".subckt {name} {word_lines} PCH_B SAE WDEN {data} F1 F0 S_B R_B {supplies} VSS", "", "* CELLS"]
     lines += [f"XCELL{r} BL BLB WL{r} {supply['VDD_CELL']} VSS rf_cell" for r in range(WORDS)]
-    lines += [wire("BL", "BL", BIT_LINE_FF), wire("BLB", "BLB", BIT_LINE_FF), "", "* PERIPHERY"]
+    # The drawn column takes its bit-line loads from extraction.
+    if name != "rf_col":
+        lines += [wire("BL", "BL", BIT_LINE_FF), wire("BLB", "BLB", BIT_LINE_FF)]
+    lines += ["", "* PERIPHERY"]
     lines.append(f"XPRE BL BLB PCH_B {supply['VDD_PRE']} rf_pre")
     lines.append(f"XWDRV D {'VSS' if flip else 'F'} WDEN BL BLB {supply['VDD_WDRV']} VSS rf_wdrv")
     lines.append(f"XSA BL BLB SAE D1 D0 {supply['VDD_SA']} VSS rf_sa")
