@@ -17,7 +17,7 @@ PORTS = [f"WL{row}" for row in range(WORDS)] + ["PCH_B", "SAE", "WDEN", "D", "F"
 PROBES = ["BL", "BLB", "D1", "D0"]
 
 # LAYERS (number, datatype)
-ACTIV, GATPOLY, CONT, NWELL = (1, 0), (5, 0), (6, 0), (31, 0)
+ACTIV, PSD, GATPOLY, CONT, NWELL = (1, 0), (14, 0), (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TEXT_DATATYPE = 25
@@ -25,27 +25,27 @@ TEXT_DATATYPE = 25
 # GRID in um
 PITCH = 0.5           # metal columns and tracks
 LINE = 0.24           # Metal2 columns and Metal3 tracks, below the wide-metal width
-RAIL = 0.3            # Metal4 lines and Metal5 word lines
+RAIL = 0.3            # Metal1 supply rails, Metal4 lines and Metal5 word lines
 CUT = 0.19            # every via from Via1 to Via4
 PAD = 0.29            # Metal1 around a via, 0.05 on every side
 GATE_PAD = 0.30       # poly around a gate contact
 GATE_CUT = 0.16
+GATE_RISE = 0.40      # active edge to gate contact centre
+CLEAR = 0.60          # gate contact centre to the nearest track
 GAP = 0.5             # clear space between the implant boxes of neighbours
-WELL_GAP = 1.2        # extra room where a row enters its well
 WELL_MARGIN = 0.31
+BLOCK_GAP = 0.95      # supply rail to supply rail between blocks
 
 
 # NETLISTS
 
 def read_subcircuits(names):
-    """{name: (ports, elements)} from cells/NAME.spice, where an element is (instance, nodes, model, {w, l, ng})."""
+    """{name: (ports, elements)} from cells/NAME.spice, where an element is (instance, nodes, model, values)."""
     found = {}
     for name in names:
-        text = (ROOT / "cells" / f"{name}.spice").read_text()
-        lines = [line.split(";")[0].strip() for line in text.splitlines()]
         body = None
-        for line in lines:
-            words = line.split()
+        for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+            words = line.split(";")[0].split()
             if not words or words[0].startswith("*"):
                 continue
             if words[0].lower() == ".subckt":
@@ -67,7 +67,7 @@ def microns(text):
 
 
 def flatten(library, name, nets, prefix=""):
-    """Devices of a subcircuit as dicts, nets mapped to the parent's and inner nets prefixed."""
+    """The subcircuit's devices as dicts, with nets mapped to the parent's and inner nets prefixed."""
     ports, elements = library[name]
     mapping = dict(zip(ports, nets))
     devices = []
@@ -89,27 +89,80 @@ def flatten(library, name, nets, prefix=""):
     return devices
 
 
-def sense_quad(devices):
-    """The input pair as fingers A B B A: each side is split into two equal fingers, or already is."""
-    sides = {net: [device for device in devices if device["kind"] == "n" and device["g"] == net] for net in ("BL", "BLB")}
-    fingers = {}
-    for net, pair in sides.items():
+def halves(device):
+    half = dict(device, w=device["w"] / 2)
+    return dict(half, name=device["name"] + "_a"), dict(half, name=device["name"] + "_b")
+
+
+def mirrored(device):
+    return dict(device, mirror=True)
+
+
+def sense_rows(devices):
+    """Rows of rf_sa mirrored about the axis of its input quad A B B A."""
+    by_gate = {net: [device for device in devices if device["kind"] == "n" and device["g"] == net] for net in ("BL", "BLB")}
+    for net, pair in by_gate.items():
         if len(pair) == 1:
-            half = dict(pair[0], w=pair[0]["w"] / 2)
-            pair = [dict(half, name=half["name"] + "_a"), dict(half, name=half["name"] + "_b")]
-        if len(pair) != 2 or len({(device["w"], device["l"], device["s"]) for device in pair}) != 1:
-            raise ValueError(f"the sense pair's {net} side is not two equal fingers: {pair}")
-        fingers[net] = pair
-    if {(device["w"], device["l"]) for pair in fingers.values() for device in pair} != {(fingers["BL"][0]["w"], fingers["BL"][0]["l"])}:
+            by_gate[net] = list(halves(pair[0]))
+        if len(by_gate[net]) != 2 or len({(d["w"], d["l"], d["s"]) for d in by_gate[net]}) != 1:
+            raise ValueError(f"the sense pair's {net} side is not two equal fingers")
+    a, b = by_gate["BL"], by_gate["BLB"]
+    if (a[0]["w"], a[0]["l"]) != (b[0]["w"], b[0]["l"]):
         raise ValueError("the two sides of the sense pair differ in size")
-    pair_names = {device["name"].rsplit("_", 1)[0] if device["name"].endswith(("_a", "_b")) else device["name"]
-                  for pair in fingers.values() for device in pair}
-    rest = [device for device in devices if device["name"] not in pair_names]
-    finger = fingers["BL"][0]
+    tail_net = a[0]["s"]
+
+    def one(test):
+        found = [device for device in devices if test(device)]
+        if len(found) != 1:
+            raise ValueError(f"rf_sa: expected one device, found {[d['name'] for d in found]}")
+        return found[0]
+
+    latch = {"t": one(lambda d: d["kind"] == "n" and d["s"] == a[0]["d"] and d["g"] != "SAE"),
+             "c": one(lambda d: d["kind"] == "n" and d["s"] == b[0]["d"] and d["g"] != "SAE")}
+    true_node, comp_node = latch["t"]["d"], latch["c"]["d"]
+    tail = one(lambda d: d["kind"] == "n" and d["d"] == tail_net and d["g"] == "SAE")
+    used = {id(d) for d in (tail, *latch.values())}
+    left_n, left_p, right_n, right_p = [], [], [], []
+    for device in devices:
+        if id(device) in used or (device["kind"] == "n" and device["g"] in ("BL", "BLB")):
+            continue
+        if device["d"] in (true_node, a[0]["d"], "D1"):
+            (left_n if device["kind"] == "n" else left_p).append(device)
+        elif device["d"] in (comp_node, b[0]["d"], "D0"):
+            (right_n if device["kind"] == "n" else right_p).append(mirrored(device))
+        else:
+            raise ValueError(f"rf_sa: {device['name']} is on neither side")
+    finger = a[0]
     dummy = {"kind": "n", "w": finger["w"], "l": finger["l"], "d": "VSS", "g": "VSS", "s": "VSS"}
-    quad = [dict(dummy, name="dummy_left"), fingers["BL"][0], fingers["BLB"][0],
-            dict(fingers["BLB"][1], mirror=True), dict(fingers["BL"][1], mirror=True), dict(dummy, name="dummy_right", mirror=True)]
-    return quad, rest
+    tail_left, tail_right = halves(tail)
+    key = {"n": lambda d: {"D1": 0, "D0": 0}.get(d["d"], 1), "p": lambda d: ({"D1": 0, "D0": 0}.get(d["d"], 1), d["g"] != "SAE")}
+    left_n.sort(key=key["n"])
+    right_n.sort(key=key["n"])
+    left_p.sort(key=key["p"])
+    right_p.sort(key=key["p"])
+    nmos = ([{"tap": "ptap1", "net": "VSS"}] + left_n + [latch["t"], tail_left, dict(dummy, name="dummy_a"), a[0], b[0],
+            mirrored(b[1]), mirrored(a[1]), dict(dummy, name="dummy_b", mirror=True), mirrored(tail_right), mirrored(latch["c"])]
+            + right_n[::-1] + [{"tap": "ptap1", "net": "VSS"}])
+    pmos = left_p + [{"tap": "ntap1", "net": "VDD"}] + right_p[::-1]
+    if len(left_p) != len(right_p) or len(left_n) != len(right_n):
+        raise ValueError("rf_sa: the two sides hold different devices")
+    return nmos, pmos
+
+
+def plain_rows(devices):
+    """An nmos row with ties every eight devices, and a pmos row in the order of the nmos that share its gate."""
+    nmos = [device for device in devices if device["kind"] == "n"]
+    pmos = [device for device in devices if device["kind"] == "p"]
+    row = []
+    for index, device in enumerate(nmos):
+        if index % 8 == 0:
+            row.append({"tap": "ptap1", "net": "VSS"})
+        row.append(device)
+    if nmos:
+        row.append({"tap": "ptap1", "net": "VSS"})
+    order = {device["g"]: index for index, device in reversed(list(enumerate(nmos)))}
+    pmos.sort(key=lambda device: order.get(device["g"], len(nmos)))
+    return row, ([{"tap": "ntap1", "net": "VDD"}] + pmos if pmos else [])
 
 
 # DRAWING
@@ -119,15 +172,18 @@ class Column:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("rf_col")
-        self.pcells = {}
+        self.pcells, self.macros = {}, {}
         self.rails = {}       # net: x of its Metal4 line
         self.rail_spans = {}  # net: [low y, high y]
 
-    def box(self, layer, left, bottom, right, top):
-        self.top.shapes(self.layout.layer(*layer)).insert(db.DBox(left, bottom, right, top))
+    def layer(self, layer):
+        return self.layout.layer(*layer)
 
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    def box(self, layer, left, bottom, right, top, cell=None):
+        (cell or self.top).shapes(self.layer(layer)).insert(db.DBox(left, bottom, right, top))
+
+    def square(self, layer, x, y, size, cell=None):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
     def text(self, layer, name, x, y):
         self.top.shapes(self.layout.layer(layer[0], TEXT_DATATYPE)).insert(db.DText(name, x, y))
@@ -141,176 +197,247 @@ class Column:
             self.pcells[key] = cell
         return self.pcells[key]
 
-    def shapes(self, cell, layer):
-        return sorted((shape.dbbox() for shape in cell.shapes(self.layout.layer(*layer)).each()),
-                      key=lambda box: (box.left, box.bottom))
+    def boxes(self, cell, layer):
+        return sorted((shape.dbbox() for shape in cell.shapes(self.layer(layer)).each()), key=lambda box: (box.left, box.bottom))
 
     def via_stack(self, x, y, low, high):
-        """Cuts from metal low to metal high at (x, y), with the landing pads between."""
         for level in range(low, high):
             self.square(VIA[level], x, y, CUT)
             if level > low:
                 self.square(METAL[level], x, y, 0.4)
-        if low == 1:
-            self.square(METAL[1], x, y, PAD)
+
+    def macro(self, item):
+        """A device with its gate contact and a Metal1 jog to a gate column right of the drain, or a tie.
+
+        Returns the cell, its terminals {s, d, g: (x, y)}, the Metal1 strips {s, d: box}, the implant box
+        and the height of its active area, all in the cell's own coordinates."""
+        if "tap" in item:
+            key = item["tap"]
+        else:
+            key = (item["kind"], round(item["w"], 4), round(item["l"], 4))
+        if key in self.macros:
+            return self.macros[key]
+        if "tap" in item:
+            values = {"w": "1u", "l": "0.6u"} if item["tap"] == "ntap1" else {"w": "0.6u", "l": "0.6u"}
+            cell = self.pcell(item["tap"], **values)
+            pad = self.boxes(cell, METAL[1])[0]
+            active = cell.dbbox_per_layer(self.layer(ACTIV))
+            found = (cell, {"t": (pad.center().x, pad.center().y)}, {"t": pad}, active + cell.dbbox_per_layer(self.layer(PSD)), active.top)
+            self.macros[key] = found
+            return found
+        device = self.pcell("pmos" if item["kind"] == "p" else "nmos", w=f"{item['w']:.3f}u", l=f"{item['l']:.3f}u", ng="1")
+        strips = {}
+        for box in self.boxes(device, METAL[1]):
+            strips.setdefault(round(box.center().x, 3), box)
+        gates = self.boxes(device, GATPOLY)
+        active = device.dbbox_per_layer(self.layer(ACTIV))
+        if len(strips) != 2 or not gates:
+            raise RuntimeError(f"unexpected PCell drawing for {item['name']}")
+        source, drain = (strips[x] for x in sorted(strips))
+        gate, top = gates[0], active.top
+        cell = self.layout.create_cell(f"{device.name}_contacted")
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        contact_y = top + GATE_RISE
+        gate_x = gate.center().x
+        column_x = drain.center().x + PITCH
+        self.box(GATPOLY, gate.left, top - 0.05, gate.right, contact_y + GATE_PAD / 2, cell)
+        self.square(GATPOLY, gate_x, contact_y, GATE_PAD, cell)
+        self.square(CONT, gate_x, contact_y, GATE_CUT, cell)
+        self.box(METAL[1], gate_x - 0.13, contact_y - 0.13, column_x + PAD / 2, contact_y + 0.13, cell)
+        terminals = {"s": (source.center().x, source.center().y), "d": (drain.center().x, drain.center().y), "g": (column_x, contact_y)}
+        implant = active + device.dbbox_per_layer(self.layer(PSD))
+        found = (cell, terminals, {"s": source, "d": drain}, implant, top)
+        self.macros[key] = found
+        return found
 
 
-def device_geometry(column, device):
-    """PCell, its terminals' x (relative to the cell) and the top of its active area."""
-    cell = column.pcell("pmos" if device["kind"] == "p" else "nmos", w=f"{device['w']:.3f}u", l=f"{device['l']:.3f}u", ng="1")
-    strips = [box for box in column.shapes(cell, METAL[1])]
-    strips = sorted({(round(box.center().x, 3), box) for box in strips}, key=lambda pair: pair[0])
-    xs = sorted({x for x, _ in strips})
-    gates = column.shapes(cell, GATPOLY)
-    active = [box for box in column.shapes(cell, ACTIV)]
-    if len(xs) != 2 or not gates:
-        raise RuntimeError(f"unexpected PCell drawing for {device['name']}")
-    top = max(box.top for box in active)
-    middles = {x: (box.bottom + box.top) / 2 for x, box in strips}
-    implant = cell.dbbox_per_layer(column.layout.layer(14, 0)) if device["kind"] == "p" else db.DBox()
-    extent = active_box = db.DBox()
-    for box in active:
-        active_box += box
-    extent = active_box + implant
-    return cell, xs, gates[0], top, middles, extent
+class Block:
+    """An nmos row at the foot, a pmos row turned over at the head and a channel of Metal3 tracks between.
 
+    Every terminal that is not strapped to its row's supply rail has a Metal2 column of its own within the
+    row, from the terminal to its net's track. A global net's track reaches its Metal4 line."""
 
-class Row:
-    """One block: its devices in a row, each terminal on a Metal2 column of its own, and one Metal3 track a net above."""
-
-    def __init__(self, column, name, devices, base):
+    def __init__(self, column, name, nmos, pmos, base, axis=None):
         self.column, self.name, self.base = column, name, base
-        self.pins = []  # (net, x, y of the Metal1 landing, kind)
-        self.left = self.right = None
-        self.place(devices)
+        self.nmos, self.pmos, self.axis = nmos, pmos, axis
+        self.pins = []      # (net, x, y, row)
+        self.straps = []    # (row, strip box in global coordinates)
+        self.stacks = {}
 
-    def place(self, devices):
-        column = self.column
-        nmos = [device for device in devices if device["kind"] == "n"]
-        pmos = [device for device in devices if device["kind"] == "p"]
-        x = 0.0
-        last_edge = None
-        taps = []
+    # PLACEMENT
 
-        # SUBSTRATE TIES AND NMOS
-        group = []
-        for index, device in enumerate(nmos):
-            if index % 8 == 0:
-                group.append({"tap": "ptap1", "net": "VSS"})
-            group.append(device)
-        group.append({"tap": "ptap1", "net": "VSS"})
-        x, last_edge, top_n = self.place_group(group, x, last_edge)
-
-        # WELL TIES AND PMOS
-        if pmos:
-            x += WELL_GAP
-            group = [{"tap": "ntap1", "net": "VDD"}] + pmos
-            well_left = x
-            start = len(self.tops)
-            x, last_edge, top_p = self.place_group(group, x, last_edge, well=True)
-            extents = self.extents[start:]
-            left = min(box.left for box in extents) - WELL_MARGIN
-            right = max(box.right for box in extents) + WELL_MARGIN
-            top = max(box.top for box in extents) + WELL_MARGIN
-            column.box(NWELL, left, self.base - WELL_MARGIN, right, top)
-            self.right = max(self.right, right)
-        self.row_top = self.base + max(self.tops) + 0.55
-
-    def place_group(self, group, x, last_edge, well=False):
-        column = self.column
-        if not hasattr(self, "tops"):
-            self.tops, self.extents = [], []
-        for item in group:
-            if "tap" in item:
-                values = {"w": "1u", "l": "0.6u"} if item["tap"] == "ntap1" else {"w": "0.6u", "l": "0.6u"}
-                cell = column.pcell(item["tap"], **values)
-                pad = [box for box in column.shapes(cell, METAL[1])][0]
-                active = cell.dbbox_per_layer(column.layout.layer(*ACTIV))
-                extent = active + cell.dbbox_per_layer(column.layout.layer(14, 0))
-                offset = self.offset(extent, x, last_edge, anchor=pad.center().x)
-                column.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset, self.base)))
-                tap_x, tap_y = offset + pad.center().x, self.base + pad.center().y
-                self.pins.append((item["net"], tap_x, tap_y, "tap"))
-                self.tops.append(active.top)
-                self.extents.append(extent.moved(offset, self.base))
-                last_edge = offset + extent.right
-                x = tap_x + PITCH
-                self.note(offset + extent.left, last_edge)
-                continue
-            cell, xs, gate, top, middles, extent = device_geometry(column, item)
-            mirror = item.get("mirror", False)
-            # Terminal order from the left: source, drain, gate column; mirrored: gate column, drain, source.
-            if not mirror:
-                offset = self.offset(extent, x, last_edge, anchor=xs[0])
-                source_x, drain_x = offset + xs[0], offset + xs[1]
-                gate_column = drain_x + PITCH
+    def pack(self, items, row, y_line, start=0.0):
+        """Places items left to right; returns [(item, trans, macro)] and the right edge of the last implant."""
+        placed, x, last_edge = [], start, None
+        for item in items:
+            cell, terminals, strips, implant, top = self.column.macro(item)
+            flip = item.get("mirror", False)
+            xs = sorted(point[0] for point in terminals.values())
+            first = -xs[-1] if flip else xs[0]
+            left_extent = -implant.right if flip else implant.left
+            right_extent = -implant.left if flip else implant.right
+            dx = x - first
+            if last_edge is not None and dx + left_extent < last_edge + GAP:
+                dx = last_edge + GAP - left_extent
+            dx = math.ceil(dx * 200 - 1e-6) / 200
+            if row == "n":
+                trans = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, db.DVector(dx, y_line))
             else:
-                offset = self.offset(extent, x + PITCH, last_edge, anchor=xs[0], slack=PITCH)
-                drain_x, source_x = offset + xs[0], offset + xs[1]
-                gate_column = drain_x - PITCH
-            column.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(offset, self.base)))
-            self.pins.append((item["s"], source_x, self.base + middles[round(source_x - offset, 3)], "sd"))
-            self.pins.append((item["d"], drain_x, self.base + middles[round(drain_x - offset, 3)], "sd"))
+                trans = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M0, db.DVector(dx, y_line + top))
+            placed.append((item, trans, (cell, terminals, strips, implant, top)))
+            last_edge = dx + right_extent
+            x = dx + (-xs[0] if flip else xs[-1]) + PITCH
+        return placed, (last_edge if last_edge is not None else start)
 
-            # GATE CONTACT
-            gate_x = offset + gate.center().x
-            contact_y = self.base + top + 0.40
-            column.box(GATPOLY, offset + gate.left, self.base + top - 0.05, offset + gate.right, contact_y + GATE_PAD / 2)
-            column.square(GATPOLY, gate_x, contact_y, GATE_PAD)
-            column.square(CONT, gate_x, contact_y, GATE_CUT)
-            reach = gate_column + (PAD / 2 if gate_column > gate_x else -PAD / 2)
-            column.box(METAL[1], min(gate_x - 0.13, reach), contact_y - 0.13, max(gate_x + 0.13, reach), contact_y + 0.13)
-            self.pins.append((item["g"], gate_column, contact_y, "gate"))
-
-            self.tops.append(top)
-            self.extents.append(extent.moved(offset, self.base))
-            last_edge = offset + extent.right
-            x = max(source_x, drain_x, gate_column) + PITCH
-            self.note(offset + extent.left, last_edge)
-        return x, last_edge, max(self.tops)
-
-    def offset(self, extent, x, last_edge, anchor, slack=0.0):
-        """The cell's origin that puts its first terminal at x or beyond, clear of the neighbour's implant."""
-        origin = x - anchor
-        if last_edge is not None and origin + extent.left < last_edge + GAP:
-            origin = last_edge + GAP - extent.left
-        return math.ceil(origin * 200 - 1e-6) / 200
-
-    def note(self, left, right):
-        self.left = left if self.left is None else min(self.left, left)
-        self.right = right if self.right is None else max(self.right, right)
-
-    def route(self, global_nets, stack_nets=()):
-        """Metal2 columns up to one Metal3 track per net; global nets reach their Metal4 line."""
+    def place(self):
         column = self.column
-        nets = sorted({net for net, *_ in self.pins}, key=lambda net: (net not in global_nets and net not in stack_nets, net))
-        first = self.row_top + 0.45
-        self.tracks = {net: first + PITCH * index for index, net in enumerate(nets)}
-        for net, x, y, kind in self.pins:
+        n_top = 0.0
+        placed_n, _ = self.pack(self.nmos, "n", self.base)
+        if placed_n:
+            n_top = max(macro[4] for _, _, macro in placed_n)
+        self.placed_n = placed_n
+        self.n_contact = self.base + n_top + GATE_RISE if placed_n else self.base - CLEAR
+        return placed_n
+
+    def draw(self, global_nets, stack_nets=()):
+        column = self.column
+        placed_n = self.place()
+
+        # Trial pmos row, to learn its terminals' x; its height is set by the channel below it.
+        placed_p = self.pack(self.pmos, "p", 0.0)[0]
+        if self.axis is not None and placed_p:
+            starts = [self.p_start(placed_p, self.axis)]
+        else:
+            # Shift the pmos row until no two nets must each lie below the other, or clear of the nmos row.
+            beyond = max([x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)] + [0.0]) + 2 * PITCH
+            starts = [step * PITCH / 2 for step in range(13)] + [beyond]
+        pins_n = self.terminals(placed_n, "n")
+        for start in starts:
+            placed_p = self.pack(self.pmos, "p", 0.0, start=start)[0]
+            pins_p = self.terminals(placed_p, "p")
+            nets = {}
+            for net, x, *_ in pins_n + pins_p:
+                nets.setdefault(net, []).append(x)
+            for net in nets:
+                if net in global_nets:
+                    nets[net].append(column.rails[net])
+            stack_at = {}
+            for net in stack_nets:
+                stack_at[net] = self.stack_place(max(nets[net]) + PITCH)
+                nets[net].append(stack_at[net])
+            below = {net: set() for net in nets}
+            for net_n, x_n, *_ in pins_n:
+                for net_p, x_p, *_ in pins_p:
+                    if net_n != net_p and abs(x_n - x_p) < PITCH - 1e-6:
+                        below[net_p].add(net_n)
+            tracks = assign_tracks(nets, below)
+            if tracks is not None:
+                break
+        if tracks is None:
+            raise RuntimeError(f"{self.name}: the channel's constraints form a loop at every shift of the pmos row")
+        first = self.n_contact + CLEAR
+        self.tracks = {net: first + PITCH * index for net, index in tracks.items()}
+        last = max(self.tracks.values()) if self.tracks else first
+        p_line = last + CLEAR + GATE_RISE
+
+        # PMOS ROW
+        placed_p = [(item, db.DTrans(db.DVector(0, p_line)) * trans, macro)
+                    for item, trans, macro in placed_p]
+        pins_p = self.terminals(placed_p, "p")
+
+        for _, trans, macro in placed_n + placed_p:
+            column.top.insert(db.DCellInstArray(macro[0].cell_index(), trans))
+
+        # WELL
+        if placed_p:
+            implants = [trans * macro[3] for _, trans, macro in placed_p]
+            left = min(box.left for box in implants) - WELL_MARGIN
+            right = max(box.right for box in implants) + WELL_MARGIN
+            top = max(box.top for box in implants) + WELL_MARGIN
+            column.box(NWELL, left, p_line - WELL_MARGIN, right, top)
+
+        # SUPPLY RAILS
+        self.right = max([(trans * macro[3]).right + 0.3 for _, trans, macro in placed_n + placed_p] + [0.0])
+        rails = {}
+        if placed_n:
+            rails["n"] = ("VSS", self.base - 0.35 - RAIL, self.base - 0.35)
+        if placed_p:
+            p_top = p_line + max(macro[4] for _, _, macro in placed_p)
+            rails["p"] = ("VDD", p_top + 0.35, p_top + 0.35 + RAIL)
+        for row, (net, low, high) in rails.items():
+            x_rail = column.rails[net]
+            column.box(METAL[1], x_rail - 0.2, low, self.right, high)
+            middle = (low + high) / 2
+            column.square(METAL[1], x_rail, middle, 0.4)
+            column.via_stack(x_rail, middle, 1, 4)
+            column.square(METAL[4], x_rail, middle, 0.4)
+            span = column.rail_spans.setdefault(net, [middle, middle])
+            span[0], span[1] = min(span[0], middle), max(span[1], middle)
+        for row, net, strip in self.straps_of(placed_n, "n") + self.straps_of(placed_p, "p"):
+            low, high = rails[row][1:]
+            x = strip.center().x
+            if row == "n":
+                column.box(METAL[1], x - 0.1, low + 0.05, x + 0.1, strip.bottom + 0.05)
+            else:
+                column.box(METAL[1], x - 0.1, strip.top - 0.05, x + 0.1, high - 0.05)
+
+        # COLUMNS AND TRACKS
+        for net, x, y, row in pins_n + pins_p:
             track = self.tracks[net]
             column.square(VIA[1], x, y, CUT)
-            column.box(METAL[1], x - PAD / 2, y - 0.17, x + PAD / 2, y + 0.17)  # 0.29 um square is under M1's least area
-            column.box(METAL[2], x - LINE / 2, y - CUT / 2 - 0.05, x + LINE / 2, track + CUT / 2 + 0.05)
-            column.square(VIA[2], x, track, CUT)
-        self.stacks = {}
+            column.box(METAL[1], x - PAD / 2, y - 0.17, x + PAD / 2, y + 0.17)
+            low, high = sorted((y, track))
+            column.box(METAL[2], x - LINE / 2, low - CUT / 2 - 0.05, x + LINE / 2, high + CUT / 2 + 0.05)
+            # A pmos column close beside an nmos column of its own net shares that column's cut.
+            partner = [x_n for net_n, x_n, *_ in pins_n if row == "p" and net_n == net and abs(x_n - x) < PITCH - 1e-6]
+            if partner:
+                left, right = sorted((x, partner[0]))
+                column.box(METAL[2], left - LINE / 2, track - CUT / 2 - 0.05, right + LINE / 2, track + CUT / 2 + 0.05)
+            else:
+                column.square(VIA[2], x, track, CUT)
         for net, track in self.tracks.items():
-            xs = [x for name, x, *_ in self.pins if name == net]
+            xs = nets[net]
             if net in global_nets:
-                rail = column.rails[net]
-                column.square(VIA[3], rail, track, CUT)
-                xs.append(rail)
+                column.square(VIA[3], column.rails[net], track, CUT)
                 span = column.rail_spans.setdefault(net, [track, track])
                 span[0], span[1] = min(span[0], track), max(span[1], track)
-            if net in stack_nets:
-                stack = self.stack_place(max(xs) + PITCH)
-                column.via_stack(stack, track, 3, 5)
-                self.stacks[net] = (stack, track)
-                xs.append(stack)
-            left, right = min(xs) - CUT / 2 - 0.05, max(xs) + CUT / 2 + 0.05
-            if right - left < 0.7:
-                right = left + 0.7
+            if net in stack_at:
+                column.via_stack(stack_at[net], track, 3, 5)
+                self.stacks[net] = (stack_at[net], track)
+            left, right = track_span(xs)
             column.box(METAL[3], left, track - LINE / 2, right, track + LINE / 2)
-        self.top_y = max(self.tracks.values()) + LINE / 2
+        self.top_y = rails["p"][2] if "p" in rails else last + LINE / 2
+        self.right = max([self.right] + [track_span(xs)[1] for xs in nets.values()])
+        self.pins = pins_n + pins_p
+
+    def p_start(self, placed, axis):
+        """The start that centres a packed row on the axis."""
+        xs = [x for net, x, *_ in self.terminals(placed, "p", keep_all=True)]
+        middle = (min(xs) + max(xs)) / 2
+        return round((axis - middle) * 200) / 200
+
+    def terminals(self, placed, row, keep_all=False):
+        """[(net, x, y, row)] of the terminals that need a column."""
+        supply = "VSS" if row == "n" else "VDD"
+        found = []
+        for item, trans, (cell, terminals, strips, implant, top) in placed:
+            for key, point in terminals.items():
+                net = item["net"] if key == "t" else item[key]
+                if not keep_all and (key == "t" or (key in "sd" and net == supply)):
+                    continue
+                where = trans * db.DPoint(*point)
+                found.append((net, round(where.x, 3), round(where.y, 3), row))
+        return found
+
+    def straps_of(self, placed, row):
+        supply = "VSS" if row == "n" else "VDD"
+        found = []
+        for item, trans, (cell, terminals, strips, implant, top) in placed:
+            for key, strip in strips.items():
+                net = item["net"] if key == "t" else item[key]
+                if net == supply:
+                    found.append((row, net, trans * strip))
+        return found
 
     def stack_place(self, x):
         """A spot for a Metal4 landing clear of every Metal4 line."""
@@ -319,55 +446,78 @@ class Row:
         return x
 
 
+def track_span(xs):
+    left, right = min(xs) - CUT / 2 - 0.05, max(xs) + CUT / 2 + 0.05
+    return left, max(right, left + 0.7)
+
+
+def assign_tracks(nets, below):
+    """Left-edge channel routing: {net: track index} with every net in below[net] on a lower track, or None."""
+    spans = {net: track_span(xs) for net, xs in nets.items()}
+    order = sorted(nets, key=lambda net: spans[net][0])
+    done, tracks, index = set(), {}, 0
+    while len(done) < len(nets):
+        edge, placed_here = None, []
+        for net in order:
+            if net in done or not below[net] <= done:
+                continue
+            if edge is not None and spans[net][0] < edge + 0.25:
+                continue
+            placed_here.append(net)
+            edge = spans[net][1]
+        if not placed_here:
+            return None
+        for net in placed_here:
+            tracks[net] = index
+        done.update(placed_here)
+        index += 1
+    return tracks
+
+
 def build(out):
     library = read_subcircuits(["rf_half", "rf_cell", "rf_pre", "rf_wdrv", "rf_sa", "rf_xor"])
     column = Column()
 
-    # BLOCKS FROM THE FOOT UP
-    sense_devices = flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa.")
-    quad, sense_rest = sense_quad(sense_devices)
-    blocks = [
-        ("xor", flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor."), ()),
-        ("sa", quad + sense_rest, ()),
-        ("wdrv", flatten(library, "rf_wdrv", ["D", "F", "WDEN", "BL", "BLB", "VDD", "VSS"], "wdrv."), ()),
-    ]
-    blocks += [(f"cell{row}", flatten(library, "rf_cell", ["BL", "BLB", f"WL{row}", "VDD", "VSS"], f"cell{row}."), (f"WL{row}",))
-               for row in range(WORDS)]
-    blocks.append(("pre", flatten(library, "rf_pre", ["BL", "BLB", "PCH_B", "VDD"], "pre."), ()))
-
     # METAL4 LINES
     # BL and BLB come down symmetrically about the axis of the sense quad; the rest stand left of the rows.
-    shared = ["VSS", "VDD", "PCH_B", "WDEN", "D", "F", "SAE", "D1", "D0", "F1", "F0", "S_B", "R_B"]
+    shared = ["VSS", "VDD", "PCH_B", "WDEN", "D", "F", "SAE", "F1", "F0", "S_B", "R_B", "D1", "D0"]
     for index, net in enumerate(shared):
         column.rails[net] = -1.0 - 0.6 * index
 
-    base, rows = 0.0, []
-    for name, devices, stacks in blocks:
-        row = Row(column, name, devices, base)
-        rows.append((row, stacks))
+    # BLOCKS FROM THE FOOT UP
+    sense_n, sense_p = sense_rows(flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa."))
+    blocks = [("xor", *plain_rows(flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor.")), ()),
+              ("sa", sense_n, sense_p, ()),
+              ("wdrv", *plain_rows(flatten(library, "rf_wdrv", ["D", "F", "WDEN", "BL", "BLB", "VDD", "VSS"], "wdrv.")), ())]
+    blocks += [(f"cell{row}", *plain_rows(flatten(library, "rf_cell", ["BL", "BLB", f"WL{row}", "VDD", "VSS"], f"cell{row}.")),
+                (f"WL{row}",)) for row in range(WORDS)]
+    blocks.append(("pre", *plain_rows(flatten(library, "rf_pre", ["BL", "BLB", "PCH_B", "VDD"], "pre.")), ()))
+
+    base, done = 0.0, []
+    for name, nmos, pmos, stacks in blocks:
+        block = Block(column, name, nmos, pmos, base)
         if name == "sa":
-            fingers = [x for net, x, y, kind in row.pins if kind == "gate" and net in ("BL", "BLB")]
-            axis = (min(fingers) + max(fingers)) / 2
-            column.rails["BL"], column.rails["BLB"] = round(axis - 1.5, 3), round(axis + 1.5, 3)
-        row.route(set(column.rails), stacks)
-        base = row.top_y + 0.9
+            placed = block.place()
+            fingers = [x for net, x, *_ in block.terminals(placed, "n") if net in ("BL", "BLB")]
+            block.axis = round((min(fingers) + max(fingers)) / 2, 3)
+            column.rails["BL"], column.rails["BLB"] = block.axis - 1.5, block.axis + 1.5
+        block.draw(set(column.rails), stacks)
+        done.append(block)
+        base = block.top_y + BLOCK_GAP + 0.35 + RAIL
 
     # RAILS, WORD LINES AND LABELS
     left = min(column.rails.values()) - 0.6
-    right = max(row.right for row, _ in rows) + 1.0
-    right = max(right, max(stack for row, _ in rows for stack, _ in row.stacks.values()) + 0.6)
-    bottom = -0.6
+    right = max(block.right for block in done) + 0.6
+    bottom = -1.2
     for net, x in column.rails.items():
         low, high = column.rail_spans[net]
-        if net in ("VDD", "VSS"):
-            low, high = bottom, base
-        elif net in PORTS:
+        if net in PORTS:
             low = bottom
         column.box(METAL[4], x - RAIL / 2, low - 0.2, x + RAIL / 2, high + 0.2)
         if net in PORTS or net in PROBES:
             column.text(METAL[4], net, x, low)
-    for row, stacks in rows:
-        for net, (stack, track) in row.stacks.items():
+    for block in done:
+        for net, (stack, track) in block.stacks.items():
             column.box(METAL[5], left, track - RAIL / 2, right, track + RAIL / 2)
             column.text(METAL[5], net, left + 0.2, track)
             column.text(METAL[5], net, right - 0.2, track)
@@ -376,10 +526,10 @@ def build(out):
     size = column.top.dbbox()
     out.parent.mkdir(parents=True, exist_ok=True)
     column.layout.write(str(out))
-    cell_rows = [row for row, _ in rows if row.name == "cell0"][0]
-    cell_height = rows[4][0].base - rows[3][0].base
-    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell pitch {cell_height:.2f} um, "
-          f"cell row {cell_rows.right - min(cell_rows.left, 0):.2f} um wide")
+    cells = [block for block in done if block.name.startswith("cell")]
+    pitch = cells[1].base - cells[0].base
+    width = cells[0].right - min(net_x for _, net_x, *_ in cells[0].pins) + 0.5
+    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell pitch {pitch:.2f} um, cell row {width:.2f} um wide")
 
 
 if __name__ == "__main__":
