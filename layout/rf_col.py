@@ -140,18 +140,51 @@ def sense_rows(devices):
     right_n.sort(key=key["n"])
     left_p.sort(key=key["p"])
     right_p.sort(key=key["p"])
-    nmos = ([{"tap": "ptap1", "net": "VSS"}] + left_n + [latch["t"], tail_left, dict(dummy, name="dummy_a"), a[0], b[0],
+    nmos = (left_n + [latch["t"], tail_left, dict(dummy, name="dummy_a"), a[0], b[0],
             mirrored(b[1]), mirrored(a[1]), dict(dummy, name="dummy_b", mirror=True), mirrored(tail_right), mirrored(latch["c"])]
-            + right_n[::-1] + [{"tap": "ptap1", "net": "VSS"}])
+            + right_n[::-1])
     pmos = left_p + [{"tap": "ntap1", "net": "VDD"}] + right_p[::-1]
     if len(left_p) != len(right_p) or len(left_n) != len(right_n):
         raise ValueError("rf_sa: the two sides hold different devices")
     return nmos, pmos
 
 
-def plain_rows(devices):
+def xor_sides(devices):
+    """The XOR's devices split by the rail that drives them: D1's (with their series partners) left, D0's right.
+
+    Each side is ordered so that the devices on D1 or D0 stand nearest the sense amplifier's output stages."""
+    sides = {}
+    for device in devices:
+        if device["g"] in ("D1", "D0"):
+            sides[device["name"]] = device["g"]
+    for device in devices:
+        if device["name"] in sides:
+            continue
+        if device["kind"] == "n":
+            partners = [other for other in devices if other["kind"] == "n" and other["name"] in sides and other["s"] == device["d"]]
+            side = sides[partners[0]["name"]] if len(partners) == 1 else None
+        else:
+            side = {"F0": "D1", "F1": "D0"}.get(device["g"])
+        if side is None:
+            raise ValueError(f"rf_xor: {device['name']} belongs to neither rail")
+        sides[device["name"]] = side
+
+    def group(kind, rail, near_first):
+        found = [device for device in devices if device["kind"] == kind and sides[device["name"]] == rail]
+        return sorted(found, key=lambda device: (device["g"] == rail) != near_first)
+
+    left_n, right_n = group("n", "D1", False), group("n", "D0", True)
+    left_p, right_p = group("p", "D1", False), group("p", "D0", True)
+    if len(left_n) != len(right_n) or len(left_p) != len(right_p):
+        raise ValueError("rf_xor: the two rails drive different numbers of devices")
+    return left_n, [mirrored(device) for device in right_n], left_p, [mirrored(device) for device in right_p]
+
+
+def plain_rows(devices, order=None):
     """An nmos row with ties every eight devices, and a pmos row in the order of the nmos that share its gate."""
     nmos = [device for device in devices if device["kind"] == "n"]
+    if order:
+        nmos.sort(key=order)
     pmos = [device for device in devices if device["kind"] == "p"]
     row = []
     for index, device in enumerate(nmos):
@@ -290,9 +323,14 @@ class Block:
         return placed, (last_edge if last_edge is not None else start)
 
     def place(self):
-        column = self.column
         n_top = 0.0
         placed_n, _ = self.pack(self.nmos, "n", self.base)
+        if self.axis is not None and placed_n:
+            if self.name == "sa":
+                xs = [x for net, x, *_ in self.terminals(placed_n, "n") if net in ("BL", "BLB")]
+            else:
+                xs = [x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)]
+            placed_n, _ = self.pack(self.nmos, "n", self.base, start=round((self.axis - (min(xs) + max(xs)) / 2) * 200) / 200)
         if placed_n:
             n_top = max(macro[4] for _, _, macro in placed_n)
         self.placed_n = placed_n
@@ -305,12 +343,11 @@ class Block:
 
         # Trial pmos row, to learn its terminals' x; its height is set by the channel below it.
         placed_p = self.pack(self.pmos, "p", 0.0)[0]
-        if self.axis is not None and placed_p:
-            starts = [self.p_start(placed_p, self.axis)]
-        else:
-            # Shift the pmos row until no two nets must each lie below the other, or clear of the nmos row.
-            beyond = max([x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)] + [0.0]) + 2 * PITCH
-            starts = [step * PITCH / 2 for step in range(13)] + [beyond]
+        # Shift the pmos row until no two nets must each lie below the other, or clear of the nmos row.
+        # The sense amplifier's rows stay centred on one axis.
+        centre = self.p_start(placed_p, self.axis) if self.axis is not None and placed_p else 0.0
+        beyond = max([x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)] + [0.0]) + 2 * PITCH
+        starts = [centre] if self.name == "sa" else [centre + sign * step * PITCH / 2 for step in range(13) for sign in (1, -1)] + [beyond]
         pins_n = self.terminals(placed_n, "n")
         for start in starts:
             placed_p = self.pack(self.pmos, "p", 0.0, start=start)[0]
@@ -478,29 +515,42 @@ def build(out):
     library = read_subcircuits(["rf_half", "rf_cell", "rf_pre", "rf_wdrv", "rf_sa", "rf_xor"])
     column = Column()
 
-    # METAL4 LINES
-    # BL and BLB come down symmetrically about the axis of the sense quad; the rest stand left of the rows.
-    shared = ["VSS", "VDD", "PCH_B", "WDEN", "D", "F", "SAE", "F1", "F0", "S_B", "R_B", "D1", "D0"]
-    for index, net in enumerate(shared):
-        column.rails[net] = -1.0 - 0.6 * index
-
     # BLOCKS FROM THE FOOT UP
     sense_n, sense_p = sense_rows(flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa."))
-    blocks = [("xor", *plain_rows(flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor.")), ()),
-              ("sa", sense_n, sense_p, ()),
+    xor_left_n, xor_right_n, xor_left_p, xor_right_p = xor_sides(
+        flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor."))
+    tie = {"tap": "ptap1", "net": "VSS"}
+    sense_n = [tie] + xor_left_n + sense_n + xor_right_n + [tie]
+    sense_p = xor_left_p + sense_p + xor_right_p
+    blocks = [("sa", sense_n, sense_p, ()),
               ("wdrv", *plain_rows(flatten(library, "rf_wdrv", ["D", "F", "WDEN", "BL", "BLB", "VDD", "VSS"], "wdrv.")), ())]
     blocks += [(f"cell{row}", *plain_rows(flatten(library, "rf_cell", ["BL", "BLB", f"WL{row}", "VDD", "VSS"], f"cell{row}.")),
                 (f"WL{row}",)) for row in range(WORDS)]
     blocks.append(("pre", *plain_rows(flatten(library, "rf_pre", ["BL", "BLB", "PCH_B", "VDD"], "pre.")), ()))
 
+    # METAL4 LINES
+    # BL and BLB run over the cells' access devices, and the sense quad, the write driver and the
+    # precharge are centred between them, so BL and BLB reach the quad by mirrored routes. The other
+    # lines stand left of every row.
+    cell = Block(column, "cell", *blocks[2][1:3], 0.0)
+    access = {net: [x for name, x, *_ in cell.terminals(cell.place(), "n") if name == net] for net in ("BL", "BLB")}
+    axis = round((sum(access["BL"]) / len(access["BL"]) + sum(access["BLB"]) / len(access["BLB"])) / 4, 2) * 2
+    half = max(0.6, round(abs(sum(access["BLB"]) / len(access["BLB"]) - axis) * 2) / 2)
+    column.rails["BL"], column.rails["BLB"] = axis - half, axis + half
+    lowest = 0.0
+    for name, nmos, pmos, stacks in blocks:
+        if name in ("sa", "wdrv", "pre"):
+            trial = Block(column, name, nmos, pmos, 0.0, axis)
+            placed = trial.place()
+            xs = [x for _, x, *_ in trial.terminals(placed, "n", keep_all=True)] or [axis]
+            lowest = min(lowest, min(xs) - 3.5)  # room for a shifted pmos row
+    shared = ["VSS", "VDD", "PCH_B", "WDEN", "D", "F", "SAE", "F1", "F0", "S_B", "R_B"]
+    for index, net in enumerate(shared):
+        column.rails[net] = round(lowest - 1.0 - 0.6 * index, 2)
+
     base, done = 0.0, []
     for name, nmos, pmos, stacks in blocks:
-        block = Block(column, name, nmos, pmos, base)
-        if name == "sa":
-            placed = block.place()
-            fingers = [x for net, x, *_ in block.terminals(placed, "n") if net in ("BL", "BLB")]
-            block.axis = round((min(fingers) + max(fingers)) / 2, 3)
-            column.rails["BL"], column.rails["BLB"] = block.axis - 1.5, block.axis + 1.5
+        block = Block(column, name, nmos, pmos, base, axis if name in ("sa", "wdrv", "pre") else None)
         block.draw(set(column.rails), stacks)
         done.append(block)
         base = block.top_y + BLOCK_GAP + 0.35 + RAIL
