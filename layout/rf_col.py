@@ -149,37 +149,6 @@ def sense_rows(devices):
     return nmos, pmos
 
 
-def xor_sides(devices):
-    """The XOR's devices split by the rail that drives them: D1's (with their series partners) left, D0's right.
-
-    Each side is ordered so that the devices on D1 or D0 stand nearest the sense amplifier's output stages."""
-    sides = {}
-    for device in devices:
-        if device["g"] in ("D1", "D0"):
-            sides[device["name"]] = device["g"]
-    for device in devices:
-        if device["name"] in sides:
-            continue
-        if device["kind"] == "n":
-            partners = [other for other in devices if other["kind"] == "n" and other["name"] in sides and other["s"] == device["d"]]
-            side = sides[partners[0]["name"]] if len(partners) == 1 else None
-        else:
-            side = {"F0": "D1", "F1": "D0"}.get(device["g"])
-        if side is None:
-            raise ValueError(f"rf_xor: {device['name']} belongs to neither rail")
-        sides[device["name"]] = side
-
-    def group(kind, rail, near_first):
-        found = [device for device in devices if device["kind"] == kind and sides[device["name"]] == rail]
-        return sorted(found, key=lambda device: (device["g"] == rail) != near_first)
-
-    left_n, right_n = group("n", "D1", False), group("n", "D0", True)
-    left_p, right_p = group("p", "D1", False), group("p", "D0", True)
-    if len(left_n) != len(right_n) or len(left_p) != len(right_p):
-        raise ValueError("rf_xor: the two rails drive different numbers of devices")
-    return left_n, [mirrored(device) for device in right_n], left_p, [mirrored(device) for device in right_p]
-
-
 def plain_rows(devices, order=None):
     """An nmos row with ties every eight devices, and a pmos row in the order of the nmos that share its gate."""
     nmos = [device for device in devices if device["kind"] == "n"]
@@ -517,12 +486,12 @@ def build(out):
 
     # BLOCKS FROM THE FOOT UP
     sense_n, sense_p = sense_rows(flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa."))
-    xor_left_n, xor_right_n, xor_left_p, xor_right_p = xor_sides(
-        flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor."))
     tie = {"tap": "ptap1", "net": "VSS"}
-    sense_n = [tie] + xor_left_n + sense_n + xor_right_n + [tie]
-    sense_p = xor_left_p + sense_p + xor_right_p
-    blocks = [("sa", sense_n, sense_p, ()),
+    sense_n = [tie] + sense_n + [tie]
+    sides = {"D1": 0, "D0": 2}
+    blocks = [("xor", *plain_rows(flatten(library, "rf_xor", ["D1", "D0", "F1", "F0", "S_B", "R_B", "VDD", "VSS"], "xor."),
+                                  order=lambda device: sides.get(device["g"], 1)), ()),
+              ("sa", sense_n, sense_p, ()),
               ("wdrv", *plain_rows(flatten(library, "rf_wdrv", ["D", "F", "WDEN", "BL", "BLB", "VDD", "VSS"], "wdrv.")), ())]
     blocks += [(f"cell{row}", *plain_rows(flatten(library, "rf_cell", ["BL", "BLB", f"WL{row}", "VDD", "VSS"], f"cell{row}.")),
                 (f"WL{row}",)) for row in range(WORDS)]
@@ -532,14 +501,14 @@ def build(out):
     # BL and BLB run over the cells' access devices, and the sense quad, the write driver and the
     # precharge are centred between them, so BL and BLB reach the quad by mirrored routes. The other
     # lines stand left of every row.
-    cell = Block(column, "cell", *blocks[2][1:3], 0.0)
+    cell = Block(column, "cell", *blocks[3][1:3], 0.0)
     access = {net: [x for name, x, *_ in cell.terminals(cell.place(), "n") if name == net] for net in ("BL", "BLB")}
     axis = round((sum(access["BL"]) / len(access["BL"]) + sum(access["BLB"]) / len(access["BLB"])) / 4, 2) * 2
     half = max(0.6, round(abs(sum(access["BLB"]) / len(access["BLB"]) - axis) * 2) / 2)
     column.rails["BL"], column.rails["BLB"] = axis - half, axis + half
     lowest = 0.0
     for name, nmos, pmos, stacks in blocks:
-        if name in ("sa", "wdrv", "pre"):
+        if name in ("xor", "sa", "wdrv", "pre"):
             trial = Block(column, name, nmos, pmos, 0.0, axis)
             placed = trial.place()
             xs = [x for _, x, *_ in trial.terminals(placed, "n", keep_all=True)] or [axis]
@@ -548,9 +517,16 @@ def build(out):
     for index, net in enumerate(shared):
         column.rails[net] = round(lowest - 1.0 - 0.6 * index, 2)
 
+    # D1 and D0 drop from the sense amplifier's output stages straight to the XOR below.
+    sense = Block(column, "sa", sense_n, sense_p, 0.0, axis)
+    outputs = sense.terminals(sense.place(), "n")
+    for net in ("D1", "D0"):
+        xs = [x for name, x, *_ in outputs if name == net]
+        column.rails[net] = round(sum(xs) / len(xs) * 2) / 2 + 0.25
+
     base, done = 0.0, []
     for name, nmos, pmos, stacks in blocks:
-        block = Block(column, name, nmos, pmos, base, axis if name in ("sa", "wdrv", "pre") else None)
+        block = Block(column, name, nmos, pmos, base, axis if name in ("xor", "sa", "wdrv", "pre") else None)
         block.draw(set(column.rails), stacks)
         done.append(block)
         base = block.top_y + BLOCK_GAP + 0.35 + RAIL
