@@ -11,7 +11,7 @@ BUILD = build
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault
+.PHONY: all clean netlists benches test rules check saglitch energy-split func-ss-fast dr3-fault
 
 all: $(BUILD)/rf_ctrl.spice $(BUILD)/gds/rf_col.gds
 
@@ -43,8 +43,13 @@ benches:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The project's own measure of LU.b and the wide-metal spaces on the drawn column.
+rules: $(BUILD)/gds/rf_col.gds
+	$(PYTHON) scripts/rule_check.py $<
+
 # The sign-off of every configuration, with the open items printed first.
 check: test
+	$(MAKE) --no-print-directory rules
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep .
 	@status=0; for config in signoff/*.toml; do \
