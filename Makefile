@@ -11,7 +11,7 @@ BUILD = build
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test rules check saglitch energy-split func-ss-fast dr3-fault
+.PHONY: all clean netlists benches test rules plot check saglitch energy-split func-ss-fast dr3-fault
 
 all: $(BUILD)/rf_ctrl.spice $(BUILD)/gds/rf_col.gds
 
@@ -32,6 +32,10 @@ $(BUILD)/sg13g2_stdcell.v: scripts/kit_cells.py $(CELL_SPICE) $(LIBERTY)
 $(BUILD)/rf_ctrl.spice: rtl/rf_ctrl.sv scripts/rf_ctrl.tcl $(BUILD)/sg13g2_stdcell.v
 	LIBERTY=$(LIBERTY) CELL_STUBS=$(BUILD)/sg13g2_stdcell.v NETLIST=$@ \
 		$(YOSYS) -q -l $(BUILD)/rf_ctrl.log -c scripts/rf_ctrl.tcl
+
+# The picture of the column for the datasheet, committed as doc/rf_col.png.
+plot: $(BUILD)/gds/rf_col.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_col.py -rd gds=$< -rd png=doc/rf_col.png
 
 # GENERATED NETLISTS AND BENCHES
 netlists:
