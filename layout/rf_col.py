@@ -23,18 +23,20 @@ VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
 TEXT_DATATYPE = 25
 
 # GRID in um
-PITCH = 0.5           # metal columns and tracks
+PITCH = 0.45          # Metal2 columns
+TRACK_PITCH = 0.5     # Metal3 tracks, so that columns from both rows that end on neighbouring tracks stay apart
 LINE = 0.24           # Metal2 columns and Metal3 tracks, below the wide-metal width
 RAIL = 0.3            # Metal1 supply rails, Metal4 lines and Metal5 word lines
 CUT = 0.19            # every via from Via1 to Via4
 PAD = 0.29            # Metal1 around a via, 0.05 on every side
+LANDING = 0.21        # Metal1 under a terminal's via, 0.01 across and 0.075 along the strip
 GATE_PAD = 0.30       # poly around a gate contact
 GATE_CUT = 0.16
-GATE_RISE = 0.40      # active edge to gate contact centre
-CLEAR = 0.60          # gate contact centre to the nearest track
+GATE_RISE = 0.33      # active edge to gate contact centre
+CLEAR = 0.35          # gate contact centre to the nearest track
 GAP = 0.5             # clear space between the implant boxes of neighbours
 WELL_MARGIN = 0.31
-BLOCK_GAP = 0.95      # supply rail to supply rail between blocks
+BLOCK_GAP = 0.3       # supply rail to supply rail between blocks
 
 
 # NETLISTS
@@ -270,17 +272,28 @@ class Block:
 
     def pack(self, items, row, y_line, start=0.0):
         """Places items left to right; returns [(item, trans, macro)] and the right edge of the last implant."""
-        placed, x, last_edge = [], start, None
+        placed, x, last_edge, last_metal = [], start, None, None
         for item in items:
+            if "spacer" in item:
+                x += item["spacer"]
+                last_edge = None if last_edge is None else last_edge + item["spacer"]
+                last_metal = None if last_metal is None else last_metal + item["spacer"]
+                continue
             cell, terminals, strips, implant, top = self.column.macro(item)
             flip = item.get("mirror", False)
             xs = sorted(point[0] for point in terminals.values())
             first = -xs[-1] if flip else xs[0]
+            metal = cell.dbbox_per_layer(self.column.layer(METAL[1]))
+            metal = db.DBox(min(metal.left, xs[0] - LANDING / 2), metal.bottom, max(metal.right, xs[-1] + LANDING / 2), metal.top)
             left_extent = -implant.right if flip else implant.left
             right_extent = -implant.left if flip else implant.right
+            metal_left = -metal.right if flip else metal.left
+            metal_right = -metal.left if flip else metal.right
             dx = x - first
             if last_edge is not None and dx + left_extent < last_edge + GAP:
                 dx = last_edge + GAP - left_extent
+            if last_metal is not None and dx + metal_left < last_metal + 0.2:
+                dx = last_metal + 0.2 - metal_left
             dx = math.ceil(dx * 200 - 1e-6) / 200
             if row == "n":
                 trans = db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, db.DVector(dx, y_line))
@@ -288,6 +301,7 @@ class Block:
                 trans = db.DTrans(db.DTrans.R180 if flip else db.DTrans.M0, db.DVector(dx, y_line + top))
             placed.append((item, trans, (cell, terminals, strips, implant, top)))
             last_edge = dx + right_extent
+            last_metal = dx + metal_right
             x = dx + (-xs[0] if flip else xs[-1]) + PITCH
         return placed, (last_edge if last_edge is not None else start)
 
@@ -311,15 +325,23 @@ class Block:
         placed_n = self.place()
 
         # Trial pmos row, to learn its terminals' x; its height is set by the channel below it.
-        placed_p = self.pack(self.pmos, "p", 0.0)[0]
         # Shift the pmos row until no two nets must each lie below the other, or clear of the nmos row.
-        # The sense amplifier's rows stay centred on one axis.
-        centre = self.p_start(placed_p, self.axis) if self.axis is not None and placed_p else 0.0
+        # The sense amplifier's pmos row stays mirrored about the axis and opens at its middle instead.
         beyond = max([x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)] + [0.0]) + 2 * PITCH
-        starts = [centre] if self.name == "sa" else [centre + sign * step * PITCH / 2 for step in range(13) for sign in (1, -1)] + [beyond]
+        variants = []
+        if self.name == "sa":
+            middle = len(self.pmos) // 2
+            for step in range(16):
+                spacer = {"spacer": step * PITCH / 4}
+                row = self.pmos[:middle] + [spacer, self.pmos[middle], spacer] + self.pmos[middle + 1:]
+                variants.append((row, self.p_start(self.pack(row, "p", 0.0)[0], self.axis)))
+        else:
+            centre = self.p_start(self.pack(self.pmos, "p", 0.0)[0], self.axis) if self.axis is not None and self.pmos else 0.0
+            variants = [(self.pmos, centre + sign * step * PITCH / 2) for step in range(13) for sign in (1, -1)]
+            variants.append((self.pmos, beyond))
         pins_n = self.terminals(placed_n, "n")
-        for start in starts:
-            placed_p = self.pack(self.pmos, "p", 0.0, start=start)[0]
+        for row, start in variants:
+            placed_p = self.pack(row, "p", 0.0, start=start)[0]
             pins_p = self.terminals(placed_p, "p")
             nets = {}
             for net, x, *_ in pins_n + pins_p:
@@ -342,7 +364,7 @@ class Block:
         if tracks is None:
             raise RuntimeError(f"{self.name}: the channel's constraints form a loop at every shift of the pmos row")
         first = self.n_contact + CLEAR
-        self.tracks = {net: first + PITCH * index for net, index in tracks.items()}
+        self.tracks = {net: first + TRACK_PITCH * index for net, index in tracks.items()}
         last = max(self.tracks.values()) if self.tracks else first
         p_line = last + CLEAR + GATE_RISE
 
@@ -391,7 +413,11 @@ class Block:
         for net, x, y, row in pins_n + pins_p:
             track = self.tracks[net]
             column.square(VIA[1], x, y, CUT)
-            column.box(METAL[1], x - PAD / 2, y - 0.17, x + PAD / 2, y + 0.17)
+            # The landing reaches away from the gate jog, far enough for Metal1's least area.
+            if row == "n":
+                column.box(METAL[1], x - LANDING / 2, y - 0.27, x + LANDING / 2, y + 0.17)
+            else:
+                column.box(METAL[1], x - LANDING / 2, y - 0.17, x + LANDING / 2, y + 0.27)
             low, high = sorted((y, track))
             column.box(METAL[2], x - LINE / 2, low - CUT / 2 - 0.05, x + LINE / 2, high + CUT / 2 + 0.05)
             # A pmos column close beside an nmos column of its own net shares that column's cut.
@@ -534,11 +560,9 @@ def build(out):
     # RAILS, WORD LINES AND LABELS
     left = min(column.rails.values()) - 0.6
     right = max(block.right for block in done) + 0.6
-    bottom = -1.2
     for net, x in column.rails.items():
         low, high = column.rail_spans[net]
-        if net in PORTS:
-            low = bottom
+        high = max(high, low + 0.2)
         column.box(METAL[4], x - RAIL / 2, low - 0.2, x + RAIL / 2, high + 0.2)
         if net in PORTS or net in PROBES:
             column.text(METAL[4], net, x, low)
