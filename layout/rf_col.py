@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORDS = 16
 PORTS = [f"WL{row}" for row in range(WORDS)] + ["PCH_B", "SAE", "WDEN", "D", "F", "F1", "F0", "S_B", "R_B", "VDD", "VSS"]
 PROBES = ["BL", "BLB", "D1", "D0"]
+STUB_PORTS = ["PCH_B", "SAE", "WDEN", "D", "F", "F1", "F0", "S_B", "R_B"]  # labelled on a landing over their block
 
 # LAYERS (number, datatype)
 ACTIV, PSD, GATPOLY, CONT, NWELL = (1, 0), (14, 0), (5, 0), (6, 0), (31, 0)
@@ -427,8 +428,15 @@ class Block:
                 column.box(METAL[2], left - LINE / 2, track - CUT / 2 - 0.05, right + LINE / 2, track + CUT / 2 + 0.05)
             else:
                 column.square(VIA[2], x, track, CUT)
+        self.ports = {}
+        for net in sorted(set(self.tracks) & set(STUB_PORTS) - set(global_nets)):
+            self.ports[net] = self.port_place(net, sorted(nets[net]), self.tracks[net])
         for net, track in self.tracks.items():
             xs = nets[net]
+            if net in self.ports:
+                column.square(VIA[3], self.ports[net], track, CUT)
+                column.square(METAL[4], self.ports[net], track, 0.4)
+                column.text(METAL[4], net, self.ports[net], track)
             if net in global_nets:
                 column.square(VIA[3], column.rails[net], track, CUT)
                 span = column.rail_spans.setdefault(net, [track, track])
@@ -441,6 +449,20 @@ class Block:
         self.top_y = rails["p"][2] if "p" in rails else last + LINE / 2
         self.right = max([self.right] + [track_span(xs)[1] for xs in nets.values()])
         self.pins = pins_n + pins_p
+
+    def port_place(self, net, xs, track):
+        """A Metal4 landing for a port near the middle of its pins, clear of the lines and other landings."""
+        middle = xs[len(xs) // 2]
+        for step in range(40):
+            x = round(middle + (step + 1) // 2 * PITCH * (1 if step % 2 else -1), 3)
+            if x < xs[0] or x > xs[-1]:
+                continue
+            lines = all(abs(x - rail) >= 0.65 for rail in self.column.rails.values())
+            landings = all(abs(x - other) >= 0.65 or abs(track - self.tracks[name]) >= 0.65 for name, other in self.ports.items())
+            stacks = all(abs(x - other) >= 0.65 for other, _ in self.stacks.values())
+            if lines and landings and stacks:
+                return x
+        raise RuntimeError(f"{self.name}: no room on Metal4 for the port {net}")
 
     def p_start(self, placed, axis):
         """The start that centres a packed row on the axis."""
@@ -525,8 +547,8 @@ def build(out):
 
     # METAL4 LINES
     # BL and BLB run over the cells' access devices, and the sense quad, the write driver and the
-    # precharge are centred between them, so BL and BLB reach the quad by mirrored routes. The other
-    # lines stand left of every row.
+    # precharge are centred between them, so BL and BLB reach the quad by mirrored routes. VDD and
+    # VSS stand left of every row, and the other ports land on Metal4 over their own block.
     cell = Block(column, "cell", *blocks[3][1:3], 0.0)
     access = {net: [x for name, x, *_ in cell.terminals(cell.place(), "n") if name == net] for net in ("BL", "BLB")}
     axis = round((sum(access["BL"]) / len(access["BL"]) + sum(access["BLB"]) / len(access["BLB"])) / 4, 2) * 2
@@ -539,7 +561,7 @@ def build(out):
             placed = trial.place()
             xs = [x for _, x, *_ in trial.terminals(placed, "n", keep_all=True)] or [axis]
             lowest = min(lowest, min(xs) - 3.5)  # room for a shifted pmos row
-    shared = ["VSS", "VDD", "PCH_B", "WDEN", "D", "F", "SAE", "F1", "F0", "S_B", "R_B"]
+    shared = ["VSS", "VDD"]
     for index, net in enumerate(shared):
         column.rails[net] = round(lowest - 1.0 - 0.6 * index, 2)
 
