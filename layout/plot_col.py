@@ -1,7 +1,4 @@
-"""Writes a PNG of rf_col with the kit's layer colours.
-
-Run as `klayout -zz -r layout/plot_col.py -rd gds=build/gds/rf_col.gds -rd png=doc/rf_col.png`.
-"""
+"""Writes a PNG of rf_col in the kit's layer colours."""
 
 import os
 

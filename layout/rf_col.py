@@ -1,8 +1,4 @@
-"""Draws rf_col, the critical column of rf16x16, from the kit's device PCells.
-
-Run as `klayout -zz -r layout/rf_col.py -rd out=build/gds/rf_col.gds` with KLAYOUT_PATH set to the kit's
-KLayout folder, so that the SG13_dev library is loaded.
-"""
+"""Draws rf_col, the critical column of rf16x16, from the kit's device PCells."""
 
 import math
 import pathlib
@@ -138,11 +134,13 @@ def sense_rows(devices):
     finger = a[0]
     dummy = {"kind": "n", "w": finger["w"], "l": finger["l"], "d": "VSS", "g": "VSS", "s": "VSS"}
     tail_left, tail_right = halves(tail)
-    key = {"n": lambda d: {"D1": 0, "D0": 0}.get(d["d"], 1), "p": lambda d: ({"D1": 0, "D0": 0}.get(d["d"], 1), d["g"] != "SAE")}
-    left_n.sort(key=key["n"])
-    right_n.sort(key=key["n"])
-    left_p.sort(key=key["p"])
-    right_p.sort(key=key["p"])
+
+    # Output stages stand outermost, then the reset devices, then the latch pmos.
+    def outward(device):
+        return device["d"] not in ("D1", "D0"), device["g"] != "SAE"
+
+    for side in (left_n, right_n, left_p, right_p):
+        side.sort(key=outward)
     nmos = (left_n + [latch["t"], tail_left, dict(dummy, name="dummy_a"), a[0], b[0],
             mirrored(b[1]), mirrored(a[1]), dict(dummy, name="dummy_b", mirror=True), mirrored(tail_right), mirrored(latch["c"])]
             + right_n[::-1])
@@ -266,7 +264,6 @@ class Block:
         self.column, self.name, self.base = column, name, base
         self.nmos, self.pmos, self.axis = nmos, pmos, axis
         self.pins = []      # (net, x, y, row)
-        self.straps = []    # (row, strip box in global coordinates)
         self.stacks = {}
 
     # PLACEMENT
@@ -317,7 +314,6 @@ class Block:
             placed_n, _ = self.pack(self.nmos, "n", self.base, start=round((self.axis - (min(xs) + max(xs)) / 2) * 200) / 200)
         if placed_n:
             n_top = max(macro[4] for _, _, macro in placed_n)
-        self.placed_n = placed_n
         self.n_contact = self.base + n_top + GATE_RISE if placed_n else self.base - CLEAR
         return placed_n
 
@@ -325,7 +321,7 @@ class Block:
         column = self.column
         placed_n = self.place()
 
-        # Trial pmos row, to learn its terminals' x; its height is set by the channel below it.
+        # The pmos row is first packed at height 0 and lifted over the channel once its tracks are known.
         # Shift the pmos row until no two nets must each lie below the other, or clear of the nmos row.
         # The sense amplifier's pmos row stays mirrored about the axis and opens at its middle instead.
         beyond = max([x for _, x, *_ in self.terminals(placed_n, "n", keep_all=True)] + [0.0]) + 2 * PITCH
@@ -430,7 +426,7 @@ class Block:
                 column.square(VIA[2], x, track, CUT)
         self.ports = {}
         for net in sorted(set(self.tracks) & set(STUB_PORTS) - set(global_nets)):
-            self.ports[net] = self.port_place(net, sorted(nets[net]), self.tracks[net])
+            self.ports[net] = self.port_place(net, sorted(nets[net]), self.tracks[net], stack_at)
         for net, track in self.tracks.items():
             xs = nets[net]
             if net in self.ports:
@@ -450,7 +446,7 @@ class Block:
         self.right = max([self.right] + [track_span(xs)[1] for xs in nets.values()])
         self.pins = pins_n + pins_p
 
-    def port_place(self, net, xs, track):
+    def port_place(self, net, xs, track, stack_at):
         """A Metal4 landing for a port near the middle of its pins, clear of the lines and other landings."""
         middle = xs[len(xs) // 2]
         for step in range(40):
@@ -459,7 +455,7 @@ class Block:
                 continue
             lines = all(abs(x - rail) >= 0.65 for rail in self.column.rails.values())
             landings = all(abs(x - other) >= 0.65 or abs(track - self.tracks[name]) >= 0.65 for name, other in self.ports.items())
-            stacks = all(abs(x - other) >= 0.65 for other, _ in self.stacks.values())
+            stacks = all(abs(x - other) >= 0.65 for other in stack_at.values())
             if lines and landings and stacks:
                 return x
         raise RuntimeError(f"{self.name}: no room on Metal4 for the port {net}")
