@@ -147,7 +147,9 @@ def sense_rows(devices):
     pmos = left_p + [{"tap": "ntap1", "net": "VDD"}] + right_p[::-1]
     if len(left_p) != len(right_p) or len(left_n) != len(right_n):
         raise ValueError("rf_sa: the two sides hold different devices")
-    return nmos, pmos
+    # The latch nodes take tracks with SAE between them, to keep their coupling low.
+    order = [tail_net, "BL", "BLB", a[0]["d"], b[0]["d"], true_node, "SAE", comp_node, "D1", "D0"]
+    return nmos, pmos, order
 
 
 def plain_rows(devices, order=None):
@@ -260,9 +262,9 @@ class Block:
     Every terminal that is not strapped to its row's supply rail has a Metal2 column of its own within the
     row, from the terminal to its net's track. A global net's track reaches its Metal4 line."""
 
-    def __init__(self, column, name, nmos, pmos, base, axis=None):
+    def __init__(self, column, name, nmos, pmos, base, axis=None, order=()):
         self.column, self.name, self.base = column, name, base
-        self.nmos, self.pmos, self.axis = nmos, pmos, axis
+        self.nmos, self.pmos, self.axis, self.order = nmos, pmos, axis, order
         self.pins = []      # (net, x, y, row)
         self.stacks = {}
 
@@ -355,7 +357,13 @@ class Block:
                 for net_p, x_p, *_ in pins_p:
                     if net_n != net_p and abs(x_n - x_p) < PITCH - 1e-6:
                         below[net_p].add(net_n)
-            tracks = assign_tracks(nets, below)
+            lean = {net: 0.0 for net in nets}
+            for net, *_ in pins_n:
+                lean[net] -= 1.0
+            for net, *_ in pins_p:
+                lean[net] += 1.0
+            tracks = assign_tracks(nets, below, {net: value / max(1, len(nets[net])) for net, value in lean.items()},
+                                   {net: index for index, net in enumerate(self.order)})
             if tracks is not None:
                 break
         if tracks is None:
@@ -405,6 +413,15 @@ class Block:
                 column.box(METAL[1], x - 0.1, low + 0.05, x + 0.1, strip.bottom + 0.05)
             else:
                 column.box(METAL[1], x - 0.1, strip.top - 0.05, x + 0.1, high - 0.05)
+
+        # A gate on its row's supply (a dummy's) is tied down to its strapped drain.
+        for row, placed in (("n", placed_n), ("p", placed_p)):
+            supply = "VSS" if row == "n" else "VDD"
+            for item, trans, (cell, terminals, strips, implant, top) in placed:
+                if item.get("g") == supply and item.get("d") == supply:
+                    drain = strips["d"]
+                    column.top.shapes(column.layer(METAL[1])).insert(
+                        trans * db.DBox(drain.left, top - 0.05, drain.right, top + GATE_RISE))
 
         # COLUMNS AND TRACKS
         for net, x, y, row in pins_n + pins_p:
@@ -473,7 +490,8 @@ class Block:
         for item, trans, (cell, terminals, strips, implant, top) in placed:
             for key, point in terminals.items():
                 net = item["net"] if key == "t" else item[key]
-                if not keep_all and (key == "t" or (key in "sd" and net == supply)):
+                tied = key == "g" and net == supply and item.get("d") == supply
+                if not keep_all and (key == "t" or tied or (key in "sd" and net == supply)):
                     continue
                 where = trans * db.DPoint(*point)
                 found.append((net, round(where.x, 3), round(where.y, 3), row))
@@ -501,26 +519,27 @@ def track_span(xs):
     return left, max(right, left + 0.7)
 
 
-def assign_tracks(nets, below):
-    """Left-edge channel routing: {net: track index} with every net in below[net] on a lower track, or None."""
+def assign_tracks(nets, below, lean, rank={}):
+    """Channel routing: {net: track index} with every net in below[net] on a lower track, or None.
+
+    Nets are taken in an order that respects those constraints and favours nets whose terminals lie mostly
+    in the nmos row (low lean), and each goes on the lowest track where it fits."""
     spans = {net: track_span(xs) for net, xs in nets.items()}
-    order = sorted(nets, key=lambda net: spans[net][0])
-    done, tracks, index = set(), {}, 0
-    while len(done) < len(nets):
-        edge, placed_here = None, []
-        for net in order:
-            if net in done or not below[net] <= done:
-                continue
-            if edge is not None and spans[net][0] < edge + 0.25:
-                continue
-            placed_here.append(net)
-            edge = spans[net][1]
-        if not placed_here:
+    order, waiting = [], set(nets)
+    while waiting:
+        ready = [net for net in waiting if not below[net] & waiting]
+        if not ready:
             return None
-        for net in placed_here:
-            tracks[net] = index
-        done.update(placed_here)
-        index += 1
+        net = min(ready, key=lambda net: (rank.get(net, len(rank)), spans[net][0], net))
+        order.append(net)
+        waiting.remove(net)
+    tracks, used = {}, {}
+    for net in order:
+        index = max([tracks[other] + 1 for other in below[net]] + [0])
+        while any(spans[net][0] < spans[other][1] + 0.25 and spans[other][0] < spans[net][1] + 0.25 for other in used.get(index, [])):
+            index += 1
+        tracks[net] = index
+        used.setdefault(index, []).append(net)
     return tracks
 
 
@@ -529,7 +548,7 @@ def build(out):
     column = Column()
 
     # BLOCKS FROM THE FOOT UP
-    sense_n, sense_p = sense_rows(flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa."))
+    sense_n, sense_p, sense_order = sense_rows(flatten(library, "rf_sa", ["BL", "BLB", "SAE", "D1", "D0", "VDD", "VSS"], "sa."))
     tie = {"tap": "ptap1", "net": "VSS"}
     sense_n = [tie] + sense_n + [tie]
     sides = {"D1": 0, "D0": 2}
@@ -570,7 +589,8 @@ def build(out):
 
     base, done = 0.0, []
     for name, nmos, pmos, stacks in blocks:
-        block = Block(column, name, nmos, pmos, base, axis if name in ("xor", "sa", "wdrv", "pre") else None)
+        block = Block(column, name, nmos, pmos, base, axis if name in ("xor", "sa", "wdrv", "pre") else None,
+                      sense_order if name == "sa" else ())
         block.draw(set(column.rails), stacks)
         done.append(block)
         base = block.top_y + BLOCK_GAP + 0.35 + RAIL
