@@ -460,6 +460,8 @@ class Block:
             left, right = track_span(xs)
             column.box(METAL[3], left, track - LINE / 2, right, track + LINE / 2)
         self.top_y = rails["p"][2] if "p" in rails else last + LINE / 2
+        self.left = min([(trans * macro[3]).left - WELL_MARGIN for _, trans, macro in placed_n + placed_p]
+                        + [track_span(xs)[0] for net, xs in nets.items() if net not in global_nets])
         self.right = max([self.right] + [track_span(xs)[1] for xs in nets.values()])
         self.pins = pins_n + pins_p
 
@@ -543,7 +545,8 @@ def assign_tracks(nets, below, lean, rank={}):
     return tracks
 
 
-def build(out):
+def draw(supply_x=None):
+    """The column and its blocks. Without supply_x, VDD and VSS stand clear of any shift of a row."""
     library = read_subcircuits(["rf_half", "rf_cell", "rf_pre", "rf_wdrv", "rf_sa", "rf_xor"])
     column = Column()
 
@@ -578,7 +581,7 @@ def build(out):
             lowest = min(lowest, min(xs) - 3.5)  # room for a shifted pmos row
     shared = ["VSS", "VDD"]
     for index, net in enumerate(shared):
-        column.rails[net] = round(lowest - 1.0 - 0.6 * index, 2)
+        column.rails[net] = round((lowest - 1.0 if supply_x is None else supply_x) - 0.6 * index, 2)
 
     # D1 and D0 drop from the sense amplifier's output stages straight to the XOR below.
     sense = Block(column, "sa", sense_n, sense_p, 0.0, axis)
@@ -610,14 +613,19 @@ def build(out):
             column.text(METAL[5], net, left + 0.2, track)
             column.text(METAL[5], net, right - 0.2, track)
 
+    return column, done
+
+
+def build(out):
+    _, blocks = draw()
+    column, done = draw(round(min(block.left for block in blocks) - 0.8, 2))
     column.top.flatten(-1, True)
     size = column.top.dbbox()
     out.parent.mkdir(parents=True, exist_ok=True)
     column.layout.write(str(out))
     cells = [block for block in done if block.name.startswith("cell")]
     pitch = cells[1].base - cells[0].base
-    width = cells[0].right - min(net_x for _, net_x, *_ in cells[0].pins) + 0.5
-    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell pitch {pitch:.2f} um, cell row {width:.2f} um wide")
+    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell {cells[0].right - cells[0].left:.2f} x {pitch:.2f} um")
 
 
 if __name__ == "__main__":
