@@ -153,7 +153,8 @@ def sense_rows(devices):
 
 
 def plain_rows(devices, order=None):
-    """An nmos row with ties every eight devices, and a pmos row in the order of the nmos that share its gate."""
+    """An nmos row with ties every eight devices and at the end of a long row, and a pmos row in the order of
+    the nmos that share its gate."""
     nmos = [device for device in devices if device["kind"] == "n"]
     if order:
         nmos.sort(key=order)
@@ -163,7 +164,7 @@ def plain_rows(devices, order=None):
         if index % 8 == 0:
             row.append({"tap": "ptap1", "net": "VSS"})
         row.append(device)
-    if nmos:
+    if len(nmos) > 4:
         row.append({"tap": "ptap1", "net": "VSS"})
     order = {device["g"]: index for index, device in reversed(list(enumerate(nmos)))}
     pmos.sort(key=lambda device: order.get(device["g"], len(nmos)))
