@@ -34,6 +34,20 @@ CLEAR = 0.35          # gate contact centre to the nearest track
 GAP = 0.5             # clear space between the implant boxes of neighbours
 WELL_MARGIN = 0.31
 BLOCK_GAP = 0.3       # supply rail to supply rail between blocks
+AXIS = 4.46           # middle of the bit-line pair, and of the periphery centred on it
+
+# 6T CELL in um, x from the axis and y from the VSS rail; odd rows are turned over about their VDD rail
+CELL_PITCH = 2.54
+CELL_RAIL = 0.24      # Metal1 supply rails shared by neighbouring rows
+PULL_DOWN_Y = 0.32    # active edge of the pull-down pair above the VSS rail
+PULL_UP_Y = 1.96      # active edge of the pull-up pair above the VSS rail
+ACCESS_X = 0.92       # inner active edge of each access device
+ACCESS_Y = 0.49       # active edge of the access devices, 0.31 clear of the tie's pSD
+COUPLE_Y = (1.23, 1.65)  # Metal1 crossings of the storage nodes, q low and qb high
+COUPLE_X = 0.22       # gate contacts of the cross-coupling
+WORD_Y = 1.12         # word-line contacts, Metal2 strip and Metal5 line
+N_TIE = (-1.6, 0.6)   # ntap1 on the VDD rail, centre x and width
+P_TIE = (0.64, 0.3)   # ptap1 on the VSS rail, least pSD area within pSD.j of the gates
 
 
 # NETLISTS
@@ -517,6 +531,167 @@ class Block:
         return x
 
 
+class CellArray:
+    """The 16 rows of rf_cell, each a dense 6T cell of six PCells, with a tie on every shared rail."""
+
+    def __init__(self, column, library):
+        self.column, self.name = column, "cells"
+        devices = {device["name"]: device for device in flatten(library, "rf_half", ["IN", "OUT", "BIT", "WL", "VDD", "VSS"])}
+        roles = {}
+        for device in devices.values():
+            role = {("p", "OUT", "IN", "VDD"): "up", ("n", "OUT", "IN", "VSS"): "down",
+                    ("n", "BIT", "WL", "OUT"): "access", ("n", "OUT", "WL", "BIT"): "access"}.get(
+                        (device["kind"], device["d"], device["g"], device["s"]))
+            if role is None or role in roles:
+                raise ValueError(f"rf_half: {device['name']} is not one of the pull-up, pull-down and access devices")
+            roles[role] = device
+        if len(roles) != 3:
+            raise ValueError("rf_half: expected a pull-up, a pull-down and an access device")
+        self.parts = {role: self.geometry(device) for role, device in roles.items()}
+        self.stacks = {}
+
+        # Access devices stand outside the pull-down pair, level with its contacts.
+        access = self.parts["access"]
+        self.bit_x = ACCESS_X + access["active"].right - access["left"].center().x
+        self.word_x = ACCESS_X + access["active"].right - access["gate"].center().x
+        self.bit_y = ACCESS_Y + access["left"].center().y - access["active"].bottom
+
+    def geometry(self, device):
+        column = self.column
+        cell = column.pcell("pmos" if device["kind"] == "p" else "nmos", w=f"{device['w']:.3f}u", l=f"{device['l']:.3f}u", ng="1")
+        strips = {}
+        for box in column.boxes(cell, METAL[1]):
+            strips.setdefault(round(box.center().x, 3), box)
+        gates = column.boxes(cell, GATPOLY)
+        if len(strips) != 2 or not gates:
+            raise RuntimeError(f"unexpected PCell drawing for {device['name']}")
+        left, right = (strips[x] for x in sorted(strips))
+        return {"cell": cell, "left": left, "right": right, "gate": gates[0], "active": cell.dbbox_per_layer(column.layer(ACTIV)),
+                "implant": cell.dbbox_per_layer(column.layer(PSD))}
+
+    def place(self, cell, part, x, bottom, mirror):
+        """A device with the left strip of its PCell at x, turned over left to right if mirror."""
+        dy = bottom - part["active"].bottom
+        strip = part["left"].center().x
+        if mirror:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(x + strip, dy))
+        else:
+            trans = db.DTrans(db.DVector(x - strip, dy))
+        cell.insert(db.DCellInstArray(part["cell"].cell_index(), trans))
+        return {key: trans * part[key] for key in ("left", "right", "gate", "active", "implant")}
+
+    def draw_cell(self):
+        column = self.column
+        cell = column.layout.create_cell("rf_cell_dense")
+        down, up, access = self.parts["down"], self.parts["up"], self.parts["access"]
+        contact_y = PULL_DOWN_Y + down["active"].height() / 2
+        placed = {}
+        for side in (-1, 1):
+            # The pull-down and pull-up pairs overlap on their shared source contact at the axis.
+            placed[side] = {"down": self.place(cell, down, 0.0, PULL_DOWN_Y, side < 0),
+                            "up": self.place(cell, up, 0.0, PULL_UP_Y, side < 0),
+                            "access": self.place(cell, access, side * self.bit_x, ACCESS_Y, side > 0)}
+
+        # SUPPLY STRAPS
+        column.box(METAL[1], -0.08, 0.0, 0.08, PULL_DOWN_Y + 0.05, cell)
+        column.box(METAL[1], -0.08, PULL_UP_Y + up["active"].height() - 0.05, 0.08, CELL_PITCH, cell)
+
+        for side in (-1, 1):
+            devices = placed[side]
+            drain_down, drain_up, inner_access = devices["down"]["right"], devices["up"]["right"], devices["access"]["right"]
+
+            # STORAGE NODE
+            node_left, node_right = min(drain_down.left, drain_up.left), max(drain_down.right, drain_up.right)
+            column.box(METAL[1], node_left, contact_y - 0.08, node_right, drain_up.bottom + 0.05, cell)
+            near = drain_down.center().x
+            column.box(METAL[1], min(inner_access.left, near), contact_y - 0.08, max(inner_access.right, near), contact_y + 0.08, cell)
+
+            # The node crosses the axis to a contact on the other half's gate line, q low and qb high.
+            x, y = -side * COUPLE_X, COUPLE_Y[0 if side < 0 else 1]
+            inner = node_right if side < 0 else node_left
+            column.box(METAL[1], min(inner, x - 0.08), y - 0.08, max(inner, x + 0.08), y + 0.08, cell)
+            column.box(METAL[1], x - 0.08, y - 0.13, x + 0.08, y + 0.13, cell)
+            column.square(GATPOLY, x, y, GATE_PAD, cell)
+            column.square(CONT, x, y, GATE_CUT, cell)
+
+            # GATE LINE
+            gate_down, gate_up = devices["down"]["gate"], devices["up"]["gate"]
+            column.box(GATPOLY, max(gate_down.left, gate_up.left), gate_down.top - 0.05,
+                       min(gate_down.right, gate_up.right), gate_up.bottom + 0.05, cell)
+
+            # WORD-LINE CONTACT
+            gate = devices["access"]["gate"]
+            x = gate.center().x
+            column.box(GATPOLY, gate.left, gate.top - 0.05, gate.right, WORD_Y, cell)
+            column.square(GATPOLY, x, WORD_Y, GATE_PAD, cell)
+            column.square(CONT, x, WORD_Y, GATE_CUT, cell)
+            column.box(METAL[1], x - PAD / 2, WORD_Y - PAD / 2, x + PAD / 2, WORD_Y + PAD / 2 + 0.04, cell)
+            column.square(VIA[1], x, WORD_Y, CUT, cell)
+
+            # BIT-LINE STACK
+            # The Metal2 and Metal3 landings reach down, away from the word-line strip, for their least area.
+            x, y = side * self.bit_x, self.bit_y
+            column.box(METAL[1], x - PAD / 2, y - PAD / 2 - 0.04, x + PAD / 2, y + PAD / 2, cell)
+            for level in (1, 2, 3):
+                column.square(VIA[level], x, y, CUT, cell)
+                if level > 1:
+                    column.box(METAL[level], x - PAD / 2, y - 0.395, x + PAD / 2, y + 0.125, cell)
+
+        column.box(METAL[2], -self.word_x - PAD / 2, WORD_Y - LINE / 2, self.word_x + PAD / 2, WORD_Y + LINE / 2, cell)
+        for level in (2, 3, 4):
+            column.square(VIA[level], 0.0, WORD_Y, CUT, cell)
+            if level > 2:
+                column.square(METAL[level], 0.0, WORD_Y, 0.4, cell)
+
+        # WELL AND TIES
+        tie = column.pcell("ptap1", w=f"{P_TIE[0]}u", l=f"{P_TIE[1]}u")
+        cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DVector(-self.word_x - P_TIE[0] / 2, -P_TIE[1] / 2))))
+        tie_x, tie_width = N_TIE
+        tie = column.pcell("ntap1", w="1u", l=f"{tie_width}u")
+        cell.insert(db.DCellInstArray(tie.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(tie_x + tie_width / 2, CELL_PITCH - 0.5))))
+        well = tie.dbbox_per_layer(column.layer(NWELL))
+        # The pull-ups' pSD runs on to the row above, to avoid a notch across the VDD rail.
+        implant = placed[-1]["up"]["implant"] + placed[1]["up"]["implant"]
+        column.box(PSD, implant.left, implant.bottom, implant.right, CELL_PITCH, cell)
+        column.box(NWELL, tie_x - well.height() / 2, PULL_UP_Y - WELL_MARGIN, placed[1]["up"]["active"].right + WELL_MARGIN,
+                   CELL_PITCH, cell)
+        return cell
+
+    def draw(self, base, axis):
+        """Rows from the VSS rail at base, every odd row turned over about its VDD rail."""
+        column = self.column
+        cell = self.draw_cell()
+        self.base = base
+        for row in range(WORDS):
+            if row % 2:
+                trans = db.DTrans(db.DTrans.M0, db.DVector(axis, base + (row + 1) * CELL_PITCH))
+            else:
+                trans = db.DTrans(db.DVector(axis, base + row * CELL_PITCH))
+            column.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+            word_y = (trans * db.DPoint(0, WORD_Y)).y
+            self.stacks[f"WL{row}"] = (axis, word_y)
+            contact_y = (trans * db.DPoint(0, self.bit_y)).y
+            for net in ("BL", "BLB"):
+                span = column.rail_spans.setdefault(net, [contact_y, contact_y])
+                span[0], span[1] = min(span[0], contact_y), max(span[1], contact_y)
+
+        # SUPPLY RAILS
+        size = cell.dbbox()
+        self.left, self.right = axis + size.left, axis + size.right
+        self.width = size.width()
+        for index in range(WORDS + 1):
+            net = "VDD" if index % 2 else "VSS"
+            y = base + index * CELL_PITCH
+            x_rail = column.rails[net]
+            column.box(METAL[1], x_rail - 0.2, y - CELL_RAIL / 2, axis + self.bit_x + PAD / 2, y + CELL_RAIL / 2)
+            column.square(METAL[1], x_rail, y, 0.4)
+            column.via_stack(x_rail, y, 1, 4)
+            column.square(METAL[4], x_rail, y, 0.4)
+            span = column.rail_spans.setdefault(net, [y, y])
+            span[0], span[1] = min(span[0], y), max(span[1], y)
+        self.top_y = base + WORDS * CELL_PITCH + CELL_RAIL / 2
+
+
 def track_span(xs):
     left, right = min(xs) - CUT / 2 - 0.05, max(xs) + CUT / 2 + 0.05
     return left, max(right, left + 0.7)
@@ -560,26 +735,21 @@ def draw(supply_x=None):
                                   order=lambda device: sides.get(device["g"], 1)), ()),
               ("sa", sense_n, sense_p, ()),
               ("wdrv", *plain_rows(flatten(library, "rf_wdrv", ["D", "F", "WDEN", "BL", "BLB", "VDD", "VSS"], "wdrv.")), ())]
-    blocks += [(f"cell{row}", *plain_rows(flatten(library, "rf_cell", ["BL", "BLB", f"WL{row}", "VDD", "VSS"], f"cell{row}.")),
-                (f"WL{row}",)) for row in range(WORDS)]
     blocks.append(("pre", *plain_rows(flatten(library, "rf_pre", ["BL", "BLB", "PCH_B", "VDD"], "pre.")), ()))
 
     # METAL4 LINES
-    # BL and BLB run over the cells' access devices, and the sense quad, the write driver and the
-    # precharge are centred between them, so BL and BLB reach the quad by mirrored routes. VDD and
+    # BL and BLB run straight over the cells' access contacts, and the sense quad, the write driver and
+    # the precharge are centred between them, so BL and BLB reach the quad by mirrored routes. VDD and
     # VSS stand left of every row, and the other ports land on Metal4 over their own block.
-    cell = Block(column, "cell", *blocks[3][1:3], 0.0)
-    access = {net: [x for name, x, *_ in cell.terminals(cell.place(), "n") if name == net] for net in ("BL", "BLB")}
-    axis = round((sum(access["BL"]) / len(access["BL"]) + sum(access["BLB"]) / len(access["BLB"])) / 4, 2) * 2
-    half = max(0.6, round(abs(sum(access["BLB"]) / len(access["BLB"]) - axis) * 2) / 2)
-    column.rails["BL"], column.rails["BLB"] = axis - half, axis + half
+    cells = CellArray(column, library)
+    axis = AXIS
+    column.rails["BL"], column.rails["BLB"] = round(axis - cells.bit_x, 3), round(axis + cells.bit_x, 3)
     lowest = 0.0
     for name, nmos, pmos, stacks in blocks:
-        if name in ("xor", "sa", "wdrv", "pre"):
-            trial = Block(column, name, nmos, pmos, 0.0, axis)
-            placed = trial.place()
-            xs = [x for _, x, *_ in trial.terminals(placed, "n", keep_all=True)] or [axis]
-            lowest = min(lowest, min(xs) - 3.5)  # room for a shifted pmos row
+        trial = Block(column, name, nmos, pmos, 0.0, axis)
+        placed = trial.place()
+        xs = [x for _, x, *_ in trial.terminals(placed, "n", keep_all=True)] or [axis]
+        lowest = min(lowest, min(xs) - 3.5)  # room for a shifted pmos row
     shared = ["VSS", "VDD"]
     for index, net in enumerate(shared):
         column.rails[net] = round((lowest - 1.0 if supply_x is None else supply_x) - 0.6 * index, 2)
@@ -593,8 +763,11 @@ def draw(supply_x=None):
 
     base, done = 0.0, []
     for name, nmos, pmos, stacks in blocks:
-        block = Block(column, name, nmos, pmos, base, axis if name in ("xor", "sa", "wdrv", "pre") else None,
-                      sense_order if name == "sa" else ())
+        if name == "pre":
+            cells.draw(base - PULL_DOWN_Y, axis)
+            done.append(cells)
+            base = cells.top_y + BLOCK_GAP + 0.35 + RAIL
+        block = Block(column, name, nmos, pmos, base, axis, sense_order if name == "sa" else ())
         block.draw(set(column.rails), stacks)
         done.append(block)
         base = block.top_y + BLOCK_GAP + 0.35 + RAIL
@@ -624,9 +797,9 @@ def build(out):
     size = column.top.dbbox()
     out.parent.mkdir(parents=True, exist_ok=True)
     column.layout.write(str(out))
-    cells = [block for block in done if block.name.startswith("cell")]
-    pitch = cells[1].base - cells[0].base
-    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell {cells[0].right - cells[0].left:.2f} x {pitch:.2f} um")
+    cells = next(block for block in done if block.name == "cells")
+    print(f"rf_col {size.width():.2f} x {size.height():.2f} um; cell {cells.width:.2f} x {CELL_PITCH:.2f} um"
+          f" = {cells.width * CELL_PITCH:.2f} um2")
 
 
 if __name__ == "__main__":
