@@ -46,7 +46,7 @@ ACCESS_Y = 0.49       # active edge of the access devices, 0.31 clear of the tie
 COUPLE_Y = (1.23, 1.65)  # Metal1 crossings of the storage nodes, q low and qb high
 COUPLE_X = 0.22       # gate contacts of the cross-coupling
 WORD_Y = 1.12         # word-line contacts, Metal2 strip and Metal5 line
-N_TIE = (-1.6, 0.6)   # ntap1 on the VDD rail, centre x and width
+N_TIE = (-1.6, 0.6)   # ntap1 turned upright on the VDD rail, centre x and width
 P_TIE = (0.64, 0.3)   # ptap1 on the VSS rail, least pSD area within pSD.j of the gates
 
 
@@ -532,13 +532,12 @@ class Block:
 
 
 class CellArray:
-    """The 16 rows of rf_cell, each a dense 6T cell of six PCells, with a tie on every shared rail."""
+    """The rows of rf_cell, each a dense 6T cell of six PCells, with a tie on every shared rail."""
 
     def __init__(self, column, library):
         self.column, self.name = column, "cells"
-        devices = {device["name"]: device for device in flatten(library, "rf_half", ["IN", "OUT", "BIT", "WL", "VDD", "VSS"])}
         roles = {}
-        for device in devices.values():
+        for device in flatten(library, "rf_half", ["IN", "OUT", "BIT", "WL", "VDD", "VSS"]):
             role = {("p", "OUT", "IN", "VDD"): "up", ("n", "OUT", "IN", "VSS"): "down",
                     ("n", "BIT", "WL", "OUT"): "access", ("n", "OUT", "WL", "BIT"): "access"}.get(
                         (device["kind"], device["d"], device["g"], device["s"]))
