@@ -12,9 +12,18 @@ SIMFLAGS ?=
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test check saglitch energy-split func-ss-fast dr3-fault yield-fast capture
+.PHONY: all clean netlists benches test rules plot check saglitch energy-split func-ss-fast dr3-fault yield-fast capture
 
-all: $(BUILD)/rf_ctrl.spice
+all: $(BUILD)/rf_ctrl.spice $(BUILD)/gds/rf_col.gds
+
+# LAYOUT
+KLAYOUT ?= klayout
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+$(BUILD)/gds/rf_col.gds: layout/rf_col.py cells/rf_col.spice cells/rf_cell.spice cells/rf_half.spice cells/rf_pre.spice \
+		cells/rf_wdrv.spice cells/rf_sa.spice cells/rf_xor.spice
+	@mkdir -p $(BUILD)/gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/rf_col.py -rd out=$@
 
 # LOGIC
 $(BUILD)/sg13g2_stdcell.v: scripts/kit_cells.py $(CELL_SPICE) $(LIBERTY)
@@ -24,6 +33,10 @@ $(BUILD)/sg13g2_stdcell.v: scripts/kit_cells.py $(CELL_SPICE) $(LIBERTY)
 $(BUILD)/rf_ctrl.spice: rtl/rf_ctrl.sv scripts/rf_ctrl.tcl $(BUILD)/sg13g2_stdcell.v
 	LIBERTY=$(LIBERTY) CELL_STUBS=$(BUILD)/sg13g2_stdcell.v NETLIST=$@ \
 		$(YOSYS) -q -l $(BUILD)/rf_ctrl.log -c scripts/rf_ctrl.tcl
+
+# The picture of the column for the datasheet, committed as doc/rf_col.png.
+plot: $(BUILD)/gds/rf_col.gds
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_col.py -rd gds=$< -rd png=doc/rf_col.png
 
 # GENERATED NETLISTS AND BENCHES
 netlists:
@@ -35,8 +48,13 @@ benches:
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# The project's own measure of LU.b and the wide-metal spaces on the drawn column.
+rules: $(BUILD)/gds/rf_col.gds
+	$(PYTHON) scripts/rule_check.py $<
+
 # The sign-off of every configuration, with the open items printed first.
 check: test
+	$(MAKE) --no-print-directory rules
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep .
 	@status=0; for config in signoff/*.toml; do \
