@@ -1,4 +1,5 @@
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -9,6 +10,14 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches  # noqa: E402
 import gen_netlists  # noqa: E402
+
+Cycle = gen_benches.Cycle
+
+
+def composed(deck, name):
+    """The numbers of a compose line in a deck's control block."""
+    line = next(line for line in deck.splitlines() if line.startswith(f"compose {name} values "))
+    return [int(word) for word in line.split()[3:]]
 
 
 # FLIP CODING
@@ -32,17 +41,21 @@ def test_storing_twice_restores_the_word():
         assert gen_benches.stored(gen_benches.stored(word)) == word
 
 
+def test_complement_words_store_the_inverse_of_the_checkerboard_image():
+    assert gen_benches.COMPLEMENT[0] == 0x5551 and gen_benches.COMPLEMENT[1] == 0xAAAE
+    for checkerboard, complement in zip(gen_benches.CHECKERBOARD, gen_benches.COMPLEMENT):
+        assert gen_benches.stored(complement) == gen_benches.stored(checkerboard) ^ 0xFFFF
+
+
 # CYCLE MODEL
 
 def test_model_reads_back_the_written_word():
-    Cycle = gen_benches.Cycle
     expects = gen_benches.model([Cycle("write", 3, 0x5555), Cycle("read", 3)])
     assert expects[0].image == {3: 0xAAAE}
     assert expects[1].q == 0x5555
 
 
 def test_model_drops_the_access_after_a_reset():
-    Cycle = gen_benches.Cycle
     cycles = [Cycle("write", 1, 0x00F0), Cycle("read", 1, reset=True), Cycle("write", 1, 0x0F00), Cycle("read", 1)]
     expects = gen_benches.model(cycles)
     assert [expect.access for expect in expects] == [True, True, False, True]
@@ -50,11 +63,67 @@ def test_model_drops_the_access_after_a_reset():
     assert expects[3].q == 0x00F0
 
 
-def test_func_passes_include_a_stored_checkerboard():
-    cycles, _ = gen_benches.func_sequence()
-    images = {gen_benches.stored(cycle.data) for cycle in cycles if cycle.op == "write"}
-    assert {0x5555, 0xAAAA} <= images
+# FUNC SEQUENCE
 
+def written_then_read(cycles, words):
+    """Whether every address is written with words[address] and later reads that word back."""
+    expects = gen_benches.model(cycles)
+    for address in range(16):
+        writes = [number for number, cycle in enumerate(cycles) if cycle.op == "write" and cycle.address == address
+                  and cycle.data == words[address] and expects[number].access]
+        reads = [number for number, cycle in enumerate(cycles) if cycle.op == "read" and cycle.address == address
+                 and expects[number].access and expects[number].q == words[address] and writes and number > writes[0]]
+        if not reads:
+            return False
+    return True
+
+
+@pytest.mark.parametrize("words", [gen_benches.CHECKERBOARD, gen_benches.INVERSE, gen_benches.COMPLEMENT])
+def test_func_writes_and_reads_back_every_word_of_each_pass(words):
+    assert written_then_read(gen_benches.func_sequence(), words)
+
+
+def test_func_checkerboard_passes_give_the_flip_bit_both_values():
+    for words in (gen_benches.CHECKERBOARD, gen_benches.INVERSE):
+        assert {word >> 2 & 1 for word in words} == {0, 1}
+
+
+def test_func_columns_store_and_sense_both_values():
+    cycles = gen_benches.func_sequence()
+    expects = gen_benches.model(cycles)
+    written = [gen_benches.stored(cycle.data) for cycle, expect in zip(cycles, expects) if cycle.op == "write" and expect.access]
+    sensed = [gen_benches.stored(expect.q) for cycle, expect in zip(cycles, expects) if cycle.op == "read" and expect.access]
+    for column in range(16):
+        assert {word >> column & 1 for word in written} == {0, 1}, column
+        assert {word >> column & 1 for word in sensed} == {0, 1}, column
+
+
+def test_func_resets_a_write_and_a_read_and_ignores_the_next_access():
+    cycles = gen_benches.func_sequence()
+    expects = gen_benches.model(cycles)
+    resets = [number for number, cycle in enumerate(cycles) if cycle.reset]
+    assert {cycles[number].op for number in resets} == {"write", "read"}
+    for number in resets:
+        assert cycles[number + 1].op != "idle" and not expects[number + 1].access
+        assert expects[number].q == expects[number + 1].q == 0
+    # The ignored write would flip every stored bit of its word.
+    ignored = next(cycles[number + 1] for number in resets if cycles[number + 1].op == "write")
+    assert gen_benches.stored(ignored.data) ^ expects[-1].image[ignored.address] == 0xFFFF
+    assert {cycle.address for cycle in cycles[max(resets) + 2:] if cycle.op == "read"} == set(range(16))
+
+
+def test_func_holds_q_through_a_disabled_cycle_after_a_read():
+    cycles = gen_benches.func_sequence()
+    expects = gen_benches.model(cycles)
+    after_reads = [number for number in range(1, len(cycles)) if cycles[number].op == "idle" and cycles[number - 1].op == "read"]
+    assert after_reads and all(expects[number].q == expects[number - 1].q != 0 for number in after_reads)
+
+
+def test_func_stays_short():
+    assert len(gen_benches.func_sequence()) == 103
+
+
+# ACCESS SEQUENCE
 
 def test_access_pairs_toggle_the_outputs_and_sense_each_column_both_ways():
     cycles, measured = gen_benches.access_sequence()
@@ -67,11 +136,106 @@ def test_access_pairs_toggle_the_outputs_and_sense_each_column_both_ways():
         assert {word >> column & 1 for word in sensed} == {0, 1}, column
 
 
+# STIMULUS
+
+def test_window_inputs_leave_at_hold_and_settle_at_setup():
+    cycles = [Cycle(), Cycle("write", 1, 0x0001), Cycle("read", 1)]
+    changes = gen_benches.pin_changes(cycles, window=True)
+    # CE: 0, 1, 1. It goes to the complement at each edge + hold and takes the next value at setup when needed.
+    assert changes["ce"][2:] == [("t0 + 0*period + hold", 1, "hold"), ("t0 + 1*period - setup", 1, "setup"),
+                                 ("t0 + 1*period + hold", 0, "hold"), ("t0 + 2*period - setup", 1, "setup"),
+                                 ("t0 + 2*period + hold", 0, "hold")]
+    assert changes["a0"][2:4] == [("t0 + 0*period + hold", 1, "hold"), ("t0 + 1*period - setup", 1, "setup")]
+
+
+def test_single_inputs_move_once_at_hold_to_the_next_value():
+    cycles = [Cycle(), Cycle("write", 1, 0x0001), Cycle("read", 2)]
+    changes = gen_benches.pin_changes(cycles, window=False)
+    assert [change[:2] for change in changes["a0"][2:]] == [("t0 + 0*period + hold", 1), ("t0 + 1*period + hold", 0),
+                                                            ("t0 + 2*period + hold", 0)]
+    assert [change[:2] for change in changes["a1"][2:]] == [("t0 + 0*period + hold", 0), ("t0 + 1*period + hold", 1),
+                                                            ("t0 + 2*period + hold", 1)]
+
+
+def test_masks_name_the_pins_that_move():
+    cycles = [Cycle(), Cycle("write", 1, 0x0001), Cycle("read", 1)]
+    bit = {pin: 1 << k for k, pin in enumerate(gen_benches.PINS)}
+    every = (1 << len(gen_benches.PINS)) - 1
+    leaves, settles = gen_benches.masks(cycles, window=True)
+    assert leaves == [every] * 3
+    # A pin that keeps its value from the cycle before must settle back from its complement.
+    assert settles[0] == 0
+    assert settles[1] == every & ~(bit["ce"] | bit["we"] | bit["a0"] | bit["d0"])
+    assert settles[2] == every & ~bit["we"] & ~bit["d0"]
+    leaves, settles = gen_benches.masks(cycles, window=False)
+    assert leaves == [bit["ce"] | bit["we"] | bit["a0"] | bit["d0"], bit["we"] | bit["d0"], 0]
+    assert settles == [0, 0, 0]
+
+
+def test_placed_edges_take_the_skew_of_their_place_and_direction():
+    lines = gen_benches.source("ce", "ce_src", [("t0 + hold", 1, "hold"), ("t0 + period - setup", 0, "setup")], 0)
+    text = " ".join(lines)
+    assert "{t0 + hold + skew_hold_rise} {0} {t0 + hold + skew_hold_rise + 100p} {vdd}" in text
+    assert "{t0 + period - setup + skew_setup_fall} {vdd} {t0 + period - setup + skew_setup_fall + 100p} {0}" in text
+
+
+def test_unchanged_levels_make_no_edge():
+    lines = gen_benches.source("clk", "clk_src", [("1n", 0), ("2n", 1), ("3n", 1)], 0)
+    assert " ".join(lines).count("100p") == 1
+
+
+# GENERATED DECKS
+
+@pytest.fixture(scope="module")
+def func_deck():
+    return gen_benches.func_deck()
+
+
+def test_func_deck_is_short(func_deck):
+    assert len(func_deck.splitlines()) < 2000
+
+
+def test_func_deck_carries_the_model_per_cycle(func_deck):
+    cycles = gen_benches.func_sequence()
+    expects = gen_benches.model(cycles)
+    assert composed(func_deck, "q_words") == [expect.q for expect in expects]
+    for row in (0, 5, 15):
+        assert composed(func_deck, f"image{row}") == [expect.image.get(row, 0) for expect in expects]
+    rows = composed(func_deck, "wl_rows")
+    assert rows[2:4] == [0, 1] and rows[0] == 16 and min(rows) >= 0
+
+
+def test_inputs_come_through_kit_buffers_and_no_flip_flop_launches_them(func_deck):
+    for pin in gen_benches.PINS:
+        assert f"XB{pin.upper()} {pin} {pin}_src vbench 0 sg13g2_buf_2" in func_deck
+    flops = [line for line in func_deck.splitlines() if line.endswith("sg13g2_dfrbp_1")]
+    assert len(flops) == 16 and all(re.match(r"XL\d+ q\d+_f q\d+_fn 0 q\d+ ", line) for line in flops)
+
+
+@pytest.mark.parametrize("name", ["func", "access", "energy"])
+def test_clocked_decks_run_at_the_datasheet_cycle_and_check_their_inputs(name):
+    deck = getattr(gen_benches, f"{name}_deck")()
+    assert ".param period={tsel > 0.5 ? 8n : 12n}" in deck
+    assert ".param hold=0.1n setup=1.0n" in deck
+    assert "alterparam skew_hold_rise" in deck and "alterparam skew_setup_fall" in deck and "stimulus_fails" in deck
+
+
+def test_only_func_sets_its_own_integration_method():
+    assert ".options method=trap" in gen_benches.func_deck()
+    for deck in (gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
+        assert ".options" not in deck
+
+
+def test_leak_decks_stop_the_clock_low_and_high():
+    assert "VCLK clk_src 0 PWL(0 {0})" in gen_benches.leak_deck()
+    assert "VCLK clk_src 0 PWL(0 {0}\n+ {t0} {0} {t0 + 100p} {vdd})" in gen_benches.leak_deck("high")
+
+
 # GENERATED FILES
 
 @pytest.mark.parametrize("script, folder, names", [
     ("gen_netlists.py", "cells", ["rf_dec", "rf_col", "rf_cold", "rf_colf", "rf16x16", "rf16x16_groups"]),
-    ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak"]),
+    ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak", "leak_clkhigh"]),
 ])
 def test_committed_files_match_their_generator(tmp_path, script, folder, names):
     subprocess.run([sys.executable, str(ROOT / "scripts" / script), "--out", str(tmp_path)], check=True)
