@@ -120,7 +120,7 @@ def test_func_holds_q_through_a_disabled_cycle_after_a_read():
 
 
 def test_func_stays_short():
-    assert len(gen_benches.func_sequence()) == 103
+    assert len(gen_benches.func_sequence()) == 101
 
 
 # ACCESS SEQUENCE
@@ -172,11 +172,12 @@ def test_masks_name_the_pins_that_move():
     assert settles == [0, 0, 0]
 
 
-def test_placed_edges_take_the_skew_of_their_place_and_direction():
-    lines = gen_benches.source("ce", "ce_src", [("t0 + hold", 1, "hold"), ("t0 + period - setup", 0, "setup")], 0)
+def test_placed_edges_take_the_skew_of_their_place():
+    lines = gen_benches.source("ce", "ce_src", [("1n", 1), ("t0 + hold", 0, "hold"), ("t0 + period - setup", 1, "setup")], 0)
     text = " ".join(lines)
-    assert "{t0 + hold + skew_hold_rise} {0} {t0 + hold + skew_hold_rise + 100p} {vdd}" in text
-    assert "{t0 + period - setup + skew_setup_fall} {vdd} {t0 + period - setup + skew_setup_fall + 100p} {0}" in text
+    assert "{1n} {0} {1n + 100p} {vdd}" in text
+    assert "{t0 + hold + skew_hold} {vdd} {t0 + hold + skew_hold + 100p} {0}" in text
+    assert "{t0 + period - setup + skew_setup} {0} {t0 + period - setup + skew_setup + 100p} {vdd}" in text
 
 
 def test_unchanged_levels_make_no_edge():
@@ -202,7 +203,7 @@ def test_func_deck_carries_the_model_per_cycle(func_deck):
     for row in (0, 5, 15):
         assert composed(func_deck, f"image{row}") == [expect.image.get(row, 0) for expect in expects]
     rows = composed(func_deck, "wl_rows")
-    assert rows[2:4] == [0, 1] and rows[0] == 16 and min(rows) >= 0
+    assert rows[1:3] == [0, 1] and rows[0] == 16 and min(rows) >= 0
 
 
 def test_inputs_come_through_kit_buffers_and_no_flip_flop_launches_them(func_deck):
@@ -217,11 +218,12 @@ def test_clocked_decks_run_at_the_datasheet_cycle_and_check_their_inputs(name):
     deck = getattr(gen_benches, f"{name}_deck")()
     assert ".param period={tsel > 0.5 ? 8n : 12n}" in deck
     assert ".param hold=0.1n setup=1.0n" in deck
-    assert "alterparam skew_hold_rise" in deck and "alterparam skew_setup_fall" in deck and "stimulus_fails" in deck
+    assert "alterparam skew_hold = $&skew" in deck and "alterparam skew_setup = $&skew" in deck
+    assert "stimulus_fails" in deck
 
 
-def test_only_func_sets_its_own_integration_method():
-    assert ".options method=trap" in gen_benches.func_deck()
+def test_only_func_sets_a_tolerance_of_its_own():
+    assert ".options reltol=2e-3" in gen_benches.func_deck()
     for deck in (gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
         assert ".options" not in deck
 
