@@ -265,7 +265,7 @@ def calibrated_run(save):
             "let slowest = 0", "let fastest = 1",
             f"foreach pin {' '.join(PINS)}", f"meas tran pin_rise when v({{$pin}})=$&h rise=1 td={CALIBRATE['rise']:g}",
             f"meas tran pin_fall when v({{$pin}})=$&h fall=1 td={CALIBRATE['fall']:g}",
-            f"let delays = vector(2)", f"let delays[0] = pin_rise - {rise}", f"let delays[1] = pin_fall - {fall}",
+            "let delays = vector(2)", f"let delays[0] = pin_rise - {rise}", f"let delays[1] = pin_fall - {fall}",
             "if vecmax(delays) gt slowest", "let slowest = vecmax(delays)", "end",
             "if vecmin(delays) lt fastest", "let fastest = vecmin(delays)", "end", "end",
             "let skew = clock_delay - slowest", "alterparam skew_hold = $&skew",
