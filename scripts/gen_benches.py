@@ -350,9 +350,9 @@ def func_deck(cycles=None):
     cycles = cycles or func_sequence()
     lines = bench("rf16x16 function: checkerboard, its inverse and the complement image, with resets", cycles,
                   toggle_tsel=True)
-    # A looser reltol saves a fifth of the Newton iterations and moves access at tt by under 1%.
-    # Trapezoidal integration would save as much, but it moves access by 6%.
-    lines += [".options reltol=2e-3", *initial_cells({}), "", ".control", *calibrated_run(saved(cycles, nodes=True)), ""]
+    # func keeps the sign-off's integration and tolerances. Trapezoidal integration moved access at tt by 6%,
+    # and reltol = 2e-3 stopped two runs at ss on a time step too small.
+    lines += [*initial_cells({}), "", ".control", *calibrated_run(saved(cycles, nodes=True)), ""]
     lines += applied_offsets(cycles, window=True) + [""] + checks(cycles, nodes=True)
     # An input edge that gives the macro more time than the datasheet voids the run, so fail_bits is left out.
     lines += ["", "let fail_bits = q_fails + node_fails + pulse_fails", *stimulus_report(True),

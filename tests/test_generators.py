@@ -222,9 +222,8 @@ def test_clocked_decks_run_at_the_datasheet_cycle_and_check_their_inputs(name):
     assert "stimulus_fails" in deck
 
 
-def test_only_func_sets_a_tolerance_of_its_own():
-    assert ".options reltol=2e-3" in gen_benches.func_deck()
-    for deck in (gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
+def test_whole_macro_decks_keep_the_sign_off_tolerances():
+    for deck in (gen_benches.func_deck(), gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
         assert ".options" not in deck
 
 
