@@ -100,7 +100,7 @@ dr3-fault:
 # The corners of the specification's ranges that the sign-off does not reach, each on the access bench,
 # which is the shortest whole-macro run. Each is a target of its own, so make -j3 runs three at a time.
 CROSSINGS = crossing-ff-0v9 crossing-ff-fast crossing-ss-fast crossing-sf-fast crossing-fs-fast crossing-ss-slow \
-	crossing-leak-clkhigh
+	crossing-leak-clkhigh crossing-yield crossing-write func-ss-fast
 
 .PHONY: $(CROSSINGS)
 crossings: $(CROSSINGS)
@@ -114,9 +114,17 @@ crossing-ff-fast: all
 crossing-ss-fast crossing-sf-fast crossing-fs-fast: crossing-%-fast: all
 	$(SIGNOFF) sim $(CONFIG) access --corner $* --at vdd=1.08 --at temp=-40,105 --at tsel=1 --out $(BUILD)/crossings/$*_fast
 
-# Slow timing at ss, 1.08 V runs at a 10 ns cycle, shorter than its datasheet cycle.
+# Slow timing at ss, 1.08 V runs at its datasheet cycle and at a 10 ns cycle.
 crossing-ss-slow: all
-	$(SIGNOFF) sim $(CONFIG) access --corner ss --at vdd=1.08 --at temp=105 --at tsel=0 --at period=10n --out $(BUILD)/crossings/ss_slow
+	$(SIGNOFF) sim $(CONFIG) access --corner ss --at vdd=1.08 --at temp=105 --at tsel=0 --at period=12n,10n \
+		--out $(BUILD)/crossings/ss_slow
+
+# The chain is sized at ss, so the read-yield slice runs at sf and fs as well, with 50 samples each.
+crossing-yield: all
+	$(SIGNOFF) sim $(CONFIG) yield --corner sf,fs --at vdd=0.9 --at tsel=0 --samples 50 --out $(BUILD)/crossings/yield
+
+crossing-write: all
+	$(SIGNOFF) sim $(CONFIG) write --corner sf --at vdd=0.9 --at temp=105 --samples 200 --out $(BUILD)/crossings/write
 
 crossing-leak-clkhigh: all
 	$(SIGNOFF) sim $(CONFIG) leak_clkhigh --corner ff --at vdd=1.32 --at temp=105 --out $(BUILD)/crossings/leak_clkhigh

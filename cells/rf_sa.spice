@@ -1,16 +1,16 @@
 .subckt rf_sa BL BLB SAE D1 D0 VDD VSS
 * STRONGARM LATCH
-XTAIL tail SAE VSS VSS sg13_lv_nmos w=0.4u l=0.25u
-* Each input is two equal devices, drawn as a common-centroid quad. The offset budget needs long
-* gates in the latch pair as well as a large input pair.
-XINT1 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
-XINT2 pt BL tail VSS sg13_lv_nmos w=1.5u l=0.5u
-XINC1 pc BLB tail VSS sg13_lv_nmos w=1.5u l=0.5u
-XINC2 pc BLB tail VSS sg13_lv_nmos w=1.5u l=0.5u
-XNT lt lc pt VSS sg13_lv_nmos w=0.6u l=0.5u
-XNC lc lt pc VSS sg13_lv_nmos w=0.6u l=0.5u
-XPT lt lc VDD VDD sg13_lv_pmos w=0.4u l=0.5u
-XPC lc lt VDD VDD sg13_lv_pmos w=0.4u l=0.5u
+XTAIL tail SAE VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* Each input is two equal devices, drawn as a common-centroid quad. Longer latch devices met the
+* 12 mV offset budget but took read energy over 2 pJ, so the latch keeps short gates.
+XINT1 pt BL tail VSS sg13_lv_nmos w=0.5u l=0.25u
+XINT2 pt BL tail VSS sg13_lv_nmos w=0.5u l=0.25u
+XINC1 pc BLB tail VSS sg13_lv_nmos w=0.5u l=0.25u
+XINC2 pc BLB tail VSS sg13_lv_nmos w=0.5u l=0.25u
+XNT lt lc pt VSS sg13_lv_nmos w=0.6u l=0.13u
+XNC lc lt pc VSS sg13_lv_nmos w=0.6u l=0.13u
+XPT lt lc VDD VDD sg13_lv_pmos w=0.4u l=0.13u
+XPC lc lt VDD VDD sg13_lv_pmos w=0.4u l=0.13u
 
 * RESET
 XRLT lt SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
