@@ -87,7 +87,7 @@ capture: all
 func-ss-fast: all
 	$(SIGNOFF) sim $(CONFIG) func --corner ss --at vdd=1.08 --at tsel=1 $(FUNC_AT) --out $(BUILD)/func_ss_fast
 
-# A copy whose critical column cannot write 0 must fail func.
+# A copy whose schematic data columns cannot write 0 must fail func.
 dr3-fault:
 	rm -rf $(BUILD)/dr3 && mkdir -p $(BUILD)/dr3
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(BUILD)/dr3

@@ -92,3 +92,118 @@ With 1 mV of split above the offset at ss, 0.9 V, -40 C, both latch nodes settle
 where neither pair has much overdrive, and D1 had not risen 7 ns after SAE. The losing rail stayed
 below 1% of VDD, so DR-5 holds. A read splits the bit lines by about 0.94 V, so the macro's reads are
 not affected. No change was made.
+
+Yield slice too slow with the timing blocks in it
+-------------------------------------------------
+
+The first slice timed by rf_timing, rf_sedly and rf_dec took 33 s a sample, with an operating point of
+360 to 420 iterations and ten separate trial transients. Firing the trials from the write-enable gate
+with the clock held high failed, because the latch's kickback moved the floating bit lines by up to
+0.3 V from trial to trial. The slice now runs one transient with one read cycle for each offset trial
+and steps the offset source in each low phase. A trial reads address 2, whose word line reaches no
+cell, so the bit lines stay undisturbed. A sample still costs 12 to 14 s of CPU against a 3 s budget.
+
+Long-gate delay chain drifted against the word-line path
+--------------------------------------------------------
+
+Over -40 to 105 C at ss, 0.9 V the chain of 0.5 um gates slowed by 19% while the word-line path sped
+up by 17%, so a short tap would lose its window at one end. The chain now uses 0.13 to 0.15 um gates,
+which keep the ratio of chain to word-line delay within about 4% over the corners and both
+temperatures.
+
+Offset budget against read energy
+---------------------------------
+
+An input pair of two 1.5/0.5 um devices a side and latch devices of 0.5 um length brought the
+amplifier's own offset sigma from about 33 mV to 9 to 12 mV, but read energy rose to 2.04 pJ at tt,
+over the specification's 2 pJ. The same timing with the short-gate latch gave 1.78 pJ on the
+schematic. We kept the short-gate latch (the input pair is now two 0.5/0.25 um devices a side, drawn
+as a common-centroid quad) and left the 12 mV budget open. The read-yield rows carry the offset.
+
+Word line left on after SAE
+---------------------------
+
+Closing the word line through SAE's own gate left it on for 0.25 to 0.31 ns after SAE at tt, so the
+bit line fell to about 20 mV in every read. A read now closes the word line from an early tap of the
+chain, which cut bit-line restore from 0.36 to 0.26 pJ.
+
+Capture latches reopened just after a write's word line
+-------------------------------------------------------
+
+With the capture latches gated by NOR gates from the clock pin, they reopened only 69 ps after a
+write's word line fell at ss, 0.9 V. Two more hold-off stages in rf_timing give 0.30 to 0.51 ns
+(capture bench).
+
+Trapezoidal integration moved the access time
+---------------------------------------------
+
+With method=trap, access at tt, 1.2 V, fast timing was 2.298 ns against 2.171 ns with gear, 5.9%
+apart, most of it in the word line to SAE stage. A reltol of 2e-3 moved access by only 0.2% for a
+fifth fewer iterations, but it stopped two func runs at ss on a time step too small. func therefore
+keeps the sign-off's integration and tolerances.
+
+Input edges placed from the start-up transient
+----------------------------------------------
+
+The first calibration of the input buffers took each buffer's first 50% crossing, which came from
+the start-up transient about 10 ps into the run, and the skews moved the edges by nanoseconds. Each
+measure now waits for its own calibration edge. A skew for each pin and direction also put about a
+dozen PWL corners at each input event, so one skew is used for the hold edges (slowest pin) and one
+for the setup edges (fastest pin). Under the run's own loads the buffers drift a few ps from the
+calibration, so both edges are placed 10 ps harder than the datasheet's figures.
+
+compose reads a minus sign as a difference
+------------------------------------------
+
+The pulse check first gave a cycle without a word line the row -1. ngspice's compose read "-1 -1" as
+one difference, so the vector came out short and the run stopped on index warnings. A cycle without
+a word line now gives row 16.
+
+First drawn column could not read a 1
+-------------------------------------
+
+The first drawing put each block's devices in one row with a track per net above it and ran shared
+nets to Metal4 lines at the column's edge. The latch nodes carried about 20 fF, and D1 36 fF against
+24 fF on D0. In the column bench read 1 never resolved. Each block now has an nmos row and a turned-over
+pmos row facing a routed channel, the sense rows are mirrored about the quad, and D1 and D0 drop
+straight to the XOR. The order of the Metal3 tracks in the sense channel moved the column's figure
+between 1.16 and 1.44 ns, because neighbouring latch nodes coupled by about 3 fF, so SAE now runs
+between lt and lc.
+
+Cell drawn by the periphery's engine
+------------------------------------
+
+The first cell was drawn by the same row-and-channel engine as the periphery and came out 7.60 by
+5.66 um (43 um2) against the 12 um2 budget. Each bit line carried 25 to 30 fF, and read energy rose
+to 2.04 pJ with the old timing. A dedicated cell of six PCells, with shared supply contacts at the
+axis, bit lines on Metal4 over the access devices and rows turned over about shared rails, is 3.92
+by 2.54 um (9.96 um2), and each bit line carries 13 to 15 fF. Its first drawing failed six kit rules
+(Act.d, pSD.k, pSD.j, pSD.b, M1.b, M1.d), mended by widening the substrate tie, joining the pull-up
+implants across the rail and extending two Metal1 shapes.
+
+Macro benches could not probe the extracted column
+--------------------------------------------------
+
+With rf_col's layout key, every macro bench stopped at ``.ic`` on ``xdut.xcol15.xcell0.q``, because
+the extracted column is flat (``xcell0_q``). The bench generator now writes the flat names for the
+critical column.
+
+Column's word line to rail over its budget
+------------------------------------------
+
+The column's own row (word line to D1 or D0 at ss, 1.08 V, SAE 0.6 ns after the word line) is 1.18 to
+1.20 ns against 0.9 ns. The extracted latch nodes carry about 10 fF each, and the low-trip output
+stages with their 0.3 um pull-ups were sized for gate loads only. Halving the bit-line load with the
+dense cell did not help, since the bit line is 100 mV down 0.13 ns after the word line. A compact
+sense-amplifier layout or a stronger output stage is the next step.
+
+Setup at ss, 0.9 V longer than the capture bench gave
+------------------------------------------------------
+
+The capture bench put the setup at 0.80 ns at ss, 0.9 V, -40 C, from the delay of WE through the data
+latches' opening. In the access bench, where every input leaves its value exactly hold after the
+clock pin and settles exactly setup before the next edge, reads at ss, 0.9 V, -40 C with slow timing
+failed on 41 Q bits with a setup of 1.0 ns and of 1.25 ns, and passed at 1.5 ns and 2.0 ns (runs
+build/runs/dbg_setup_*). The data latches open only once WR, decoded from the CE and WE pins, is high,
+so written data reaches the write XORs late. The datasheet gives a setup of 2.0 ns, and the benches
+apply it.

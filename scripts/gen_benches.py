@@ -169,7 +169,7 @@ def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=Tru
     assert not any(levels(cycles[0]).values()), "calibration starts from every input low"
     times = edges(cycles)
     lines = [f"* {title}", GENERATED, f".include ../cells/{top}.spice", "",
-             ".param period={tsel > 0.5 ? 8n : 12n}", ".param t0={period}", ".param hold=0.1n setup=1.0n",
+             ".param period={tsel > 0.5 ? 8n : 12n}", ".param t0={period}", ".param hold=0.1n setup=2.0n",
              f".param tstop={{{at(times[-1] + 0.5)}}}", "", "* SUPPLIES",
              "VDD vdd 0 {vdd}", "VBENCH vbench 0 {vdd}", "VREF vref 0 {vdd}", "RREF vref 0 1meg",
              "VPERIOD per 0 {period}", "RPERIOD per 0 1meg"]

@@ -217,7 +217,7 @@ def test_inputs_come_through_kit_buffers_and_no_flip_flop_launches_them(func_dec
 def test_clocked_decks_run_at_the_datasheet_cycle_and_check_their_inputs(name):
     deck = getattr(gen_benches, f"{name}_deck")()
     assert ".param period={tsel > 0.5 ? 8n : 12n}" in deck
-    assert ".param hold=0.1n setup=1.0n" in deck
+    assert ".param hold=0.1n setup=2.0n" in deck
     assert "alterparam skew_hold = $&skew" in deck and "alterparam skew_setup = $&skew" in deck
     assert "stimulus_fails" in deck
 
