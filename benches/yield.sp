@@ -92,7 +92,7 @@ set half = "$&half"
 * phase for the next address.
 let tpause = edge + 0.75*period
 stop when time > $&tpause
-let tend = edge + 10*period
+let tend = edge + 12*period
 tran 20p $&tend 0 0.5n
 alter va0 dc = $vfull
 delete all
@@ -130,12 +130,13 @@ let clk_sae_ns = 1e9*(tsae0 - tclk)
 * From the third edge on, each cycle reads address 2, whose word line reaches no cell of the slice,
 * so the latch sees the precharged bit lines and the offset source alone. The source is stepped in
 * the low phase before each trial, and the sign of lt - lc 1.6 ns after SAE tells on which side of
-* the offset x lies. Bisection over -64 to 64 mV in seven trials.
+* the offset x lies. Bisection over -256 to 256 mV in nine trials, since the short-gate latch's offset
+* reaches past 64 mV in a few samples.
 alter va0 dc = 0
 alter va1 dc = $vfull
-let xlo = -0.064
-let xhi = 0.064
-foreach trial 1 2 3 4 5 6 7
+let xlo = -0.256
+let xhi = 0.256
+foreach trial 1 2 3 4 5 6 7 8 9
   let x = (xlo + xhi)/2
   if x gt 0
     alter vos0 dc = -$&x
@@ -175,7 +176,7 @@ foreach trial 1 2 3 4 5 6 7
   resume
 end
 let offset = (xlo + xhi)/2
-if xlo lt -0.063 or xhi gt 0.063
+if xlo lt -0.255 or xhi gt 0.255
   echo offset outside the search interval
   quit 1
 end

@@ -108,3 +108,88 @@ status says what that test or run showed on the schematic. Figures come from the
      - Measured at ss, 1.08 V and 0.9 V (README). The word line to SAE stage is 1.33 ns and 3.80 ns
        against the re-derived 0.6 ns and 2.0 ns, and the access times of 3.53 ns and 7.53 ns still
        meet the rows.
+
+Review of the first transistor-level macro
+------------------------------------------
+
+The first transistor-level landing was reviewed in turn. Its findings are below, with the same
+columns. Figures marked as the sign-off run come from ``.ci/run`` on a fresh clone on 2026-12-25,
+with the critical column extracted. Other figures name their ``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-10
+     - func took 58 CPU minutes a run and the sign-off 64 minutes on 8 cores, about 400 CPU
+       minutes, so a 2-core runner would exceed CI's time.
+     - CI fails on small runners
+     - func is a short deck whose control block loops over vectors of expected Q words, stored
+       images and pulse counts (1,666 lines instead of 40,393). The sequence is 101 cycles: the
+       checkerboard and its inverse with every word written and read, a CE-low cycle, and a pass
+       whose stored image is the complement, which carries the reset tests. The 38 launch
+       flip-flops are gone, and the clock runs at the datasheet's cycle. Trapezoidal integration
+       moved access at tt by 5.9% and reltol = 2e-3 stopped runs at ss, so func keeps the sign-off's
+       gear integration and tolerances.
+     - The README's CPU table from the sign-off run. ``make dr3-fault`` (a copy whose schematic data
+       columns cannot write 0) must fail func.
+     - Open. A func run takes 29 CPU minutes at tt and 28 at ss against 20, and a read-yield sample
+       12 to 14 s. In the sign-off run ``.ci/run`` took 46 minutes on 8 cores and about 330 CPU minutes (README). The copy of ``make dr3-fault`` failed func with 456 bits at tt (fast timing,
+       hold 0.4 ns), run before the column was extracted; the patch now targets the schematic data
+       columns and has not been run again.
+   * - DR-11
+     - The read-yield slice was driven by PWL word-line and SAE edges typed in from an access run,
+       so it did not follow the timing blocks or their spread.
+     - The row measured something other than the macro
+     - The slice holds rf_timing, rf_sedly and the whole rf_dec as transistors with mismatch, and no
+       delay is typed in. Each offset trial is a read of address 2, whose word line reaches no
+       cell, so the same latch fires with the bit lines undisturbed. The bench runs with either
+       timing.
+     - read_yield on the new slice. ``make yield-fast`` runs the slice with fast timing at ss, sf and
+       fs, 1.08 V, both temperatures, 200 samples.
+     - Open. In the sign-off run 66 of 400 samples stopped with an offset beyond the 64 mV bracket, which is now 256 mV. Ten samples at ss, 0.9 V, -40 C with the wider bracket gave 377 mV (run yield_wide). With fast timing and the 0.5 um latch (an earlier sizing) the worst margin
+       was 76 mV at ss, 1.08 V, -40 C over 50 samples (run yield_fast50). ``make yield-fast`` has not
+       been run with the final sense amplifier.
+   * - DR-12
+     - SAE fired only inside the high phase, so a 10 ns clock at 0.9 V read nothing, and both taps
+       swung the bit lines almost fully.
+     - Breaks function at a legal clock
+     - The chain uses short gates that track the word-line path, both taps are set from the slice
+       to a split of about 440 mV (slow timing, ss, 0.9 V) and 195 mV (fast timing, ss, 1.08 V), and a
+       read closes the word line from an early tap. The datasheet cycle is 12 ns with slow timing
+       and 8 ns with fast timing, with 50% duty, and every macro bench clocks at it.
+     - func, access and energy at the datasheet cycle at every corner. The crossing at ss, 1.08 V,
+       105 C with slow timing (``make crossing-ss-slow``, 12 and 10 ns).
+     - Met on the sign-off run: access 2.76 ns (fast timing, ss, 1.08 V) and 5.91 ns (slow timing, ss, 0.9 V, -40 C), func at every corner at the datasheet cycle with 0 bits, read energy 1.89 pJ. The least high phase at ss, -40 C is 1.3 ns with fast
+       timing and 3.0 ns with slow timing (access runs high_f13 and high_s30). Past those the read
+       completes only because the latch resets slowly, so the datasheet gives the 50% duty. The
+       crossing has not been run.
+   * - DR-13
+     - The capture latches held their inputs by only 59 to 145 ps against a flip-flop's
+       clock-to-Q.
+     - Breaks function in a system
+     - The latches are kit dlhq_1 cells gated by NOR gates fed straight from the clock pin (CAP and
+       CAPD). The datasheet gives a hold of 0.1 ns and a setup of 2.0 ns.
+     - func and access change every input exactly 0.1 ns after the clock pin and settle it 2.0 ns
+       before the next edge, through kit buffers, and fail a run whose stimulus is easier than that.
+       The capture bench (``make capture``) measures hold, setup and the latches' reopening.
+     - Met: hold 12.5 to 44 ps at every corner and at ff and sf, 1.32 V, -40 C (capture bench).
+       Reads at ss, 0.9 V, -40 C failed with 1.0 and 1.25 ns of setup and passed with 1.5 ns, so
+       the setup is 2.0 ns (doc/failures.rst). func passed at every corner with an applied hold of 0.063 to 0.088 ns and setup of 1.969 to 1.983 ns.
+   * - DR-14
+     - Read energy had 4% to spare before the drawn column added its wiring.
+     - A row lost on extraction
+     - Shorter taps and the early word-line close cut bit-line restore. The sense amplifier keeps
+       short-gate latch devices, because the long-gate latch that met the 12 mV offset budget took
+       read energy to 2.04 pJ.
+     - read_energy with the column extracted, and ``make energy-split``.
+     - Open against the 1.7 pJ target, met against the specification's 2 pJ: 1.89 pJ with slow timing and 1.87 pJ with fast timing (sign-off run). The split
+       with the long-gate latch was 0.57 pJ sense amplifiers, 0.46 pJ rf_timing, 0.29 pJ output
+       latches and Q loads, 0.26 pJ bit-line restore, 0.17 pJ XORs and flip rails, 0.12 pJ capture
+       latches, 0.11 pJ decoder and 0.05 pJ delay chain (energy_groups run eg_f6, fast timing).

@@ -207,3 +207,20 @@ failed on 41 Q bits with a setup of 1.0 ns and of 1.25 ns, and passed at 1.5 ns 
 build/runs/dbg_setup_*). The data latches open only once WR, decoded from the CE and WE pins, is high,
 so written data reaches the write XORs late. The datasheet gives a setup of 2.0 ns, and the benches
 apply it.
+
+Yield samples beyond the offset bracket
+---------------------------------------
+
+The slice's bisection covered -64 to 64 mV, set for the long-gate latch. With the short-gate latch
+the offset averaged about 30 mV, and in the sign-off run 66 of the 400 samples lay beyond the bracket
+and stopped, so read_yield gave no figure. The bisection now covers -256 to 256 mV in nine trials,
+and a run of 10 samples at ss, 0.9 V, -40 C (sample 7 among them) gave a margin of 377 mV.
+
+Leakage fault in a drawn block
+------------------------------
+
+The planted leakage fault put the sense amplifier's tail gate on VDD. Once the column was drawn, the
+faulted copy simulated rf_col from its schematic, whose flat node names the benches no longer use,
+and rebuilding the layout refused a tail device that is not driven by SAE. The fault now puts the
+NMOS gate of rf_timing's clock input inverter on VDD, a schematic block, so that inverter fights
+its PMOS in standby.

@@ -30,58 +30,84 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from `signoff sim` runs of the benches on the schematic (no block is drawn yet), at the
-conditions of each row. The access rows run on the schematic column until rf_col is drawn and
-extracted. Rows not yet met or built stand in `signoff/pending`.
+Figures from the sign-off run of `.ci/run` on a fresh clone on 2026-12-25, on 8 cores. The critical
+column (bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip
+column, so every figure of a whole-macro bench comes from the extracted column. Rows not yet met or
+built stand in `signoff/pending`.
 
 | Row | Limit | Value | From | Conditions of the worst value |
 |---|---|---|---|---|
-| func_tt | 0 bits | 0 bits | schematic | tt, 1.2 V, 25 C, fast timing |
-| func_all | 0 bits | 0 bits at every corner | schematic | tt, ss, ff, sf, fs, slow timing |
-| access_fast | at most 4 ns | 3.53 ns | schematic, column not yet drawn | ss, 1.08 V, 105 C, fast timing |
-| access_slow | at most 10 ns | 7.53 ns | schematic, column not yet drawn | ss, 0.9 V, 105 C, slow timing |
+| func_tt | 0 bits | 0 bits | extracted column | tt, 1.2 V, 25 C, fast timing, 8 ns cycle |
+| func_all | 0 bits | 0 bits at every corner | extracted column | tt, ss, ff, sf, fs, slow timing, 12 ns cycle |
+| access_fast | at most 4 ns | 2.76 ns | extracted column | ss, 1.08 V, -40 C, fast timing |
+| access_slow | at most 10 ns | 5.91 ns | extracted column | ss, 0.9 V, -40 C, slow timing |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | 832 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples |
-| standby_leakage | at most 30 nA a bit | 17.8 nA | schematic | ff, 1.32 V, 105 C |
-| read_energy | at most 2 pJ | 1.93 pJ | schematic | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
+| read_yield | at least 20 mV | see below | schematic | ss, 0.9 V, slow timing, 200 samples at each temperature |
+| standby_leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
+| read_energy | at most 2 pJ | 1.89 pJ | extracted column | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
+| read_to_rails (rf_col) | at most 0.9 ns | 1.20 ns, open | extracted column alone | ss, 1.08 V, 105 C |
 | model_agreement | within 15% | not built | | open in signoff/pending |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
 
-Every value comes from the sign-off run of `make check` (`.ci/run`) on a fresh clone on
-2026-12-25, on 8 cores. Its verdict was SIGNOFF OPEN, with the unbuilt rows as the open items.
+In that run 66 of the 400 read-yield samples stopped, because their latch offset lay beyond the
+bisection bracket of 64 mV, so read_yield gave no figure. The bracket is now 256 mV. A run of 10
+samples at ss, 0.9 V, -40 C with the wider bracket gave 377 mV (`signoff sim` run
+build/runs/yield_wide). The whole sign-off has not been run again since.
 
-The access probes of the same run, worst over the four read pairs:
+The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
+layout fault in the same run. Its row, word line to D1 or D0 with SAE 0.6 ns after the word line,
+is open.
+
+The access probes of the same run:
 
 | Stage | ss, 1.08 V, fast timing | ss, 0.9 V, slow timing |
 |---|---|---|
-| clock to CAP_B (capture latches close) | 0.26 ns | 0.49 ns |
-| clock to WLEN | 0.55 ns | 1.07 ns |
-| clock to word line | 1.00 ns | 1.92 ns |
-| word line to SAE | 1.33 ns | 3.80 ns |
-| SAE to flip rail | 0.61 ns | 1.27 ns |
-| clock to last Q (access) | 3.53 ns | 7.53 ns |
+| clock to CAP (capture latches close) | 0.07 ns | 0.13 ns |
+| clock to WLEN | 0.48 ns | 0.92 ns |
+| clock to word line | 0.93 ns | 1.84 ns |
+| word line to SAE | 0.17 ns | 0.62 ns |
+| SAE to flip rail | 0.62 ns | 1.31 ns |
+| clock to last Q (access) | 2.76 ns | 5.91 ns |
 
 The sense amplifier near its offset (`make saglitch`, nominal devices, 0.9 V, -40 C, split 1 mV above
-the offset) kept the lower of D1 and D0 at 0.86% of VDD at ss and 3.3% at sf.
+the offset) kept the lower of D1 and D0 at 0.86% of VDD at ss and 3.3% at sf. That run was made on
+the amplifier before the timing changed, and has not been repeated.
+
+## Timing
+
+The macro is clocked at 12 ns with slow timing (TSEL low) and at 8 ns with fast timing (TSEL high),
+with 50% duty, at every corner. Fast timing is not used below 1.08 V. Inputs must be stable from
+2.0 ns before the rising edge of CLK at the pin until 0.1 ns after it. Every whole-macro bench
+applies exactly these figures through kit buffers, and a run whose stimulus gives the macro more
+time than that fails.
 
 ## Build and test
 
 ```
-make            # maps rf_ctrl to kit cells with Yosys and writes build/rf_ctrl.spice
-make check      # unit tests, then signoff run on every configuration in signoff/
+make            # maps rf_ctrl to kit cells and draws the critical column (build/gds/rf_col.gds)
+make check      # unit tests, the own rule check of the column, then signoff run on every configuration
 ```
 
 `.ci/run` installs what the checks use and runs `make check`. The sign-off needs the `signoff`
-command on this machine. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`.
+command on this machine, and KLayout with its Python module for the column. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
 
 Other targets run outside the sign-off: `make saglitch` (DR-5), `make energy-split` (read energy by
-block group), `make func-ss-fast` (DR-2 at ss, 1.08 V with fast timing) and `make dr3-fault` (a copy
-whose critical column cannot write 0 must fail func). `make netlists` and `make benches` type out the
-regular netlists and the whole-macro benches from `scripts/gen_netlists.py` and
-`scripts/gen_benches.py`.
+block group), `make capture` (hold, setup and the latches' reopening at every corner), `make yield-fast`
+(the read-yield slice with fast timing at ss, sf and fs, 1.08 V), `make crossings` (doc/crossings.rst),
+`make rules` (the own measure of LU.b and the wide-metal spaces on the column), `make plot` (the
+column's picture) and `make dr3-fault` (a copy whose schematic data columns cannot write 0 must fail
+func). `make netlists` and `make benches` type out the regular netlists and the whole-macro benches
+from `scripts/gen_netlists.py` and `scripts/gen_benches.py`.
+
+![rf_col](doc/rf_col.png)
+
+The critical column as drawn by `layout/rf_col.py`: sixteen cells of 3.92 by 2.54 um (9.96 um2) under
+the ordinary logic rules, precharge at the top, and the write driver, the sense amplifier with its
+common-centroid input quad and the restoring XOR at the foot. The column is 23.05 by 71.45 um.
 
 ## Sources
 
@@ -89,28 +115,26 @@ regular netlists and the whole-macro benches from `scripts/gen_netlists.py` and
 |---|---|
 | cells/ | one block a file; rf_half, rf_cell, rf_pre, rf_wdrv, rf_sa, rf_xor, rf_olat, rf_flipbuf, rf_sedly and rf_timing are written by hand; rf_dec, rf_col, rf_cold, rf_colf, rf16x16 and the diagnostic rf16x16_groups are typed out by scripts/gen_netlists.py |
 | rtl/rf_ctrl.sv | capture latches, mapped by scripts/rf_ctrl.tcl |
-| benches/ | ngspice decks; func, access, energy, energy_groups and leak are typed out by scripts/gen_benches.py, the others are written by hand |
-| signoff/ | the locked limits, the sign-off configuration and the open items |
-| doc/ | design review table and failure notes |
+| layout/ | the column's drawing script and its picture script |
+| benches/ | ngspice decks; func, access, energy, energy_groups, leak and leak_clkhigh are typed out by scripts/gen_benches.py, the others are written by hand |
+| scripts/rule_check.py | the own measure of LU.b and the wide-metal spacing rules on a GDS |
+| signoff/ | the locked limits, the macro's and the column's sign-off configurations and the open items |
+| doc/ | design review table, failure notes, crossings and the column's picture |
 | tests/ | unit tests, their cases and the planted faults |
 
 ## CPU time per bench
 
-Measured in the sign-off run above. Each run is one ngspice thread, so its time from start to end
-on the loaded machine is close to its CPU time.
+Measured in the sign-off run above from each run's own statistics, on a fully loaded machine. Each
+run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 58 min (63 at most) | 349 |
-| access | 4 | 5.1 min | 20.2 |
-| energy | 2 | 2.8 min | 5.5 |
-| leak | 1 | 37 s | 0.6 |
-| snm | 2000 samples | 0.32 s | 10.6 |
-| write | 1000 samples | 0.53 s | 8.9 |
-| yield | 400 samples | 1.6 s | 10.5 |
-| leakage fault | 1 | 28 s | 0.5 |
+| func | 6 | 34 min (31 to 36) | 204 |
+| access | 4 | 4.2 min | 16.8 |
+| energy | 2 | 2.9 min | 5.9 |
+| yield | 400 samples | about 13 s (12 to 14 s in earlier runs) | about 87 |
+| snm, write, leak and the fault | | | about 21, from the earlier run |
 
-The spec check took 63 minutes on 8 cores, and `.ci/run` about 64 minutes in all. This misses the
-budgets of DR-8: 6 minutes for a whole-macro run, 1 s for a mismatch sample and 25 minutes for the
-whole sign-off on 8 cores. The func runs set the total, at about 30 ms for each Newton iteration of
-the whole macro in the PSP model (doc/failures.rst).
+`.ci/run` took 46 minutes on 8 cores and about 330 CPU minutes. This misses the budgets of DR-10
+(20 CPU minutes a func run, 30 minutes and 200 CPU minutes for `.ci/run`), and a 2-core runner would
+exceed CI's 120 minutes. func and the read-yield slice set the total (doc/design_review.rst).
