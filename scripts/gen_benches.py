@@ -338,7 +338,7 @@ def checks(cycles, nodes=False):
                   "let bit = floor(word/2^column) - 2*floor(word/2^(column + 1))",
                   f"if column eq {gen_netlists.CRITICAL_BIT}",
                   f"let stored = v({cell_node(gen_netlists.CRITICAL_BIT, '{$row}')})[i]", "else",
-                  "let stored = v(xdut.xcol{$column}.xcell{$row}.q)[i]", "end",
+                  f"let stored = v({cell_node('{$column}', '{$row}')})[i]", "end",
                   "let node_fails = node_fails + ((stored gt h) ne bit)",
                   "let column = column + 1", "end", "let row = row + 1", "end"]
     lines += [f"let i0 = floor((t0 + edges[number]*p)/{STEP:g})", f"let i1 = floor((t0 + edges[number + 1]*p)/{STEP:g})",
