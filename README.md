@@ -30,7 +30,7 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone on 2026-12-25, on 8 cores. The critical
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit d7468de on 2026-12-25, on 8 cores. The critical
 column (bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip
 column, so every figure of a whole-macro bench comes from the extracted column. Rows not yet met or
 built stand in `signoff/pending`.
