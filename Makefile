@@ -54,13 +54,14 @@ test: all
 rules: $(BUILD)/gds/rf_col.gds
 	$(PYTHON) scripts/rule_check.py $<
 
-# The sign-off of every configuration, with the open items printed first.
+# The sign-off of every configuration, with the open items printed first. The column signs off
+# first, so that the macro's verdict is the last line of the log.
+CONFIGS = signoff/rf_col.toml signoff/rf16x16.toml
 check: test
 	$(MAKE) --no-print-directory rules
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep .
-	@status=0; for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
+	@status=0; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
@@ -71,10 +72,11 @@ saglitch:
 energy-split: all
 	$(SIGNOFF) sim $(CONFIG) energy_groups --corner tt --at tsel=0,1 --out $(BUILD)/energy_split
 
-# The read-yield slice with fast timing at the corners that bound it.
+# The read-yield slice with fast timing at the corners that bound it. YIELD_SAMPLES=50 gives a quicker look.
+YIELD_SAMPLES ?= 200
 yield-fast:
 	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner ss,sf,fs --at vdd=1.08 --at tsel=1 --at temp=-40,105 \
-		--samples 200 --out $(BUILD)/yield_fast
+		--samples $(YIELD_SAMPLES) --out $(BUILD)/yield_fast
 
 # Hold and setup of the capture latches at every corner and where the hold is worst.
 capture: all

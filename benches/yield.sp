@@ -10,10 +10,13 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .include ../cells/rf_sedly.spice
 .include ../cells/rf_timing.spice
 
-* The latch's input near its offset is a few millivolts, below what the default tolerance holds, and
-* with it the decisions and the split moved by several millivolts. The shunt keeps the solver off
-* floating stack nodes, where it stopped on a too-small timestep in 3% of the samples.
-.option reltol=2e-4 rshunt=1e9
+* The bit lines and the chain's small nodes need a charge tolerance far below the default 10 fC:
+* with it the split came out 30 to 45 mV high and the offset up to 5 mV high against a run at
+* chgtol = 1e-17, reltol = 1e-4 and a 20 ps step, and the solver stopped on a too-small time step while
+* the latch regenerated from near balance in 3 of 191 samples at ss, 0.9 V, 105 C. At 1e-16 the
+* margin is within 2.4 mV of that run in five such samples, and reltol = 1e-3 would leave it up to
+* 12 mV high (doc/failures.rst). The shunt keeps the solver off floating stack nodes.
+.option reltol=2e-4 chgtol=1e-16 rshunt=1e9
 
 .param period={tsel > 0.5 ? 8n : 12n}
 .param edge=1n

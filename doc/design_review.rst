@@ -40,8 +40,8 @@ status says what that test or run showed on the schematic. Figures come from the
        other words. Q and all 256 stored nodes are compared at the end of every cycle.
      - Met at every corner (func_tt, func_all). CAP_B closes the latches 0.26 ns (ss, 1.08 V) and
        0.49 ns (ss, 0.9 V) after the clock, 0.07 and 0.14 ns ahead of a kit flip-flop's clock-to-Q.
-       The run at ss, 1.08 V with fast timing is the make target ``func-ss-fast`` and has not been
-       run yet.
+       The run at ss, 1.08 V with fast timing (``make func-ss-fast``, run build/func_ss_fast) read
+       and stored every bit with 0 failures, an applied hold of 0.075 ns and a setup of 1.981 ns.
    * - DR-3
      - A word and its inverse store the same fifteen bits, so the checkerboard test leaves each data
        column holding one value and hides a column that cannot write 0.
@@ -51,8 +51,9 @@ status says what that test or run showed on the schematic. Figures come from the
      - A unit test checks that the access pairs sense each column both ways and that func writes a
        stored checkerboard. The copy whose write driver cannot pull BL low is the make target
        ``dr3-fault``.
-     - Met: the copy failed func at tt with 38 bits (15 Q bits and 23 stored nodes, stored nodes then
-       compared after each write pass), ``make dr3-fault``.
+     - Met: the copy failed func at tt with fast timing with 3,192 bits (112 Q bits and 3,080 stored
+       nodes, stored nodes compared every cycle), ``make dr3-fault`` on the extracted column with
+       the patch on the schematic data columns (run build/dr3).
    * - DR-4
      - RST_N cleared the latches mid-access, cutting a write short, and the output latch held
        Q = NOT S_B under reset.

@@ -224,3 +224,65 @@ faulted copy simulated rf_col from its schematic, whose flat node names the benc
 and rebuilding the layout refused a tail device that is not driven by SAE. The fault now puts the
 NMOS gate of rf_timing's clock input inverter on VDD, a schematic block, so that inverter fights
 its PMOS in standby.
+
+Energy split stopped on the extracted column's names
+----------------------------------------------------
+
+``make energy-split`` stopped at ``.ic`` on ``xdut.xcol15.xcell0_q``: the variant of the macro with a
+supply for each block group has no layout, so its critical column is the schematic, whose stored nodes
+are ``xcell0.q``. The generator now writes the flat names only where the column is extracted, and a
+test checks both decks.
+
+Looser time-step control and lighter Q loads in func
+----------------------------------------------------
+
+To cut func's CPU time, ``trtol = 14`` was tried on a 17-cycle func run at tt with fast timing. It
+stopped 29 ns in on a time step too small at the clock buffer (probe runs r_f2 and r_f3), so func
+keeps the sign-off's tolerances. Kit inverters in place of the flip-flops that load Q took 11% off
+that run's CPU time (7.6 to 6.8 minutes, runs r_f0 and r_f1, both with other runs loading the
+machine), but an inverter's 2.9 fF of gate is twice a flip-flop's D pin, and the read energy at tt
+rose from 1.88 and 1.87 pJ to 1.91 and 1.90 pJ (run r_en). The benches keep the flip-flops.
+
+Read-yield samples stopped while the latch regenerated, and the split read high
+-------------------------------------------------------------------------------
+
+The sign-off run of ``.ci/run`` on commit e5e9ae0 failed read_yield: 3 of the 400 samples at ss,
+0.9 V, 105 C (samples 117, 172 and 191) stopped on a time step too small, 0.8 to 1.1 ns after SAE
+in an offset trial, so the row had no figure. The saved nodes of sample 172 show both latch outputs
+near 0.45 and 0.52 V and moving when the solver stopped: the trial's step lay close to that sample's
+offset, and the latch regenerated from near balance. Run alone with one option changed (probe runs
+in build/p2/opt), the three stopped again with ``itl4 = 100``, ``gmin = 1e-15``, ``maxord = 2`` or
+sparse in place of KLU. ``abstol = 1e-14`` ran them, but a whole run of 200 samples with it stopped
+in two others (66 and 197).
+
+Tighter tolerances on those five samples showed that the slice read high as well. Against a run at
+``chgtol = 1e-17``, ``reltol = 1e-4`` and a 20 ps step, the bench's options gave a split 30 to 45 mV
+high, an offset up to 5 mV high and SAE 2% late. The default charge tolerance of 10 fC, not reltol,
+set that error: ``chgtol = 1e-15`` left the margin 7 to 10 mV high, and ``chgtol = 1e-16`` 1.5 to
+2.4 mV high with reltol 2e-4, 4 to 8 mV with 5e-4 and 8 to 12 mV with 1e-3. The bench now sets
+``chgtol = 1e-16`` and keeps ``reltol = 2e-4``; all five samples run through, and a sample takes
+about twice the CPU time. Read yield was met with room before and after: the 3 sigma margin at ss,
+0.9 V, 105 C over the 188 samples that ran was 284 mV.
+
+A pulse counted as 0.9999999999999999
+-------------------------------------
+
+An access run at tt, 1.08 V, -40 C with fast timing (probe run r_acc16, with ``chgtol = 1e-16`` in
+place of the default) reported two pulse failures and no access figure, yet its word-line and SAE
+waveforms hold exactly one pulse each in every cycle. The checks counted a window's rising crossings
+as mean times length, and for a window of 161 points that product is 1/161*161, which is below 1 in
+double precision; the window length depends on where the cycle's edges fall on the 50 ps grid, so
+the same check passes or fails with a change of tolerance. The generator now rounds the count
+(``PULSES`` in scripts/gen_benches.py) for func, access and energy, and a test runs the expression in
+ngspice on windows of 160, 161, 187 and 249 points, and shows the plain product failing on 161.
+
+Whole-macro figures at the default charge tolerance
+----------------------------------------------------
+
+The same access run at tt with fast timing, once with the sign-off's options and once with
+``chgtol = 1e-16`` (probe runs r_acc and r_acc16), gave 2.158 and 2.083 ns at 1.08 V, 105 C, and
+3.880 and 3.706 ns at 0.9 V, -40 C: the default charge tolerance makes the macro's reads 3.5 to 4.5%
+slower than a tighter run does, so the access figures of the sign-off lean to the safe side. The
+whole-macro benches keep the default, since func already runs past its CPU budget; the read-yield
+slice, where the default tolerance leaned the other way, sets 1e-16 (the note on read-yield samples
+above).

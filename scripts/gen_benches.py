@@ -222,6 +222,8 @@ def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=Tru
     supplies = " ".join(groups) or "vdd"
     lines += ["* MACRO", *(f"V{group} {group} 0 {{vdd}}" for group in groups),
               f"XDUT clk rst_n ce we tsel {address} {data} {outputs} {supplies} 0 {top}", "", "* OUTPUT LOADS"]
+    # Each Q drives a kit flip-flop's D pin and 5 fF of wire. Kit inverters would save 11% of func's CPU
+    # time but load Q with 2.9 fF of gate instead of 1.5 fF and add 0.03 pJ to the read energy.
     for k in range(BITS):
         lines += [f"XL{k} q{k}_f q{k}_fn 0 q{k} vbench vbench 0 sg13g2_dfrbp_1", f"CL{k} q{k} 0 5f"]
     # The output step is fine enough for the pulse counts, and the largest internal step is ten of them.
@@ -229,21 +231,23 @@ def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=Tru
     return lines
 
 
-def cell_node(column, row, node="q"):
-    """A stored node's name. The critical column is simulated extracted, whose netlist is flat."""
-    if column == gen_netlists.CRITICAL_BIT:
+def cell_node(column, row, node="q", extracted=True):
+    """A stored node's name. The critical column is simulated extracted, whose netlist is flat, except in
+    the variant with a supply for each group, which has no layout."""
+    if column == gen_netlists.CRITICAL_BIT and extracted:
         return f"xdut.xcol{column}.xcell{row}_{node}"
     return f"xdut.xcol{column}.xcell{row}.{node}"
 
 
-def initial_cells(image):
+def initial_cells(image, extracted=True):
     """Cell states at time zero, so no cell starts balanced."""
     lines = []
     for row in range(WORDS):
         states = []
         for column in range(BITS):
             bit = image.get(row, 0) >> column & 1
-            states.append(f"v({cell_node(column, row)})={{{bit}*vdd}} v({cell_node(column, row, 'qb')})={{{1 - bit}*vdd}}")
+            q, qb = (cell_node(column, row, node, extracted) for node in ("q", "qb"))
+            states.append(f"v({q})={{{bit}*vdd}} v({qb})={{{1 - bit}*vdd}}")
         lines.append(f".ic {' '.join(states)}")
     return lines
 
@@ -313,6 +317,11 @@ def applied_offsets(cycles, window):
     return lines
 
 
+# The number of rising crossings in a window of rises: mean times length, rounded, since the product
+# alone comes out below 1 for some window lengths (1/161*161 in double precision).
+PULSES = "floor(mean(rises)*length(rises) + 0.5)"
+
+
 def checks(cycles, nodes=False):
     """Q and, with nodes, every stored node at the end of each cycle, and the word-line and SAE pulses.
 
@@ -344,10 +353,10 @@ def checks(cycles, nodes=False):
     lines += [f"let i0 = floor((t0 + edges[number]*p)/{STEP:g})", f"let i1 = floor((t0 + edges[number + 1]*p)/{STEP:g})",
               "let n = i1 - i0 + 1", "let w = v(xdut.sae)[i0,i1]",
               "let rises = (w[1,n-1] gt h) & (w[0,n-2] le h)",
-              "let pulse_fails = pulse_fails + (mean(rises)*length(rises) ne sae_pulses[number])",
+              f"let pulse_fails = pulse_fails + ({PULSES} ne sae_pulses[number])",
               "let row = 0", f"while row < {WORDS}", "set row = \"$&row\"", "let w = v(xdut.wl{$row})[i0,i1]",
               "let rises = (w[1,n-1] gt h) & (w[0,n-2] le h)",
-              "let pulse_fails = pulse_fails + (mean(rises)*length(rises) ne (row eq wl_rows[number]))", "let row = row + 1", "end",
+              f"let pulse_fails = pulse_fails + ({PULSES} ne (row eq wl_rows[number]))", "let row = row + 1", "end",
               "let number = number + 1", "end"]
     return lines
 
@@ -433,7 +442,7 @@ def energy_groups_deck():
     groups = [group.lower() for group in gen_netlists.TOP_GROUPS]
     lines = bench("rf16x16 read energy by block group", cycles, window=False, top="rf16x16_groups", groups=groups)
     save = saved(cycles) + " " + " ".join(f"i(v{group})" for group in groups)
-    lines += initial_cells({}) + ["", ".control", *calibrated_run(save), "", "* ENERGY BY GROUP",
+    lines += initial_cells({}, extracted=False) + ["", ".control", *calibrated_run(save), "", "* ENERGY BY GROUP",
                                   "let p = v(per)[0]", "let t0 = p",
                                   f"let ta = t0 + {times[measured]:g}*p", f"let tb = t0 + {times[measured + 1]:g}*p",
                                   "let total = 0"]

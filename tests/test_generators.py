@@ -222,6 +222,30 @@ def test_clocked_decks_run_at_the_datasheet_cycle_and_check_their_inputs(name):
     assert "stimulus_fails" in deck
 
 
+def pulse_counts(folder, expression, windows):
+    """What ngspice makes of a pulse-count expression on windows of rises, given as (length, ones):
+    each count as printed, and whether it is exactly a whole number."""
+    lines = ["pulse count", ".control"]
+    for length, ones in windows:
+        lines += [f"let rises = vector({length})*0"] + [f"let rises[{index}] = 1" for index in ones]
+        lines += [f"let count = {expression}", "let whole = count eq floor(count)", "echo count = $&count $&whole"]
+    deck = folder / "count.sp"
+    deck.write_text("\n".join(lines + [".endc", ".end", ""]))
+    # The deck has no circuit, so ngspice ends with an error after the control block; the counts tell.
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=60)
+    counts = [(float(value), whole == "1") for value, whole in re.findall(r"^count = (\S+) (\S+)$", result.stdout, re.M)]
+    assert len(counts) == len(windows), result.stdout + result.stderr
+    return counts
+
+
+def test_pulse_counts_are_whole_for_every_window_length(tmp_path):
+    # 1/161*161 is below 1 in double precision, and a window of 161 rises came out of an access run
+    # at tt, -40 C; the plain product counts that window's one pulse as a failure.
+    windows = [(161, [40]), (160, [40]), (161, [20, 90]), (187, []), (249, [1, 248])]
+    assert pulse_counts(tmp_path, gen_benches.PULSES, windows) == [(1, True), (1, True), (2, True), (0, True), (2, True)]
+    assert pulse_counts(tmp_path, "mean(rises)*length(rises)", windows[:1]) == [(1, False)]
+
+
 def test_whole_macro_decks_keep_the_sign_off_tolerances():
     for deck in (gen_benches.func_deck(), gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
         assert ".options" not in deck
@@ -253,3 +277,11 @@ def test_control_ports_follow_the_mapped_netlist():
         return port.upper().replace("_", "")
 
     assert [plain(port) for port in header.split()[2:]] == [plain(port) for port in gen_netlists.CTRL_PORTS]
+
+
+def test_stored_nodes_of_the_critical_column_are_flat_only_where_it_is_extracted():
+    bit = gen_netlists.CRITICAL_BIT
+    assert f"v(xdut.xcol{bit}.xcell3_q)" in gen_benches.func_deck()
+    groups = gen_benches.energy_groups_deck()
+    assert f"v(xdut.xcol{bit}.xcell3.q)" in groups and f"xcol{bit}.xcell3_q" not in groups
+    assert "v(xdut.xcol0.xcell3.q)" in groups and "v(xdut.xcol0.xcell3.q)" in gen_benches.access_deck()
