@@ -121,9 +121,11 @@ crossing-ss-slow: all
 	$(SIGNOFF) sim $(CONFIG) access --corner ss --at vdd=1.08 --at temp=105 --at tsel=0 --at period=12n,10n \
 		--out $(BUILD)/crossings/ss_slow
 
-# The chain is sized at ss, so the read-yield slice runs at sf and fs as well, with 50 samples each.
+# The chain is sized at ss, so the read-yield slice runs at sf and fs as well, at both temperatures,
+# with 25 samples each (about 50 CPU seconds a sample).
 crossing-yield: all
-	$(SIGNOFF) sim $(CONFIG) yield --corner sf,fs --at vdd=0.9 --at tsel=0 --samples 50 --out $(BUILD)/crossings/yield
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner sf,fs --at vdd=0.9 --at tsel=0 --samples 25 \
+		--out $(BUILD)/crossings/yield
 
 crossing-write: all
 	$(SIGNOFF) sim $(CONFIG) write --corner sf --at vdd=0.9 --at temp=105 --samples 200 --out $(BUILD)/crossings/write

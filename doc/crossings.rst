@@ -9,45 +9,76 @@ fails is mended and kept as a row of the project's own, or listed in ``signoff/p
 Slow and cold at 0.9 V is the ss corner of the sign-off itself, and fast and hot at 0.9 V on fs is
 its fs corner, so neither has a target here.
 
+The runs were made on 2026-12-25 with ``signoff sim`` on the cells of commit e5e9ae0, which later
+commits leave unchanged; the folders are under ``build/``. The read-yield runs used the slice's
+charge tolerance of 1e-16 (doc/failures.rst). The access and func
+runs simulate the extracted critical column among the schematic columns. Every access run below
+read every Q bit right, counted exactly one word-line and SAE pulse where one was due, and applied
+the datasheet's hold and setup (0 failed bits, pulses and stimulus checks). Those access runs used
+the pulse count before it was rounded (doc/failures.rst); a rounding slip can only add a failure,
+so their passes stand.
+
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 20 30
+   :widths: 30 20 26 24
 
    * - Case
      - Target
      - Figure
      - Run
+   * - ff, 0.9 V, 105 C, slow timing
+     - ``crossing-ff-0v9``
+     - access 2.61 ns (limit 10 ns)
+     - ``build/crossings/ff_0v9``
+   * - fast timing at ff, 1.32 V, -40 and 105 C
+     - ``crossing-ff-fast``
+     - access 1.08 and 1.21 ns (limit 4 ns)
+     - ``build/crossings/ff_fast``
+   * - fast timing at ss, 1.08 V, -40 and 105 C
+     - ``crossing-ss-fast``
+     - access 2.76 and 2.76 ns; word line to SAE 0.168 and 0.174 ns
+     - ``build/crossings/ss_fast``
+   * - fast timing at sf, 1.08 V, -40 and 105 C
+     - ``crossing-sf-fast``
+     - access 2.16 and 2.16 ns
+     - ``build/crossings/sf_fast``
+   * - fast timing at fs, 1.08 V, -40 and 105 C
+     - ``crossing-fs-fast``
+     - access 2.15 and 2.17 ns
+     - ``build/crossings/fs_fast``
+   * - slow timing at ss, 1.08 V, 105 C, 12 and 10 ns cycles
+     - ``crossing-ss-slow``
+     - access 2.90 and 2.90 ns
+     - ``build/crossings/ss_slow``
+   * - func with fast timing at ss, 1.08 V, 8 ns cycle
+     - ``func-ss-fast``
+     - 0 failed bits (Q, every stored node and every pulse), applied hold 0.075 ns and setup 1.981 ns
+     - ``build/func_ss_fast``
+   * - read-yield slice at sf and fs, 0.9 V, -40 and 105 C, slow timing, 25 samples each
+     - ``crossing-yield``
+     - mean - 3 sigma of the margin 213.5 and 222.4 mV at sf, 271.0 and 295.1 mV
+       at fs (-40 and 105 C; limit 20 mV); every sample ran
+     - ``build/crossings/yield``
+   * - read-yield slice with fast timing at ss, sf and fs, 1.08 V, -40 and 105 C, 20 samples
+       each, on the slice's charge tolerance of 1e-16
+     - ``yield-fast`` with ``YIELD_SAMPLES=20``
+     - mean - 3 sigma of the margin -0.4 and 25.7 mV at ss, 25.0 and 51.8 mV
+       at sf, 42.4 and 76.0 mV at fs (-40 and 105 C); least single sample 67.9 mV (ss, -40 C).
+       Misses the 60 mV target for fast timing: open in ``signoff/pending``
+     - ``build/yield_fast``
    * - write trip, sf, 0.9 V, 105 C, 200 samples
      - ``crossing-write``
      - 263 mV, mean - 3 sigma (limit 100 mV)
-     - ``build/crossings/write``, final cells
+     - ``build/crossings/write``
    * - standby with the clock stopped high, ff, 1.32 V, 105 C
      - ``crossing-leak-clkhigh``
      - 14.7 nA a bit (limit 30 nA)
-     - ``build/crossings/leak_clkhigh``, final cells, extracted column
-   * - ff, 0.9 V, 105 C, slow timing
-     - ``crossing-ff-0v9``
-     - not run yet
-     -
-   * - fast timing at ff, 1.32 V
-     - ``crossing-ff-fast``
-     - not run yet
-     -
-   * - fast timing at ss, sf and fs, 1.08 V, -40 and 105 C
-     - ``crossing-ss-fast``, ``crossing-sf-fast``, ``crossing-fs-fast``
-     - not run yet
-     -
-   * - func with fast timing at ss, 1.08 V
-     - ``func-ss-fast``
-     - not run yet
-     -
-   * - slow timing at ss, 1.08 V, 105 C, 12 and 10 ns cycles
-     - ``crossing-ss-slow``
-     - not run yet
-     -
-   * - read-yield slice at sf and fs, 0.9 V, slow timing, 50 samples
-     - ``crossing-yield``
-     - not run yet
-     -
+     - ``build/crossings/leak_clkhigh``
 
-The rows not run yet keep the crossings open in ``signoff/pending``.
+The one case that misses is the read-yield slice with fast timing at ss, 1.08 V. Its split is 215 mV
+in the mean with a sigma of 32 to 40 mV, and the latch's offset in the read direction 34 to 36 mV in
+the mean with a sigma of 31 to 32 mV (20 samples at each temperature), so the mean less 3 sigma of
+the margin comes to -0.4 mV at -40 C and 25.7 mV at 105 C against the 60 mV target for each timing.
+No sample failed to read: the least margin was 67.9 mV. The offset is near three times the 12 mV
+budget of the sense amplifier, and it stays open in ``signoff/pending`` (yield_fast). The fast-timing
+slice is not behind a row of the specification, whose read yield is stated with slow timing.

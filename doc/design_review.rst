@@ -140,10 +140,13 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        gear integration and tolerances.
      - The README's CPU table from the sign-off run. ``make dr3-fault`` (a copy whose schematic data
        columns cannot write 0) must fail func.
-     - Open. A func run takes 29 CPU minutes at tt and 28 at ss against 20, and a read-yield sample
-       12 to 14 s. In the sign-off run ``.ci/run`` took 46 minutes on 8 cores and about 330 CPU minutes (README). The copy of ``make dr3-fault`` failed func with 456 bits at tt (fast timing,
-       hold 0.4 ns), run before the column was extracted; the patch now targets the schematic data
-       columns and has not been run again.
+     - Open. In the sign-off run of ``.ci/run`` on commit 4e146ee a func run took 39 to 45
+       minutes on a loaded core (38 to 43 of analysis) against 20, and a read-yield sample 53 s in the mean (43 to 75 s) against 3, since the
+       slice now runs at a charge tolerance of 1e-16; the default tolerance read its split 30 to
+       45 mV high and stopped 3 of 400 samples (doc/failures.rst). ``.ci/run`` took 85 minutes on 8 cores and about 650 CPU minutes
+       (README). Looser time-step control stopped func at tt, and kit inverters as Q loads saved 11%
+       of func's time but added 0.03 pJ a read, so neither was kept (doc/failures.rst). ``make
+       dr3-fault`` failed func as it must (DR-3).
    * - DR-11
      - The read-yield slice was driven by PWL word-line and SAE edges typed in from an access run,
        so it did not follow the timing blocks or their spread.
@@ -154,23 +157,28 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        timing.
      - read_yield on the new slice. ``make yield-fast`` runs the slice with fast timing at ss, sf and
        fs, 1.08 V, both temperatures, 200 samples.
-     - Open. In the sign-off run 66 of 400 samples stopped with an offset beyond the 64 mV bracket, which is now 256 mV. Ten samples at ss, 0.9 V, -40 C with the wider bracket gave 377 mV (run yield_wide). With fast timing and the 0.5 um latch (an earlier sizing) the worst margin
-       was 76 mV at ss, 1.08 V, -40 C over 50 samples (run yield_fast50). ``make yield-fast`` has not
-       been run with the final sense amplifier.
+     - Met with slow timing: read_yield 232.6 mV at -40 C and 240.4 mV at 105 C (ss, 0.9 V, the
+       mean less 3 sigma of 200 samples, sign-off run). Open with fast timing: ``make yield-fast`` with 20
+       samples (run build/yield_fast) gave -0.4 mV at ss, 1.08 V, -40 C against the 60 mV target,
+       with a latch offset sigma of 31 to 35 mV against the 12 mV budget (``signoff/pending``,
+       doc/crossings.rst).
    * - DR-12
      - SAE fired only inside the high phase, so a 10 ns clock at 0.9 V read nothing, and both taps
        swung the bit lines almost fully.
      - Breaks function at a legal clock
      - The chain uses short gates that track the word-line path, both taps are set from the slice
-       to a split of about 440 mV (slow timing, ss, 0.9 V) and 195 mV (fast timing, ss, 1.08 V), and a
+       to a split of 430 to 470 mV (slow timing, ss, 0.9 V) and 215 mV (fast timing, ss, 1.08 V), and a
        read closes the word line from an early tap. The datasheet cycle is 12 ns with slow timing
        and 8 ns with fast timing, with 50% duty, and every macro bench clocks at it.
      - func, access and energy at the datasheet cycle at every corner. The crossing at ss, 1.08 V,
        105 C with slow timing (``make crossing-ss-slow``, 12 and 10 ns).
-     - Met on the sign-off run: access 2.76 ns (fast timing, ss, 1.08 V) and 5.91 ns (slow timing, ss, 0.9 V, -40 C), func at every corner at the datasheet cycle with 0 bits, read energy 1.89 pJ. The least high phase at ss, -40 C is 1.3 ns with fast
-       timing and 3.0 ns with slow timing (access runs high_f13 and high_s30). Past those the read
-       completes only because the latch resets slowly, so the datasheet gives the 50% duty. The
-       crossing has not been run.
+     - Met on the sign-off run of commit 4e146ee: access 2.76 ns (fast timing, ss, 1.08 V) and
+       5.91 ns (slow timing, ss, 0.9 V, -40 C), func at every corner at the datasheet cycle with 0
+       bits, read energy 1.89 pJ. The least high phase at ss, -40 C is 1.3 ns with fast timing
+       and 3.0 ns with slow timing (access runs high_f13 and high_s30). Past those the read completes
+       only because the latch resets slowly, so the datasheet gives the 50% duty. The crossing at
+       ss, 1.08 V, 105 C with slow timing read with 0 failures at 12 and 10 ns cycles, access 2.90 ns
+       (build/crossings/ss_slow). The split with fast timing misses its 60 mV margin target (DR-11).
    * - DR-13
      - The capture latches held their inputs by only 59 to 145 ps against a flip-flop's
        clock-to-Q.
@@ -190,7 +198,10 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        short-gate latch devices, because the long-gate latch that met the 12 mV offset budget took
        read energy to 2.04 pJ.
      - read_energy with the column extracted, and ``make energy-split``.
-     - Open against the 1.7 pJ target, met against the specification's 2 pJ: 1.89 pJ with slow timing and 1.87 pJ with fast timing (sign-off run). The split
-       with the long-gate latch was 0.57 pJ sense amplifiers, 0.46 pJ rf_timing, 0.29 pJ output
-       latches and Q loads, 0.26 pJ bit-line restore, 0.17 pJ XORs and flip rails, 0.12 pJ capture
-       latches, 0.11 pJ decoder and 0.05 pJ delay chain (energy_groups run eg_f6, fast timing).
+     - Open against the 1.7 pJ target, met against the specification's 2 pJ: 1.89 pJ with slow
+       timing and 1.87 pJ with fast timing (sign-off run, extracted column). ``make energy-split``
+       (run build/energy_split, tt, the groups variant with the schematic column) gave 1.80 and
+       1.79 pJ: 0.48 pJ rf_timing, 0.31 pJ sense amplifiers, 0.29 pJ output latches and Q loads,
+       0.27 pJ bit-line restore, 0.17 pJ XORs and flip rails, 0.12 pJ capture latches, 0.11 pJ
+       decoder and 0.05 pJ delay chain (slow timing). A shorter bit-line swing would cut restore
+       energy but needs a latch with less offset first (DR-11).

@@ -261,8 +261,10 @@ high, an offset up to 5 mV high and SAE 2% late. The default charge tolerance of
 set that error: ``chgtol = 1e-15`` left the margin 7 to 10 mV high, and ``chgtol = 1e-16`` 1.5 to
 2.4 mV high with reltol 2e-4, 4 to 8 mV with 5e-4 and 8 to 12 mV with 1e-3. The bench now sets
 ``chgtol = 1e-16`` and keeps ``reltol = 2e-4``; all five samples run through, and a sample takes
-about twice the CPU time. Read yield was met with room before and after: the 3 sigma margin at ss,
-0.9 V, 105 C over the 188 samples that ran was 284 mV.
+about twice the CPU time. Read yield was met with room before and after: the mean less 3 sigma of
+the margin at ss, 0.9 V, 105 C was 284 mV over the 188 samples that ran with the old options (probe
+run r_base), and 240.4 mV over all 200 with the new (probe run r_chg, and the sign-off run of commit
+4e146ee, where all 400 samples ran and the slice took 352 CPU minutes).
 
 A pulse counted as 0.9999999999999999
 -------------------------------------

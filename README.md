@@ -30,7 +30,7 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone of commit d7468de on 2026-12-25, on 8 cores. The critical
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit 4e146ee on 2026-12-25, on 8 cores. The critical
 column (bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip
 column, so every figure of a whole-macro bench comes from the extracted column. Rows not yet met or
 built stand in `signoff/pending`.
@@ -43,7 +43,7 @@ built stand in `signoff/pending`.
 | access_slow | at most 10 ns | 5.91 ns | extracted column | ss, 0.9 V, -40 C, slow timing |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | see below | schematic | ss, 0.9 V, slow timing, 200 samples at each temperature |
+| read_yield | at least 20 mV | 232.6 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (240.4 mV at 105 C) |
 | standby_leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
 | read_energy | at most 2 pJ | 1.89 pJ | extracted column | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
@@ -51,10 +51,12 @@ built stand in `signoff/pending`.
 | model_agreement | within 15% | not built | | open in signoff/pending |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
 
-In that run 66 of the 400 read-yield samples stopped, because their latch offset lay beyond the
-bisection bracket of 64 mV, so read_yield gave no figure. The bracket is now 256 mV. A run of 10
-samples at ss, 0.9 V, -40 C with the wider bracket gave 377 mV (`signoff sim` run
-build/runs/yield_wide). The whole sign-off has not been run again since.
+The read-yield slice runs at a charge tolerance of 1e-16, since the default read its split 30 to
+45 mV high and stopped 3 of 400 samples in the sign-off run of commit e5e9ae0 (doc/failures.rst). With fast timing the
+slice misses its 60 mV target at ss, 1.08 V (`make yield-fast`, doc/crossings.rst), which stays open
+in `signoff/pending`. Access runs at tt with fast timing and the same tighter tolerance read 3.5 to
+4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures above lean
+to the safe side.
 
 The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
 layout fault in the same run. Its row, word line to D1 or D0 with SAE 0.6 ns after the word line,
@@ -124,17 +126,21 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 
 ## CPU time per bench
 
-Measured in the sign-off run above from each run's own statistics, on a fully loaded machine. Each
+Measured in the sign-off run above, on a fully loaded 8-core machine, from the times at which each
+run's deck and log were written; func's own statistics give 38 to 43 minutes of analysis a run. Each
 run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 34 min (31 to 36) | 204 |
-| access | 4 | 4.2 min | 16.8 |
-| energy | 2 | 2.9 min | 5.9 |
-| yield | 400 samples | about 13 s (12 to 14 s in earlier runs) | about 87 |
-| snm, write, leak and the fault | | | about 21, from the earlier run |
+| func | 6 | 42 min (39 to 45) | 254 |
+| access | 4 | 5.0 min (4.7 to 5.5) | 20 |
+| energy | 2 | 3.4 min | 6.7 |
+| yield | 400 samples | 53 s (43 to 75 s) | 352 |
+| snm, write and leak | 3,001 | under 1 s, and 26 s for leak | 17 |
+| rf_col's column bench | 2 | 47 s | 1.6 |
 
-`.ci/run` took 46 minutes on 8 cores and about 330 CPU minutes. This misses the budgets of DR-10
-(20 CPU minutes a func run, 30 minutes and 200 CPU minutes for `.ci/run`), and a 2-core runner would
-exceed CI's 120 minutes. func and the read-yield slice set the total (doc/design_review.rst).
+`.ci/run` took 85 minutes on 8 cores and 647 CPU minutes (user time of the whole run). This misses
+the budgets of DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU
+minutes for `.ci/run`), and a 2-core runner would exceed CI's 120 minutes. func and the read-yield
+slice set the total; the slice doubled its time when its charge tolerance was tightened so that its
+figure and its runs could be trusted (doc/design_review.rst, doc/failures.rst).
