@@ -54,9 +54,9 @@ test: all
 rules: $(BUILD)/gds/rf_col.gds
 	$(PYTHON) scripts/rule_check.py $<
 
-# The sign-off of every configuration, with the open items printed first. The column signs off
-# first, so that the macro's verdict is the last line of the log.
-CONFIGS = signoff/rf_col.toml signoff/rf16x16.toml
+# The sign-off of every configuration, with the open items printed first. The macro signs off
+# last, so that its verdict is the last line of the log.
+CONFIGS = $(filter-out %.limits.toml $(CONFIG),$(wildcard signoff/*.toml)) $(CONFIG)
 check: test
 	$(MAKE) --no-print-directory rules
 	@echo "Open items (signoff/pending):"

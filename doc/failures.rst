@@ -271,12 +271,15 @@ A pulse counted as 0.9999999999999999
 
 An access run at tt, 1.08 V, -40 C with fast timing (probe run r_acc16, with ``chgtol = 1e-16`` in
 place of the default) reported two pulse failures and no access figure, yet its word-line and SAE
-waveforms hold exactly one pulse each in every cycle. The checks counted a window's rising crossings
-as mean times length, and for a window of 161 points that product is 1/161*161, which is below 1 in
-double precision; the window length depends on where the cycle's edges fall on the 50 ps grid, so
-the same check passes or fails with a change of tolerance. The generator now rounds the count
-(``PULSES`` in scripts/gen_benches.py) for func, access and energy, and a test runs the expression in
-ngspice on windows of 160, 161, 187 and 249 points, and shows the plain product failing on 161.
+waveforms hold exactly one pulse each in every cycle; a rerun that printed the misses (probe run
+dbg_acc) named word line 2 in cycle 9 as one of the two. The checks counted a window's rising crossings as mean times length. An 8 ns window
+holds 160 comparisons, and 1/160*160 is exactly 1, but 1/161*161 is below 1 in double precision. The
+window's ends come from floor() of the cycle's edges over the 50 ps step, with the period read back
+from a node, so a change in its last digits can lengthen a window by one point. The run did not
+print its window lengths, so this cause is inferred from the waveforms and the arithmetic, not
+observed. The generator now rounds the count (``PULSES`` in scripts/gen_benches.py) for func, access
+and energy, and a test runs the expression in ngspice on windows of 160, 161, 187 and 249
+comparisons, and shows the plain product failing on 161.
 
 Whole-macro figures at the default charge tolerance
 ----------------------------------------------------

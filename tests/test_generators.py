@@ -239,8 +239,8 @@ def pulse_counts(folder, expression, windows):
 
 
 def test_pulse_counts_are_whole_for_every_window_length(tmp_path):
-    # 1/161*161 is below 1 in double precision, and a window of 161 rises came out of an access run
-    # at tt, -40 C; the plain product counts that window's one pulse as a failure.
+    # 1/161*161 is below 1 in double precision, so the plain product counts one pulse in a window of
+    # 161 rises as a failure; an 8 ns window one step longer than its 160 gives that length.
     windows = [(161, [40]), (160, [40]), (161, [20, 90]), (187, []), (249, [1, 248])]
     assert pulse_counts(tmp_path, gen_benches.PULSES, windows) == [(1, True), (1, True), (2, True), (0, True), (2, True)]
     assert pulse_counts(tmp_path, "mean(rises)*length(rises)", windows[:1]) == [(1, False)]
