@@ -68,8 +68,11 @@ XCR r_b 0 cparasitic c=3f
 XDUT wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b sae wden d f f1 f0 s_b r_b vdd 0 rf_col
 
 .control
-save v(vdd) v(wl0) v(wl1) v(sae) v(xdut.d1) v(xdut.d0) v(s_b) v(r_b)
+save v(vdd) v(wl0) v(wl1) v(sae) v(xdut.d1) v(xdut.d0) v(s_b) v(r_b) v(xdut.bl) v(xdut.blb) v(xdut.xsa_lt) v(xdut.xsa_lc)
 let worst = -1
+let latch_worst = -1
+let drive_worst = -1
+let split_worst = -1
 
 * Cycle 2 reads 0 into D0, cycle 3 reads 1 into D1.
 foreach pass 1 2
@@ -111,9 +114,28 @@ foreach pass 1 2
         echo cycle $cycle read the wrong value
         quit 1
       end
+
+      * STAGES OF THE READ
+      * The winning latch node crosses half of VDD between SAE and the rail.
+      let latch_at = -1
+      if $cycle eq 2
+        meas tran latch_at when v(xdut.xsa_lc)=$&half fall=1 td=$&sae_at
+      else
+        meas tran latch_at when v(xdut.xsa_lt)=$&half fall=1 td=$&sae_at
+      end
+      if latch_at lt sae_at or latch_at gt rail_at
+        echo latch node not found in cycle $cycle
+        quit 1
+      end
+      meas tran bl_sae find v(xdut.bl) at=$&sae_at
+      meas tran blb_sae find v(xdut.blb) at=$&sae_at
+
       let delay = rail_at - wl_at
       if delay gt worst
         let worst = delay
+        let latch_worst = latch_at - sae_at
+        let drive_worst = rail_at - latch_at
+        let split_worst = abs(bl_sae - blb_sae)
       end
       if abs(sae_at - wl_at - 0.6n) gt 20p
         echo SAE is not 0.6 ns after the word line in cycle $cycle
@@ -133,7 +155,13 @@ foreach pass 1 2
 end
 
 let wl_to_d_ns = worst * 1e9
+let sae_to_latch_ns = latch_worst * 1e9
+let latch_to_rail_ns = drive_worst * 1e9
+let split_mv = split_worst * 1e3
 echo wl_to_d_ns = $&wl_to_d_ns
+echo sae_to_latch_ns = $&sae_to_latch_ns
+echo latch_to_rail_ns = $&latch_to_rail_ns
+echo split_mv = $&split_mv
 .endc
 
 .end

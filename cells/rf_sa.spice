@@ -19,9 +19,11 @@ XRPT pt SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XRPC pc SAE VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * LOW-TRIP OUTPUTS
-* A weak pull-up holds the trip well below the common-mode dip of both nodes.
-XOP1 D1 lt VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+* The pull-up stays weak against the pull-down, so the trip lies below the level where both nodes
+* rest near the offset. At 0.5 um it charges the drawn D line (6 to 8 fF) and the XOR gates sooner,
+* while the lower rail near the offset reaches 6.5% of VDD at sf (saglitch, limit 10%).
+XOP1 D1 lt VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XON1 D1 lt VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-XOP0 D0 lc VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XOP0 D0 lc VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XON0 D0 lc VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 .ends rf_sa

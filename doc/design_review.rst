@@ -70,8 +70,8 @@ status says what that test or run showed on the schematic. Figures come from the
      - Low-trip output inverters on the latch nodes (weak pull-up, strong pull-down).
      - saglitch (make target ``saglitch``): nominal rf_sa at ss and sf, 0.9 V, -40 C, split 1 mV above
        the offset found by bisection. The lower of D1 and D0 must stay under 10% of VDD.
-     - Met: 0.86% at ss and 3.3% at sf. Note that at ss the latch had not resolved 7 ns after SAE
-       at 1 mV of split.
+     - Met: 1.7% at ss and 6.5% at sf with the 0.5 um output pull-up (run build/runs/sa3_saglitch).
+       Note that at ss the latch had not resolved 7 ns after SAE at 1 mV of split.
    * - DR-6
      - A TSEL change right after a read's edge could switch the chain tap mid-access.
      - Costs margin

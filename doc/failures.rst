@@ -191,11 +191,141 @@ critical column.
 Column's word line to rail over its budget
 ------------------------------------------
 
-The column's own row (word line to D1 or D0 at ss, 1.08 V, SAE 0.6 ns after the word line) is 1.18 to
-1.20 ns against 0.9 ns. The extracted latch nodes carry about 10 fF each, and the low-trip output
-stages with their 0.3 um pull-ups were sized for gate loads only. Halving the bit-line load with the
-dense cell did not help, since the bit line is 100 mV down 0.13 ns after the word line. A compact
-sense-amplifier layout or a stronger output stage is the next step.
+The column's own row (word line to D1 or D0 at ss, 1.08 V, SAE 0.6 ns after the word line) has a
+budget of 0.9 ns. Three attempts have missed it. The first drawing gave 1.16 and 1.18 ns (-40 and
+105 C). The dense cell halved the bit-line load and gave 1.18 and 1.20 ns, since the bit line is
+100 mV down 0.13 ns after the word line either way. The third attempt, on the sense amplifier,
+follows.
+
+The col bench now also prints the stages of the worse read: SAE to the winning latch node at half
+of VDD (``sae_to_latch_ns``), that node to the rail (``latch_to_rail_ns``) and the bit-line split at
+SAE (``split_mv``). On the dense-cell column at 105 C (run build/runs/probe/base):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Read 0
+     - Read 1
+   * - word line to SAE
+     - 0.60 ns
+     - 0.60 ns
+   * - SAE to latch node at 50%
+     - 0.27 ns
+     - 0.25 ns
+   * - latch node to D at 50%
+     - 0.34 ns
+     - 0.35 ns
+   * - bit-line split at SAE
+     - 855 mV
+     - 944 mV
+
+The split is not the limit. More than half of the 0.6 ns after SAE is the output inverter, whose
+0.3 um pull-up charges 6 to 8 fF of drawn D line and the XOR gates. The rest is the latch pulling 10
+to 11 fF of drawn wire on each node through the input stack. Each latch node couples about 2.6 fF
+to SAE, 2.8 fF to the other node and 1.4 fF to its own D.
+
+We measured each change of the sense amplifier with the col bench (105 C unless noted), saglitch at
+ss and sf (0.9 V, -40 C, where DR-5 asks for under 10% of VDD) and read energy at tt with slow
+timing. The unchanged macro reads at 1.887 pJ in the same setup (run build/runs/x_base/run_energy).
+Sizes are widths in um, and the runs are under build/runs/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Word line to D
+     - saglitch ss, sf
+     - Read energy
+     - Runs
+   * - pull-up 1.6, pull-down 0.3, tail 2.0, input fingers 1.0, latch nmos 1.2, no reset on pt and pc
+     - 0.870 ns (-40 C), 0.879 ns
+     - 21%, 49%
+     - not run
+     - x_nE5b
+   * - as above with pull-up 0.6, pull-down 1.2 and latch pmos 0.8
+     - 0.949 ns (-40 C), 0.962 ns
+     - 1.8%, 5.1%
+     - 2.076 pJ
+     - c1_col, g_c1, c1_energy
+   * - pull-up 0.6, pull-down 1.2, latch pmos 0.8, tail 2.0
+     - 1.095 ns
+     - 0.6%, 1.9%
+     - 2.046 pJ
+     - x_r2, g_r2
+   * - pull-up 0.45, pull-down 0.9, latch pmos 0.6, tail 1.5
+     - 1.121 ns
+     - 0.7%, 2.4%
+     - 1.974 pJ
+     - x_kb, g_kb
+   * - pull-up 0.6, pull-down 0.8, latch pmos 0.6
+     - 1.120 ns
+     - 1.1%, 4.2%
+     - 1.932 pJ
+     - x_o2, g_o2
+   * - pull-up 0.5 (kept)
+     - 1.108 ns (-40 C), 1.119 ns
+     - 1.7%, 6.5%
+     - 1.898 pJ
+     - sa3_col, sa3_saglitch, sa3_energy
+
+A strong pull-up alone brings the row close to 0.9 ns, but near the offset both latch nodes rest
+low enough to trip it, so both rails rise. A stronger latch pmos lifts that level, and a wider input
+pair, latch nmos and tail make up for the weaker pull-up, but each of these counts sixteen times in
+read energy, because the schematic columns carry the same devices. Without the reset of pt and pc
+the column alone drew 9 fJ less a read at tt (runs x_nr and x_base), yet the second variant above
+still rose by 0.19 pJ in the macro, against 0.07 pJ for sixteen times its column's own change
+(x_c1). pt and pc then recharge through the latch devices over the rest of the cycle, and they
+start the next read 65 mV apart, the side of the last winner lower (x_c1).
+
+Three layouts of the latch nodes were slower. A three-inverter output chain drawn by the row engine
+gave 1.73 ns (x_k1), because each stage's gate and drain columns stand side by side and couple 1 to
+3 fF. A 0.8 um track pitch in the sense channel gave 0.913 ns against 0.901 ns at 0.5 um (x_e6,
+x_e5), and SAE moved from between lt and lc to below them gave 0.918 ns against 0.879 ns (x_L1,
+x_nE5b).
+
+We kept the 0.5 um pull-up. It leaves the input pair and the latch as they were, so the offset does
+not change, and it holds the rows that it touches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Value
+     - Conditions
+     - Run
+   * - read_to_rails (open)
+     - 1.108 ns, 1.119 ns
+     - ss, 1.08 V, -40 C and 105 C, extracted column alone
+     - sa3_col
+   * - stages of that read
+     - SAE to latch node 0.27 to 0.28 ns, latch node to D 0.23 to 0.24 ns
+     - as above
+     - sa3_col
+   * - DRC, LVS, extraction and the layout fault of rf_col
+     - passed, fault caught
+     - signoff/rf_col.toml
+     - sa3_signoff_col
+   * - access_fast
+     - 2.64 ns
+     - ss, 1.08 V, 105 C, fast timing
+     - sa3_access
+   * - read_energy
+     - 1.898 pJ, 1.885 pJ
+     - tt, slow and fast timing
+     - sa3_energy
+   * - read_yield
+     - 174.3 mV (offset sigma 36.9 mV)
+     - ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 20 samples
+     - sa3_yield
+   * - saglitch
+     - 1.7%, 6.5%
+     - ss and sf, 0.9 V, -40 C
+     - sa3_saglitch
+
+The row stays open at 1.12 ns. Only the drawn column carries the latch and D wiring, so a
+sense-amplifier layout of its own with short latch nodes and D lines would cost no energy in the
+other fifteen columns, and it is the next step.
 
 Setup at ss, 0.9 V longer than the capture bench gave
 ------------------------------------------------------

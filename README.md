@@ -74,8 +74,8 @@ The access probes of the same run:
 | clock to last Q (access) | 2.76 ns | 5.91 ns |
 
 The sense amplifier near its offset (`make saglitch`, nominal devices, 0.9 V, -40 C, split 1 mV above
-the offset) kept the lower of D1 and D0 at 0.86% of VDD at ss and 3.3% at sf. That run was made on
-the amplifier before the timing changed, and has not been repeated.
+the offset) kept the lower of D1 and D0 at 1.7% of VDD at ss and 6.5% at sf, with the output pull-up
+at 0.5 um (run build/runs/sa3_saglitch).
 
 ## Timing
 
