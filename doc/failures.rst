@@ -323,6 +323,25 @@ not change, and it holds the rows that it touches:
      - ss and sf, 0.9 V, -40 C
      - sa3_saglitch
 
+The wider input pair and latch devices of the second variant did not lower the offset. In the
+read-yield slice (ss, 0.9 V, -40 C, slow timing, the same 20 samples) its offset sigma was 32.7 mV
+against 36.9 mV for the kept design, and all but one sample moved by 10 mV or less (runs
+x_c1/run_yield and sa3_yield). A deck of the amplifier alone, with its bit lines held through 2 kOhm
+and the decision 1.6 ns after SAE as in the slice, reads higher than the slice, so only its
+comparisons count. Wider input and latch devices left its sigma at 68 mV against 66 mV, and 1.2 um
+reset devices on lt and lc brought it to 36 mV (30 samples each, ss, 0.9 V, -40 C, runs off_oi,
+off_ob and off_or). The same reset devices on the kept design lowered the slice's offsets by 18 to
+38% in nine of 10 samples (sigma 32.0 mV, run x_yr/run_yield), but they add 3.6 fF to each
+amplifier's load on SAE, which moved SAE later and widened the split. Most of the offset therefore
+comes from outside the input pair and the latch devices, and its source is still open.
+
+With fast timing (ss, 1.08 V, -40 C, 20 samples) the second variant gave a read-yield margin of
+88.2 mV against the 60 mV target (run x_c1/run_yield_fast) and the kept design -0.6 mV (run
+sa3_yield_fast). Most of that gain is a wider split and not a smaller offset. The second variant
+loads SAE with 4.85 fF an amplifier against 3.02 fF (run c1_loads), so SAE fires later, and the
+split rose from 151 to 279 mV to 234 to 366 mV while the offset sigma fell only from 31.4 to
+28.4 mV.
+
 The row stays open at 1.12 ns. Only the drawn column carries the latch and D wiring, so a
 sense-amplifier layout of its own with short latch nodes and D lines would cost no energy in the
 other fifteen columns, and it is the next step.
