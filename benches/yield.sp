@@ -6,36 +6,39 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .include ../cells/rf_pre.spice
 .include ../cells/rf_sa.spice
 .include ../cells/rf_xor.spice
-.include ../cells/rf_dec.spice
+.include ../cells/rf_dec_slice.spice
 .include ../cells/rf_sedly.spice
 .include ../cells/rf_timing.spice
 
-* The bit lines and the chain's small nodes need a charge tolerance far below the default 10 fC:
-* with it the split came out 30 to 45 mV high and the offset up to 5 mV high against a run at
-* chgtol = 1e-17, reltol = 1e-4 and a 20 ps step, and the solver stopped on a too-small time step while
-* the latch regenerated from near balance in 3 of 191 samples at ss, 0.9 V, 105 C. At 1e-16 the
-* margin is within 2.4 mV of that run in five such samples, and reltol = 1e-3 would leave it up to
-* 12 mV high (doc/failures.rst). The shunt keeps the solver off floating stack nodes.
-.option reltol=2e-4 chgtol=1e-16 rshunt=1e9
+* TOLERANCES
+* The reads run at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step). At
+* reltol = 2e-4 and chgtol = 1e-16 the split came out up to 8 mV high in ten samples. In sample 17
+* at -40 C, 2e-4 and 1e-17 still read 3.6 mV high, while 5e-5, 3e-18 and 10 ps moved the split by
+* 0.4 mV (probe run yield_acc). The offset trials set their own (OFFSET SEARCH). The shunt keeps
+* the solver off floating stack nodes.
+.option reltol=1e-4 chgtol=1e-17 rshunt=1e9
 
 .param period={tsel > 0.5 ? 8n : 12n}
 .param edge=1n
 .csparam period={period}
 .csparam edge={edge}
 .csparam vfull={vdd}
+.param reference=0
+.csparam reference={reference}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
 * CLOCK
-* Two reads and then the offset trials, one a cycle, at the datasheet's cycle time with 50% duty.
+* Each read and each offset trial is a transient of its own from the operating point with the clock
+* low, and ends once the latch has decided.
 VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
 * CAPTURED INPUTS
-* The capture latches' outputs. The control script steps the address while the transient is
-* stopped in a low phase, and kit buffers give the edges.
+* The capture latches' outputs, driven through kit buffers. The control script sets the address
+* before each transient.
 VA0 a0_src 0 0
 VA1 a1_src 0 0
 VTSEL tsel_src 0 {tsel*vdd}
@@ -47,8 +50,7 @@ XBTSEL tsel_l tsel_src vbench 0 sg13g2_buf_2
 * A read: CE_L is tied high, WE_L and WR low.
 XTIMING clk vdd 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
-XDEC a_l0 a_l1 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ vdd 0 rf_dec
+XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 
 * LOADS OF THE OTHER FIFTEEN COLUMNS
 * The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
@@ -61,8 +63,6 @@ XCCAP cap 0 cparasitic c=28.9f
 XCCAPD capd 0 cparasitic c=55.7f
 XCWL0 wl0 0 cparasitic c=22.4f
 XCWL1 wl1 0 cparasitic c=22.4f
-XCWL2 wl2 0 cparasitic c=23.2f
-XCWL3 wl3 0 cparasitic c=23.2f
 
 * COLUMN SLICE
 * Word 0 holds 0 and word 1 holds 1. The flip rails rest low while the latch decides, as in the
@@ -87,60 +87,87 @@ VOS1 sa_blb blb 0
 .control
 save v(clk) v(sae) v(bl) v(blb) v(xsa.lt) v(xsa.lc)
 let half = vfull/2
+let sae_high = 0.7*vfull
 set vfull = "$&vfull"
 set half = "$&half"
+let tmax = 20p
+let resolution = 2e-3
+* reference=1 keeps the reads' settings through the trials, searches to 0.0625 mV and takes the
+* middle of the bracket.
+if reference > 0.5
+  let resolution = 0.0625e-3
+end
 
-* READS
-* Address 0 (word 0) at the first edge and address 1 at the second. The transient stops in each low
-* phase for the next address.
-let tpause = edge + 0.75*period
-stop when time > $&tpause
-let tend = edge + 12*period
-tran 20p $&tend 0 0.5n
-alter va0 dc = $vfull
+* READ 0
+* Word 0 holds 0. The transient stops once SAE is high.
+let tread = edge + period/2
+stop when v(sae) > $&sae_high
+tran 20p $&tread 0 $&tmax
 delete all
-let tpause = edge + 1.75*period
-stop when time > $&tpause
-resume
-
 let tclk = -1
 let tsae0 = -1
-let tsae1 = -1
-meas tran tclk when v(clk)=$half rise=1
-meas tran tsae0 when v(sae)=$half rise=1
-meas tran tsae1 when v(sae)=$half rise=2
-if tclk lt 0 or tsae0 lt 0 or tsae1 lt 0
-  echo sense enable missing
-  quit 1
-end
 let bl0 = -1
 let blb0 = -1
-let bl1 = -1
-let blb1 = -1
+meas tran tclk when v(clk)=$half rise=1
+meas tran tsae0 when v(sae)=$half rise=1
 meas tran bl0 find v(bl) at=$&tsae0
 meas tran blb0 find v(blb) at=$&tsae0
-meas tran bl1 find v(bl) at=$&tsae1
-meas tran blb1 find v(blb) at=$&tsae1
-if bl0 lt -0.5 or blb0 lt -0.5 or bl1 lt -0.5 or blb1 lt -0.5
-  echo bit lines not found at sense enable
+if tclk lt 0 or tsae0 lt 0 or bl0 lt -0.5 or blb0 lt -0.5
+  echo read 0 not found at sense enable
   quit 1
 end
 let split0 = blb0 - bl0
-let split1 = bl1 - blb1
 let clk_sae_ns = 1e9*(tsae0 - tclk)
+set split0 = "$&split0"
+set clk_sae_ns = "$&clk_sae_ns"
+set tsae0 = "$&tsae0"
+
+* READ 1
+alter va0 dc = $vfull
+stop when v(sae) > $&sae_high
+tran 20p $&tread 0 $&tmax
+delete all
+let tsae1 = -1
+let bl1 = -1
+let blb1 = -1
+meas tran tsae1 when v(sae)=$half rise=1
+meas tran bl1 find v(bl) at=$&tsae1
+meas tran blb1 find v(blb) at=$&tsae1
+if tsae1 lt 0 or bl1 lt -0.5 or blb1 lt -0.5
+  echo read 1 not found at sense enable
+  quit 1
+end
+let split1 = bl1 - blb1
+set split1 = "$&split1"
+destroy all
 
 * OFFSET SEARCH
-* From the third edge on, each cycle reads address 2, whose word line reaches no cell of the slice,
-* so the latch sees the precharged bit lines and the offset source alone. The source is stepped in
-* the low phase before each trial, and the sign of lt - lc 1.6 ns after SAE tells on which side of
-* the offset x lies. Bisection over -256 to 256 mV in nine trials, since the short-gate latch's offset
-* reaches past 64 mV in a few samples.
+* Each trial reads address 2, whose word line reaches no cell, so the latch sees the precharged bit
+* lines and the offset source alone. A trial starts from the same operating point as a read, so the
+* chain fires as in a read, and the sign of lt - lc 1.6 ns after SAE tells on which side of the
+* offset x lies. The bisection starts on -64 to 64 mV, where most samples lie. An end of that
+* interval is tried only once the bracket has shrunk onto it, and if the offset lies beyond, the
+* bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
+* The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
+* 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
+* it 6 mV high and the default 20 mV high (probe run yield_trialtol).
+if reference < 0.5
+  option reltol=1e-3 chgtol=1e-16
+  let tmax = 0.5n
+end
 alter va0 dc = 0
 alter va1 dc = $vfull
-let xlo = -0.256
-let xhi = 0.256
-foreach trial 1 2 3 4 5 6 7 8 9
-  let x = (xlo + xhi)/2
+let ttrial = $tsae0 + 1.8n
+let inner = 0.064
+let outer = 0.256
+let xlo = -inner
+let xhi = inner
+let x = 0
+let lo_open = 1
+let hi_open = 1
+let trials = 0
+let searching = 1
+while searching > 0.5
   if x gt 0
     alter vos0 dc = -$&x
     alter vos1 dc = 0
@@ -148,58 +175,85 @@ foreach trial 1 2 3 4 5 6 7 8 9
     alter vos0 dc = 0
     alter vos1 dc = $&x
   end
-  let tpause = tsae0 + ($trial + 1)*period + 1.7n
-  delete all
-  stop when time > $&tpause
-  resume
+  tran 20p $&ttrial 0 $&tmax
   let tfire = -1
-  let rise = $trial + 2
-  meas tran tfire when v(sae)=$half rise=$&rise
-  if tfire lt 0
-    echo sense enable missing in an offset trial
-    quit 1
-  end
-  let tdecide = tfire + 1.6n
   let vt = -1
   let vc = -1
+  meas tran tfire when v(sae)=$half rise=1
+  let tdecide = tfire + 1.6n
   meas tran vt find v(xsa.lt) at=$&tdecide
   meas tran vc find v(xsa.lc) at=$&tdecide
-  if vt lt -0.5 or vc lt -0.5
-    echo latch not found in an offset trial
+  if tfire lt 0 or vt lt -0.5 or vc lt -0.5
+    echo latch decision not found in an offset trial
     quit 1
   end
-  if vt lt vc
+  let below = vt lt vc
+  set below = "$&below"
+  destroy all
+  let trials = trials + 1
+  if $below > 0.5
+    if x ge xhi
+      let xhi = outer
+      let hi_open = 0
+    end
     let xlo = x
+    let lo_open = 0
   else
+    if x le xlo
+      let xlo = -outer
+      let lo_open = 0
+    end
     let xhi = x
+    let hi_open = 0
   end
-  let tpause = edge + ($trial + 1.75)*period
-  delete all
-  stop when time > $&tpause
-  resume
+  let x = (xlo + xhi)/2
+  if xhi - xlo lt 1.001*resolution
+    let searching = 0
+    if hi_open > 0.5
+      let x = xhi
+      let searching = 1
+    end
+    if lo_open > 0.5
+      let x = xlo
+      let searching = 1
+    end
+  end
+  if trials ge 30
+    echo offset search did not converge
+    quit 1
+  end
 end
-let offset = (xlo + xhi)/2
-if xlo lt -0.255 or xhi gt 0.255
+if xlo lt -0.999*outer or xhi gt 0.999*outer
   echo offset outside the search interval
   quit 1
 end
 
 * MARGIN
-* Read 1 needs BLB below BL by minus the offset of read 0.
-let margin0 = split0 - offset
-let margin1 = split1 + offset
-let split_mv = 1000*split0
-let offset_mv = 1000*offset
+* Read 1 needs BLB below BL by minus the offset of read 0. Each read takes the end of the bracket
+* that lowers its margin.
+let olo = xlo
+let ohi = xhi
+if reference > 0.5
+  let olo = (xlo + xhi)/2
+  let ohi = olo
+end
+let margin0 = $split0 - ohi
+let margin1 = $split1 + olo
+let split_mv = 1000*$split0
+let offset_mv = 1000*ohi
 let margin_mv = 1000*margin0
 if margin1 lt margin0
-  let split_mv = 1000*split1
-  let offset_mv = -1000*offset
+  let split_mv = 1000*$split1
+  let offset_mv = -1000*olo
   let margin_mv = 1000*margin1
 end
-echo clk_sae_ns = $&clk_sae_ns
+let bracket_mv = 1000*(xhi - xlo)
+echo clk_sae_ns = $clk_sae_ns
 echo split_mv = $&split_mv
 echo offset_mv = $&offset_mv
 echo margin_mv = $&margin_mv
+echo bracket_mv = $&bracket_mv
+echo trials = $&trials
 .endc
 
 .end

@@ -146,22 +146,28 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        45 mV high and stopped 3 of 400 samples (doc/failures.rst). ``.ci/run`` took 85 minutes on 8 cores and about 650 CPU minutes
        (README). Looser time-step control stopped func at tt, and kit inverters as Q loads saved 11%
        of func's time but added 0.03 pJ a read, so neither was kept (doc/failures.rst). ``make
-       dr3-fault`` failed func as it must (DR-3).
+       dr3-fault`` failed func as it must (DR-3). The reworked read-yield slice takes 13.4 s of CPU
+       a sample with six offset trials and 22.0 s with fourteen, where the old bench took 50.9 and
+       44.1 s beside it (run build/runs/yield_time). Its two reads at the reference settings alone
+       take about 5 s, so the 3 s budget stays out of reach (doc/failures.rst).
    * - DR-11
      - The read-yield slice was driven by PWL word-line and SAE edges typed in from an access run,
        so it did not follow the timing blocks or their spread.
      - The row measured something other than the macro
-     - The slice holds rf_timing, rf_sedly and the whole rf_dec as transistors with mismatch, and no
-       delay is typed in. Each offset trial is a read of address 2, whose word line reaches no
-       cell, so the same latch fires with the bit lines undisturbed. The bench runs with either
-       timing.
+     - The slice holds rf_timing, rf_sedly and the word-line path of rf_dec (rf_dec_slice) as
+       transistors with mismatch, and no delay is typed in. Each offset trial is a read of address
+       2, whose word line reaches no cell, so the same latch fires with the bit lines undisturbed.
+       The bench runs with either timing.
      - read_yield on the new slice. ``make yield-fast`` runs the slice with fast timing at ss, sf and
        fs, 1.08 V, both temperatures, 200 samples.
      - Met with slow timing: read_yield 232.6 mV at -40 C and 240.4 mV at 105 C (ss, 0.9 V, the
        mean less 3 sigma of 200 samples, sign-off run). Open with fast timing: ``make yield-fast`` with 20
        samples (run build/yield_fast) gave -0.4 mV at ss, 1.08 V, -40 C against the 60 mV target,
        with a latch offset sigma of 31 to 35 mV against the 12 mV budget (``signoff/pending``,
-       doc/crossings.rst).
+       doc/crossings.rst). The reworked slice, whose reads run at the reference settings, gave
+       223.4 mV at -40 C and 236.3 mV at 105 C over 50 samples with slow timing (run
+       build/runs/yield_final), and 27.7 mV over 20 samples with fast timing at ss, 1.08 V, -40 C
+       (run build/runs/yield_fast).
    * - DR-12
      - SAE fired only inside the high phase, so a 10 ns clock at 0.9 V read nothing, and both taps
        swung the bit lines almost fully.

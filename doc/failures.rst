@@ -291,3 +291,82 @@ slower than a tighter run does, so the access figures of the sign-off lean to th
 whole-macro benches keep the default, since func already runs past its CPU budget; the read-yield
 slice, where the default tolerance leaned the other way, sets 1e-16 (the note on read-yield samples
 above).
+
+Looser tolerance ignored on resume
+----------------------------------
+
+To run the offset trials of the read-yield slice at a looser tolerance than the reads, we gave
+``option reltol=1e-3 chgtol=1e-14`` while the transient was stopped after the reads. The trials then
+took exactly the time points they took before, and ``option`` still listed reltol = 2e-4 and chgtol
+= 1e-16 (probe run yield_resume/t3). ngspice takes the options into the circuit only when an
+analysis starts: a new ``tran`` after ``option`` did use them (yield_resume/t4, 75 time points for 5
+ns against 401).
+
+Each read and each offset trial is therefore now a transient of its own, started from the operating
+point with the clock low and address and offset already applied. A read stops once SAE is high and a
+trial 0.2 ns after its decision, so neither simulates the falling edge, which cost half the time
+points of the old bench's cycles. The chain starts from the state that a settled low phase leaves:
+in the old bench every trial spent its last 2.5 ns of low phase at the largest step. Sample 1 at ss,
+0.9 V, 105 C gave the same split as the old bench (423.578 mV) and an offset bracket of 38 to 40 mV
+about its 38.5 mV (runs yield_resume/t1 and yield_trialtol/c_op).
+
+A trial from the operating point is not quite a trial after a previous one. With the trials one a
+cycle as before and both at the reference settings, the offset came out 1.2 mV further from zero in
+sample 6 at -40 C and 0.7 mV further in sample 18 at 105 C (probe run yield_history). The macro's
+latch always fires after a previous cycle, so the slice may read the offset up to about 1 mV small.
+
+Read-yield split read high at the slice's tolerance
+---------------------------------------------------
+
+We compared the slice with a run at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps
+step, offset to 0.06 mV) on ten samples, five at each temperature, among them the largest offsets of
+a 50-sample run (probe run yield_acc). The reads at reltol = 2e-4 and chgtol = 1e-16 gave the split
+0.5 to 8.3 mV high (sample 17 at -40 C, 189.7 against 181.4 mV), so the old settings read the margin
+2.3 to 7.7 mV high. reltol = 1e-4 with chgtol = 1e-16 still read 0.3 to 6.5 mV high, and reltol =
+2e-4 with chgtol = 1e-17 3.6 mV high in sample 17. In sample 17 the 20 ps step made no difference,
+and reltol = 5e-5, chgtol = 3e-18 with a 10 ps step moved the split by only 0.4 mV. The reads now
+run at the reference settings, which costs about 2.5 s of CPU a read.
+
+The offset trials did not need them. At reltol = 1e-3 and chgtol = 1e-16 the offset stayed within
+0.94 mV of the reference in all ten samples. reltol = 2e-4 kept it within 0.87 mV for 1.6 times the
+CPU time, and chgtol = 2e-16 let it move by up to 1.1 mV. At chgtol = 1e-15 the offset of sample 1
+at 105 C read 6 mV high, and at the default 20 mV high (probe run yield_trialtol, with the trials
+one a cycle).
+
+Decoder rows that no cell needs
+-------------------------------
+
+The slice carried the whole rf_dec, whose 160 devices were almost half of the slice. A first trimmed
+decoder tied the high predecoder's outputs to the rails and dropped the kit buffers on the address
+and TSEL lines. Without mismatch at ss, 0.9 V, 105 C, read 1's split moved by 3.4 mV from the
+buffers alone and read 0's by 0.4 mV from the predecoder (probe runs yield_nominal/nom_cutbuf and
+nom_cutdec). We take the cause to be the dip of the address and ph0 lines when the NANDs switch,
+which ideal rails do not have, but we did not look at the waveforms. The slice now keeps the buffers
+and uses rf_dec_slice from scripts/gen_netlists.py. It has rows 0 and 1 whole, group 0 of the high
+predecoder, the NANDs of rows 2 and 3, and the devices that pl0 to pl3 see in the other twelve rows.
+Both splits then stayed within 0.07 mV of the whole decoder (nom_op and nom_cutdec2), and the slice
+has 282 devices in place of 340.
+
+Read-yield sample over its 3 s budget
+-------------------------------------
+
+A sample of the old slice took 53 s in the mean in the sign-off run of commit 4e146ee, against the 3
+s of DR-10. Besides the three changes above, the offset search now bisects -64 to 64 mV first and
+tries an end of that interval only once the bracket has shrunk onto it. If the offset lies beyond,
+the bracket reaches out to 256 mV, and a bracket still at -256 or 256 mV fails the sample. The
+margin takes the end of the bracket that lowers it, so the resolution is 2 mV within 64 mV and 1.5
+mV beyond. A sample needs six trials, seven at the ends, and fourteen beyond 64 mV.
+
+In the run of 50 samples at each temperature (run build/runs/yield_final) every sample ran through,
+88 with six trials and 12 with fourteen, and the mean less 3 sigma of the margin was 223.4 mV at -40
+C and 236.3 mV at 105 C. Against the reference settings, the margins of the ten samples of yield_acc
+came out between 1.6 mV low and 0.2 mV high. Against the reference with the trials one a cycle
+(yield_history), samples 6 at -40 C and 18 at 105 C came out 1.3 mV high and 0.6 mV low.
+
+Run beside the old bench at the same seeds, a sample took 13.4 s of CPU with six trials and 22.0 s
+with fourteen, where the old bench took 50.9 and 44.1 s (run build/runs/yield_time). The budget is
+still missed by a factor of 4.5 to 7. The two reads alone take about 5 s at the reference settings,
+and a trial about 1.2 s, of which 0.33 s is its operating point. chgtol = 3e-17 or 5e-17 in the
+reads saved under 10% of their time and read sample 17's split 3.0 and 4.4 mV high (run
+build/runs/yield_readtol), so a slice that times its reads through rf_timing, rf_sedly and rf_dec
+cannot meet 3 s at this accuracy.

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists of rf16x16: the row decoder and the parents."""
+"""Types out the regular netlists of rf16x16: the row decoder, its trimmed copy for the read-yield
+slice, and the parents."""
 
 import argparse
 import pathlib
@@ -80,6 +81,38 @@ def decoder():
     return "\n".join(lines)
 
 
+def decoder_slice():
+    lines = [GENERATED, ".subckt rf_dec_slice A0 A1 WLEN WL0 WL1 VDD VSS", "", "* ADDRESS INVERTERS"]
+    for bit in range(4):
+        lines += inverter(f"AI{bit}", f"a{bit}b", "VSS" if bit > 1 else f"A{bit}", 0.6, 0.3)
+    lines += ["", "* LOW PREDECODER WITH WLEN"]
+    for i in range(4):
+        a0 = "A0" if i & 1 else "a0b"
+        a1 = "A1" if i & 2 else "a1b"
+        lines += nand(f"PL{i}", f"pln{i}", [a0, a1, "WLEN"], 0.6, 0.9)
+        lines += inverter(f"PLI{i}", f"pl{i}", f"pln{i}", 1.6, 0.8)
+        lines.append(wire(f"PL{i}", f"pl{i}", PREDECODE_FF))
+    lines += ["", "* HIGH PREDECODER",
+              "* A2 and A3 rest low, so only group 0 is on and the other groups are held off."]
+    lines += nand("PH0", "phn0", ["a2b", "a3b"], 0.5, 0.6)
+    lines += inverter("PHI0", "ph0", "phn0", 1.2, 0.6)
+    lines.append(wire("PH0", "ph0", GROUP_FF))
+    lines += ["", "* ROWS",
+              "* Rows 0 and 1 drive the slice's cells and rows 2 and 3 keep their NAND. The other twelve keep",
+              "* the devices that pl0 to pl3 see, with the row output at VDD."]
+    for r in range(WORDS):
+        if r < 4:
+            lines += nand(f"R{r}", f"wlb{r}", [f"pl{r % 4}", "ph0"], 0.4, 0.8)
+        else:
+            lines += [mos(f"R{r}P0", "p", "VDD", f"pl{r % 4}", "VDD", 0.4),
+                      mos(f"R{r}N0", "n", "VDD", f"pl{r % 4}", f"r{r}_0", 0.8),
+                      mos(f"R{r}N1", "n", f"r{r}_0", "VSS", "VSS", 0.8)]
+        if r < 2:
+            lines += inverter(f"W{r}", f"WL{r}", f"wlb{r}", 2.0, 1.0)
+    lines += [".ends rf_dec_slice", ""]
+    return "\n".join(lines)
+
+
 # Supply groups of the energy split, and the blocks that each one feeds.
 COLUMN_GROUPS = ["VDD_CELL", "VDD_PRE", "VDD_WDRV", "VDD_SA", "VDD_XOR"]
 TOP_GROUPS = ["VDD_CTRL", "VDD_TIMING", "VDD_CHAIN", "VDD_DEC", *COLUMN_GROUPS, "VDD_OLAT"]
@@ -155,6 +188,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     texts = {
         "rf_dec": decoder(),
+        "rf_dec_slice": decoder_slice(),
         "rf_col": column("rf_col", False),
         "rf_cold": column("rf_cold", False),
         "rf_colf": column("rf_colf", True),

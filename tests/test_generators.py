@@ -259,7 +259,7 @@ def test_leak_decks_stop_the_clock_low_and_high():
 # GENERATED FILES
 
 @pytest.mark.parametrize("script, folder, names", [
-    ("gen_netlists.py", "cells", ["rf_dec", "rf_col", "rf_cold", "rf_colf", "rf16x16", "rf16x16_groups"]),
+    ("gen_netlists.py", "cells", ["rf_dec", "rf_dec_slice", "rf_col", "rf_cold", "rf_colf", "rf16x16", "rf16x16_groups"]),
     ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak", "leak_clkhigh"]),
 ])
 def test_committed_files_match_their_generator(tmp_path, script, folder, names):
@@ -267,6 +267,20 @@ def test_committed_files_match_their_generator(tmp_path, script, folder, names):
     suffix = ".spice" if folder == "cells" else ".sp"
     for name in names:
         assert (tmp_path / f"{name}{suffix}").read_text() == (ROOT / folder / f"{name}{suffix}").read_text(), name
+
+
+def test_decoder_slice_keeps_the_devices_of_the_slice_rows_as_drawn():
+    def devices(text):
+        return {line.split()[0]: line.split() for line in text.splitlines() if "sg13_lv_" in line}
+
+    whole = devices(gen_netlists.decoder())
+    part = devices(gen_netlists.decoder_slice())
+    for name, fields in part.items():
+        assert fields[5:] == whole[name][5:], name
+    path = [name for name in whole if re.fullmatch(r"X(AI[01]|PL\d|PLI\d|PH0|PHI0|R[01]|W[01])[PN]\d?", name)]
+    assert len(path) == 4 + 32 + 6 + 12
+    assert all(part[name] == whole[name] for name in path)
+    assert sorted(name for name in part if name.startswith("XW")) == ["XW0N", "XW0P", "XW1N", "XW1P"]
 
 
 def test_control_ports_follow_the_mapped_netlist():

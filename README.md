@@ -51,8 +51,11 @@ built stand in `signoff/pending`.
 | model_agreement | within 15% | not built | | open in signoff/pending |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
 
-The read-yield slice runs at a charge tolerance of 1e-16, since the default read its split 30 to
-45 mV high and stopped 3 of 400 samples in the sign-off run of commit e5e9ae0 (doc/failures.rst). With fast timing the
+The read-yield slice ran at a charge tolerance of 1e-16 in the sign-off run, since the default
+read its split 30 to 45 mV high and stopped 3 of 400 samples in the sign-off run of commit e5e9ae0.
+That tolerance still read the margin 2 to 8 mV high against the reference settings, so the reworked
+slice runs its reads at those settings. It gave 223.4 mV at -40 C and 236.3 mV at 105 C over 50
+samples (run build/runs/yield_final, doc/failures.rst). With fast timing the
 slice misses its 60 mV target at ss, 1.08 V (`make yield-fast`, doc/crossings.rst), which stays open
 in `signoff/pending`. Access runs at tt with fast timing and the same tighter tolerance read 3.5 to
 4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures above lean
@@ -115,7 +118,7 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 
 | path | contents |
 |---|---|
-| cells/ | one block a file; rf_half, rf_cell, rf_pre, rf_wdrv, rf_sa, rf_xor, rf_olat, rf_flipbuf, rf_sedly and rf_timing are written by hand; rf_dec, rf_col, rf_cold, rf_colf, rf16x16 and the diagnostic rf16x16_groups are typed out by scripts/gen_netlists.py |
+| cells/ | one block a file; rf_half, rf_cell, rf_pre, rf_wdrv, rf_sa, rf_xor, rf_olat, rf_flipbuf, rf_sedly and rf_timing are written by hand; rf_dec, rf_col, rf_cold, rf_colf, rf16x16, the diagnostic rf16x16_groups and the read-yield slice's rf_dec_slice are typed out by scripts/gen_netlists.py |
 | rtl/rf_ctrl.sv | capture latches, mapped by scripts/rf_ctrl.tcl |
 | layout/ | the column's drawing script and its picture script |
 | benches/ | ngspice decks; func, access, energy, energy_groups, leak and leak_clkhigh are typed out by scripts/gen_benches.py, the others are written by hand |
@@ -143,4 +146,6 @@ run is one ngspice thread.
 the budgets of DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU
 minutes for `.ci/run`), and a 2-core runner would exceed CI's 120 minutes. func and the read-yield
 slice set the total; the slice doubled its time when its charge tolerance was tightened so that its
-figure and its runs could be trusted (doc/design_review.rst, doc/failures.rst).
+figure and its runs could be trusted (doc/design_review.rst, doc/failures.rst). The reworked slice
+takes 13 to 22 s of CPU a sample, against 44 to 51 s for the old one run beside it (run
+build/runs/yield_time).
