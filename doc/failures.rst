@@ -315,6 +315,15 @@ cycle as before and both at the reference settings, the offset came out 1.2 mV f
 sample 6 at -40 C and 0.7 mV further in sample 18 at 105 C (probe run yield_history). The macro's
 latch always fires after a previous cycle, so the slice may read the offset up to about 1 mV small.
 
+The reads show the same kind of difference, and larger. At the reference settings, a read after a
+cycle that read the other word gave a split 2.1 to 6.5 mV larger than a read from the operating
+point in six samples, and 27.6 mV larger for read 0 of sample 17 at -40 C (181.4 against 209.0 mV,
+probe run yield_readhist). The old bench read word 1 after word 0, so its read 1 had the larger
+split. We have not found the nodes that carry this. Floating stack nodes, which the 1 GOhm shunt
+pulls low in the operating point but which keep their charge through a cycle, are a likely cause.
+The bench keeps both reads from the operating point, which gives the smaller split. Whether a read
+after a long idle really splits less, or the shunt only sets that state, is open.
+
 Read-yield split read high at the slice's tolerance
 ---------------------------------------------------
 
@@ -361,7 +370,9 @@ In the run of 50 samples at each temperature (run build/runs/yield_final) every 
 88 with six trials and 12 with fourteen, and the mean less 3 sigma of the margin was 223.4 mV at -40
 C and 236.3 mV at 105 C. Against the reference settings, the margins of the ten samples of yield_acc
 came out between 1.6 mV low and 0.2 mV high. Against the reference with the trials one a cycle
-(yield_history), samples 6 at -40 C and 18 at 105 C came out 1.3 mV high and 0.6 mV low.
+(yield_history), samples 6 at -40 C and 18 at 105 C came out 1.3 mV high and 0.6 mV low. With
+reference=1 the bench itself gave 232.48 mV for sample 17 at -40 C and 448.02 mV for sample 30 at
+105 C, where the probe deck of yield_acc gave 232.47 and 448.01 mV (run build/runs/yield_refmode).
 
 Run beside the old bench at the same seeds, a sample took 13.4 s of CPU with six trials and 22.0 s
 with fourteen, where the old bench took 50.9 and 44.1 s (run build/runs/yield_time). The budget is
