@@ -166,8 +166,10 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        with a latch offset sigma of 31 to 35 mV against the 12 mV budget (``signoff/pending``,
        doc/crossings.rst). The reworked slice, whose reads run at the reference settings, gave
        223.4 mV at -40 C and 236.3 mV at 105 C over 50 samples with slow timing (run
-       build/runs/yield_final), and 27.7 mV over 20 samples with fast timing at ss, 1.08 V, -40 C
-       (run build/runs/yield_fast).
+       build/runs/yield_final), 222.2 and 239.6 mV over 200 samples (run build/runs/yield_200), and
+       27.7 mV over 20 samples with fast timing at ss, 1.08 V, -40 C (run build/runs/yield_fast).
+       Its reads start from the operating point, which split 2 to 28 mV less than reads after a
+       cycle (doc/failures.rst).
    * - DR-12
      - SAE fired only inside the high phase, so a 10 ns clock at 0.9 V read nothing, and both taps
        swung the bit lines almost fully.

@@ -367,12 +367,15 @@ margin takes the end of the bracket that lowers it, so the resolution is 2 mV wi
 mV beyond. A sample needs six trials, seven at the ends, and fourteen beyond 64 mV.
 
 In the run of 50 samples at each temperature (run build/runs/yield_final) every sample ran through,
-88 with six trials and 12 with fourteen, and the mean less 3 sigma of the margin was 223.4 mV at -40
-C and 236.3 mV at 105 C. Against the reference settings, the margins of the ten samples of yield_acc
-came out between 1.6 mV low and 0.2 mV high. Against the reference with the trials one a cycle
-(yield_history), samples 6 at -40 C and 18 at 105 C came out 1.3 mV high and 0.6 mV low. With
+88 with six trials and 12 with fourteen, and the mean less 3 sigma of the margin was 223.4 mV at
+-40 C and 236.3 mV at 105 C. Against the reference settings, the margins of the ten samples of
+yield_acc came out between 1.6 mV low and 0.2 mV high. Against the reference with the trials one a
+cycle (yield_history), samples 6 at -40 C and 18 at 105 C came out 1.3 mV high and 0.6 mV low. With
 reference=1 the bench itself gave 232.48 mV for sample 17 at -40 C and 448.02 mV for sample 30 at
-105 C, where the probe deck of yield_acc gave 232.47 and 448.01 mV (run build/runs/yield_refmode).
+105 C, where the probe deck of yield_acc gave 232.47 and 448.01 mV (run build/runs/yield_refmode). A
+run of 200 samples at each temperature (run build/runs/yield_200) also ran every sample through, 359
+with six trials, 4 with seven and 37 with fourteen, and gave 222.2 mV at -40 C and 239.6 mV at
+105 C.
 
 Run beside the old bench at the same seeds, a sample took 13.4 s of CPU with six trials and 22.0 s
 with fourteen, where the old bench took 50.9 and 44.1 s (run build/runs/yield_time). The budget is
