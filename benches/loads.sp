@@ -1,4 +1,4 @@
-rf16x16 line loads: charge that one block's gates draw from PCH_B, SAE, WDEN, a word line and a latch gate
+rf16x16 line loads: charge that one block's gates draw from PCH_B, SAE, WDEN, a word line, a latch gate and a flip-flop's D pin
 
 .include ../cells/rf_half.spice
 .include ../cells/rf_cell.spice
@@ -14,16 +14,21 @@ VBENCH vbench 0 {vdd}
 * DRIVE
 * One kit buffer for each pin, with a 0 V source that reads its charge.
 VRAMP ramp_src 0 PWL(0 0 1n 0 1.1n {vdd})
+VDROP drop_src 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
 XBPCH pch_drv ramp_src vbench 0 sg13g2_buf_2
 XBSAE sae_drv ramp_src vbench 0 sg13g2_buf_2
 XBWDEN wden_drv ramp_src vbench 0 sg13g2_buf_2
 XBWL wl_drv ramp_src vbench 0 sg13g2_buf_2
 XBGATE gate_drv ramp_src vbench 0 sg13g2_buf_2
+XBRISE rise_drv ramp_src vbench 0 sg13g2_buf_2
+XBFALL fall_drv drop_src vbench 0 sg13g2_buf_2
 VMPCH pch_drv pch 0
 VMSAE sae_drv sae 0
 VMWDEN wden_drv wden 0
 VMWL wl_drv wl 0
 VMGATE gate_drv gate 0
+VMRISE rise_drv d_rise 0
+VMFALL fall_drv d_fall 0
 
 * BLOCKS
 * The precharge and the cell see precharged bit lines, and the latch a split of 50 mV as in a read.
@@ -36,11 +41,14 @@ VWBL wd_bl 0 {vdd}
 VWBLB wd_blb 0 {vdd}
 XCELL vdd vdd wl vdd 0 rf_cell
 XLATCH latch_q 0 gate vdd 0 sg13g2_dlhq_1
+* The flip-flops rest with the clock low, as the Q loads of the macro benches do.
+XFLOPR rise_q rise_qn 0 d_rise vdd vdd 0 sg13g2_dfrbp_1
+XFLOPF fall_q fall_qn 0 d_fall vdd vdd 0 sg13g2_dfrbp_1
 
 .ic v(xcell.q)=0 v(xcell.qb)={vdd}
 
 .control
-save i(vmpch) i(vmsae) i(vmwden) i(vmwl) i(vmgate) v(vdd)
+save i(vmpch) i(vmsae) i(vmwden) i(vmwl) i(vmgate) i(vmrise) i(vmfall) v(vdd)
 tran 5p 3n
 let vfull = v(vdd)[0]
 meas tran q_pch integ i(vmpch) from=0.9n to=3n
@@ -48,16 +56,22 @@ meas tran q_sae integ i(vmsae) from=0.9n to=3n
 meas tran q_wden integ i(vmwden) from=0.9n to=3n
 meas tran q_wl integ i(vmwl) from=0.9n to=3n
 meas tran q_gate integ i(vmgate) from=0.9n to=3n
+meas tran q_rise integ i(vmrise) from=0.9n to=3n
+meas tran q_fall integ i(vmfall) from=0.9n to=3n
 let pre_ff = 1e15*q_pch/vfull
 let sa_ff = 1e15*q_sae/vfull
 let wdrv_ff = 1e15*q_wden/vfull
 let cell_ff = 1e15*q_wl/vfull
 let latch_ff = 1e15*q_gate/vfull
+let flop_rise_ff = 1e15*q_rise/vfull
+let flop_fall_ff = -1e15*q_fall/vfull
 echo pre_ff = $&pre_ff
 echo sa_ff = $&sa_ff
 echo wdrv_ff = $&wdrv_ff
 echo cell_ff = $&cell_ff
 echo latch_ff = $&latch_ff
+echo flop_rise_ff = $&flop_rise_ff
+echo flop_fall_ff = $&flop_fall_ff
 .endc
 
 .end

@@ -13,6 +13,7 @@ FLIP_BIT = 2
 MASK = (1 << BITS) - 1
 OTHERS = MASK & ~(1 << FLIP_BIT)
 STEP = 50e-12
+FUNC_LARGEST = 2e-9       # func's largest internal step, through the idle stretch of each cycle
 STAGES = ["clk_cap", "clk_wlen", "pch_wl", "clk_wl", "wl_sae", "sae_rail"]
 PINS = ["ce", "we", *(f"a{k}" for k in range(4)), *(f"d{k}" for k in range(BITS))]
 SLACK = "5p"              # how far an input edge may land past its place at the pin
@@ -163,9 +164,10 @@ def masks(cycles, window):
     return leaves, settles
 
 
-def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=True, top="rf16x16", groups=()):
+def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=True, top="rf16x16", groups=(),
+          flops=True, largest=10 * STEP):
     """The macro, or its variant with a supply for each group, with its clock (running, or stopped low or
-    high), input buffers and loads."""
+    high), input buffers and loads. Without flops, each Q carries a capacitor for the flip-flop's D pin."""
     assert not any(levels(cycles[0]).values()), "calibration starts from every input low"
     times = edges(cycles)
     lines = [f"* {title}", GENERATED, f".include ../cells/{top}.spice", "",
@@ -222,12 +224,17 @@ def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=Tru
     supplies = " ".join(groups) or "vdd"
     lines += ["* MACRO", *(f"V{group} {group} 0 {{vdd}}" for group in groups),
               f"XDUT clk rst_n ce we tsel {address} {data} {outputs} {supplies} 0 {top}", "", "* OUTPUT LOADS"]
-    # Each Q drives a kit flip-flop's D pin and 5 fF of wire. Kit inverters would save 11% of func's CPU
-    # time but load Q with 2.9 fF of gate instead of 1.5 fF and add 0.03 pJ to the read energy.
+    # Each Q drives a kit flip-flop's D pin and 5 fF of wire. Without flops a capacitor stands for the D pin,
+    # which the loads bench puts at 1.59 to 1.75 fF over the five corners, rising and falling alike, so the
+    # capacitor takes the largest. It spares func 512 devices and about 15% of its CPU time.
     for k in range(BITS):
-        lines += [f"XL{k} q{k}_f q{k}_fn 0 q{k} vbench vbench 0 sg13g2_dfrbp_1", f"CL{k} q{k} 0 5f"]
-    # The output step is fine enough for the pulse counts, and the largest internal step is ten of them.
-    lines += ["", f".tran {STEP:g} {{tstop}} 0 {10 * STEP:g} uic", ""]
+        if flops:
+            lines += [f"XL{k} q{k}_f q{k}_fn 0 q{k} vbench vbench 0 sg13g2_dfrbp_1", f"CL{k} q{k} 0 5f"]
+        else:
+            lines.append(f"CL{k} q{k} 0 6.75f")
+    # The output step is fine enough for the pulse counts, and the largest internal step is ten of them
+    # unless the deck asks for more.
+    lines += ["", f".tran {STEP:g} {{tstop}} 0 {largest:g} uic", ""]
     return lines
 
 
@@ -266,11 +273,11 @@ def saved(cycles, nodes=False, probes=()):
     return f"save {' '.join(f'v({name})' for name in names)}"
 
 
-def calibrated_run(save):
+def calibrated_run(save, largest=10 * STEP):
     """A short run that times the input buffers against the clock buffer, then the whole run with the skews."""
     # A PWL edge crosses 50% halfway along its 100 ps ramp.
     clock, rise, fall = (f"{CALIBRATE[name] + 50e-12:g}" for name in ("clock", "rise", "fall"))
-    return ["* CALIBRATION", save, f"tran {STEP:g} {CALIBRATE['fall'] + 1.5e-9:g} 0 {10 * STEP:g} uic", "let h = v(vref)[0]/2",
+    return ["* CALIBRATION", save, f"tran {STEP:g} {CALIBRATE['fall'] + 1.5e-9:g} 0 {largest:g} uic", "let h = v(vref)[0]/2",
             # The buffers settle from the start-up state first, so each measure waits for its own edge.
             f"meas tran clock_pin when v(clk)=$&h rise=1 td={CALIBRATE['clock']:g}", f"let clock_delay = clock_pin - {clock}",
             "let slowest = 0", "let fastest = 1",
@@ -370,10 +377,12 @@ def stimulus_report(window):
 def func_deck(cycles=None):
     cycles = cycles or func_sequence()
     lines = bench("rf16x16 function: checkerboard, its inverse and the complement image, with resets", cycles,
-                  toggle_tsel=True)
-    # func keeps the sign-off's integration and tolerances. Trapezoidal integration moved access at tt by 6%,
-    # and reltol = 2e-3 stopped two runs at ss on a time step too small.
-    lines += [*initial_cells({}), "", ".control", *calibrated_run(saved(cycles, nodes=True)), ""]
+                  toggle_tsel=True, flops=False, largest=FUNC_LARGEST)
+    # func keeps the sign-off's gear integration and reltol. Trapezoidal integration moved access at tt by 6%,
+    # reltol = 2e-3 stopped two runs at ss on a time step too small, and 1.5e-3 moved access by 1%. A vntol
+    # of 10 uV and the larger step moved it by under 0.01%.
+    lines += [*initial_cells({}), "", ".options vntol=1e-5", ".control",
+              *calibrated_run(saved(cycles, nodes=True), FUNC_LARGEST), ""]
     lines += applied_offsets(cycles, window=True) + [""] + checks(cycles, nodes=True)
     # An input edge that gives the macro more time than the datasheet voids the run, so fail_bits is left out.
     lines += ["", "let fail_bits = q_fails + node_fails + pulse_fails", *stimulus_report(True),

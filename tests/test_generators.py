@@ -209,8 +209,15 @@ def test_func_deck_carries_the_model_per_cycle(func_deck):
 def test_inputs_come_through_kit_buffers_and_no_flip_flop_launches_them(func_deck):
     for pin in gen_benches.PINS:
         assert f"XB{pin.upper()} {pin} {pin}_src vbench 0 sg13g2_buf_2" in func_deck
-    flops = [line for line in func_deck.splitlines() if line.endswith("sg13g2_dfrbp_1")]
-    assert len(flops) == 16 and all(re.match(r"XL\d+ q\d+_f q\d+_fn 0 q\d+ ", line) for line in flops)
+    assert "sg13g2_dfrbp_1" not in func_deck
+
+
+def test_q_loads_are_flip_flops_except_in_func(func_deck):
+    for deck in (gen_benches.access_deck(), gen_benches.energy_deck()):
+        flops = [line for line in deck.splitlines() if line.endswith("sg13g2_dfrbp_1")]
+        assert len(flops) == 16 and all(re.match(r"XL\d+ q\d+_f q\d+_fn 0 q\d+ ", line) for line in flops)
+    # The wire's 5 fF and the largest D pin of the loads bench.
+    assert [line for line in func_deck.splitlines() if line.startswith("CL")] == [f"CL{k} q{k} 0 6.75f" for k in range(16)]
 
 
 @pytest.mark.parametrize("name", ["func", "access", "energy"])
@@ -246,9 +253,12 @@ def test_pulse_counts_are_whole_for_every_window_length(tmp_path):
     assert pulse_counts(tmp_path, "mean(rises)*length(rises)", windows[:1]) == [(1, False)]
 
 
-def test_whole_macro_decks_keep_the_sign_off_tolerances():
-    for deck in (gen_benches.func_deck(), gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
-        assert ".options" not in deck
+def test_whole_macro_decks_keep_the_sign_off_tolerances(func_deck):
+    for deck in (gen_benches.access_deck(), gen_benches.energy_deck(), gen_benches.leak_deck()):
+        assert ".options" not in deck and " 0 5e-10 uic" in deck
+    # func loosens vntol and its largest step only, each checked against access at tt.
+    assert [line for line in func_deck.splitlines() if line.startswith(".options")] == [".options vntol=1e-5"]
+    assert func_deck.count(" 0 2e-09 uic") == 2
 
 
 def test_leak_decks_stop_the_clock_low_and_high():
