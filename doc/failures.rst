@@ -140,7 +140,7 @@ Trapezoidal integration moved the access time
 With method=trap, access at tt, 1.2 V, fast timing was 2.298 ns against 2.171 ns with gear, 5.9%
 apart, most of it in the word line to SAE stage. A reltol of 2e-3 moved access by only 0.2% for a
 fifth fewer iterations, but it stopped two func runs at ss on a time step too small. func therefore
-keeps the sign-off's integration and tolerances.
+keeps gear integration and the sign-off's reltol.
 
 Input edges placed from the start-up transient
 ----------------------------------------------
@@ -241,7 +241,7 @@ stopped 29 ns in on a time step too small at the clock buffer (probe runs r_f2 a
 keeps the sign-off's tolerances. Kit inverters in place of the flip-flops that load Q took 11% off
 that run's CPU time (7.6 to 6.8 minutes, runs r_f0 and r_f1, both with other runs loading the
 machine), but an inverter's 2.9 fF of gate is twice a flip-flop's D pin, and the read energy at tt
-rose from 1.88 and 1.87 pJ to 1.91 and 1.90 pJ (run r_en). The benches keep the flip-flops.
+rose from 1.88 and 1.87 pJ to 1.91 and 1.90 pJ (run r_en). The benches kept the flip-flops then.
 
 Read-yield samples stopped while the latch regenerated, and the split read high
 -------------------------------------------------------------------------------
@@ -291,3 +291,45 @@ slower than a tighter run does, so the access figures of the sign-off lean to th
 whole-macro benches keep the default, since func already runs past its CPU budget; the read-yield
 slice, where the default tolerance leaned the other way, sets 1e-16 (the note on read-yield samples
 above).
+
+func still over its CPU budget
+------------------------------
+
+In the sign-off run of commit 4e146ee a func run took 39 to 45 minutes against 20. At tt with slow
+timing it made 88,354 Newton iterations over 15,308 accepted and 3,283 rejected time points, with 92% of
+the time in device evaluation. We measured each lever on a proxy of 13 cycles (the idle cycle, six
+writes and six reads of the checkerboard) at tt with slow timing, in probe runs under build/runs. With
+that commit's deck the proxy took 271 s of analysis and 11,942 iterations (p_base), about 21 s a cycle.
+
+- A cycle takes about 125 time points when idle and 145 in a read: about 45 after the rising edge,
+  45 after the falling edge and 25 after the inputs' setup edge. The macro switches in all three, and
+  the breakpoints of the 100 ps ramps add only a few points at each edge.
+- Every rejected time point is a truncation-error rejection. With itl4 = 30 in place of 10 the
+  11,578 iterations and 430 rejected points of p_capth stayed exactly the same (p_itl4), and a Newton
+  failure would have run to the limit and changed the count.
+- Capacitors in place of the Q flip-flops cut the analysis time by 16% for 1% fewer iterations
+  (p_cap). The loads bench gives the flip-flop's D pin 1.59 to 1.75 fF over the five corners, rising
+  and falling within 1% of each other (run loads1), so each Q now carries 6.75 fF with its wire.
+  Access and energy keep the flip-flops.
+- Flipping TSEL at the other inputs' hold edge, so that it shares their breakpoints, saved 2.4% of
+  the iterations (p_capth). The pin still flips 2 ns after the edge, because there a latch that let
+  TSEL through would switch the chain tap mid-access (DR-6), while at hold the whole access would
+  only take the other timing.
+- vntol = 1e-5 saved 1.5% of the iterations (p_vntol) and a largest step of 2 ns 1.7% (p_ms2).
+  Together they moved access at tt, 1.7387 ns with slow timing and 1.6637 ns with fast, by under
+  0.01% (p_acc_base and p_acc_opt), so func takes both. abstol = 1e-10 saved 0.1% and maxord = 3 nothing.
+- reltol = 1.5e-3 saved 7.6% of the iterations (p_rt15), but it moved access at tt by 0.52% with
+  slow timing and 0.98% with fast timing (p_acc_rt), too close to the 1% allowed, and reltol = 2e-3
+  had stopped runs at ss. func keeps the sign-off's reltol.
+- The sequence keeps its 101 cycles, since the three passes, the disabled cycle after the
+  checkerboard's reads and the two ignored accesses after the resets each carry checks of their own.
+
+The committed deck keeps the TSEL toggle at 2 ns and takes the capacitors, vntol and the larger
+step. Its proxy made 11,503 iterations (p_final2), and run beside the old deck's proxy it took 245 s
+of analysis against 290 s (p_final2_b and p_base_b), 15% less. Whole runs of it took 29.8 minutes of
+analysis at tt and 28.5 minutes at ss, both with slow timing and no failed bit (runs full_tt2 and
+full_ss2, 84,748 and 82,312 iterations, about 17 s a cycle), on a machine shared at a load of about
+6.5. The sign-off's runs at those corners took 43.2 and 40.4 minutes on a fully loaded machine, so
+much of that drop is load. ``make dr3-fault`` still fails the committed deck, with 3,192 failed bits
+at tt with fast timing. The remaining cost is the macro's own switching at about 4.7 iterations a
+time point, and func stays over its budget.

@@ -379,7 +379,7 @@ def func_deck(cycles=None):
     lines = bench("rf16x16 function: checkerboard, its inverse and the complement image, with resets", cycles,
                   toggle_tsel=True, flops=False, largest=FUNC_LARGEST)
     # func keeps the sign-off's gear integration and reltol. Trapezoidal integration moved access at tt by 6%,
-    # reltol = 2e-3 stopped two runs at ss on a time step too small, and 1.5e-3 moved access by 1%. A vntol
+    # reltol = 2e-3 stopped two runs at ss on a time step too small, and 1.5e-3 moved access by 0.98%. A vntol
     # of 10 uV and the larger step moved it by under 0.01%.
     lines += [*initial_cells({}), "", ".options vntol=1e-5", ".control",
               *calibrated_run(saved(cycles, nodes=True), FUNC_LARGEST), ""]

@@ -139,6 +139,12 @@ run is one ngspice thread.
 | snm, write and leak | 3,001 | under 1 s, and 26 s for leak | 17 |
 | rf_col's column bench | 2 | 47 s | 1.6 |
 
+func's deck has changed since that run. The current deck took 29.8 minutes of analysis at tt and 28.5
+minutes at ss, both with slow timing, on a machine shared at a load of about 6.5 (runs
+build/runs/full_tt2 and build/runs/full_ss2). On a short proxy run beside the old deck it took 15%
+less time. The design failures note "func still over its CPU budget" gives the levers behind the
+change.
+
 `.ci/run` took 85 minutes on 8 cores and 647 CPU minutes (user time of the whole run). This misses
 the budgets of DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU
 minutes for `.ci/run`), and a 2-core runner would exceed CI's 120 minutes. func and the read-yield
