@@ -238,7 +238,7 @@ Looser time-step control and lighter Q loads in func
 
 To cut func's CPU time, ``trtol = 14`` was tried on a 17-cycle func run at tt with fast timing. It
 stopped 29 ns in on a time step too small at the clock buffer (probe runs r_f2 and r_f3), so func
-keeps the sign-off's tolerances. Kit inverters in place of the flip-flops that load Q took 11% off
+keeps the sign-off's trtol. Kit inverters in place of the flip-flops that load Q took 11% off
 that run's CPU time (7.6 to 6.8 minutes, runs r_f0 and r_f1, both with other runs loading the
 machine), but an inverter's 2.9 fF of gate is twice a flip-flop's D pin, and the read energy at tt
 rose from 1.88 and 1.87 pJ to 1.91 and 1.90 pJ (run r_en). The benches kept the flip-flops then.
