@@ -135,18 +135,22 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        images and pulse counts (1,666 lines instead of 40,393). The sequence is 101 cycles: the
        checkerboard and its inverse with every word written and read, a CE-low cycle, and a pass
        whose stored image is the complement, which carries the reset tests. The 38 launch
-       flip-flops are gone, and the clock runs at the datasheet's cycle. Trapezoidal integration
-       moved access at tt by 5.9% and reltol = 2e-3 stopped runs at ss, so func keeps the sign-off's
-       gear integration and tolerances.
+       flip-flops are gone, and the clock runs at the datasheet's cycle. Each Q carries 6.75 fF (5 fF
+       of wire and the largest D-pin load of a kit flip-flop that the loads bench measured) in place of
+       the flip-flop, which spares 512 devices. func sets vntol = 1e-5 and a largest step of 2 ns,
+       which moved access at tt by under 0.01%. Trapezoidal integration moved access at tt by 5.9%,
+       reltol = 1.5e-3 by up to 0.98% and reltol = 2e-3 stopped runs at ss, so func keeps gear
+       integration, reltol and trtol (doc/failures.rst).
      - The README's CPU table from the sign-off run. ``make dr3-fault`` (a copy whose schematic data
        columns cannot write 0) must fail func.
      - Open. In the sign-off run of ``.ci/run`` on commit 4e146ee a func run took 39 to 45
        minutes on a loaded core (38 to 43 of analysis) against 20, and a read-yield sample 53 s in the mean (43 to 75 s) against 3, since the
        slice now runs at a charge tolerance of 1e-16; the default tolerance read its split 30 to
        45 mV high and stopped 3 of 400 samples (doc/failures.rst). ``.ci/run`` took 85 minutes on 8 cores and about 650 CPU minutes
-       (README). Looser time-step control stopped func at tt, and kit inverters as Q loads saved 11%
-       of func's time but added 0.03 pJ a read, so neither was kept (doc/failures.rst). ``make
-       dr3-fault`` failed func as it must (DR-3). The reworked read-yield slice takes 13.4 s of CPU
+       (README). With the capacitor loads and the looser voltage tolerance a func run took 25 to 30
+       minutes of analysis at tt, ss, ff and sf (runs build/runs/full_tt2, full_ss2, full_tt_tsel1,
+       full_ff_tsel0 and full_sf_tsel0 on a machine loaded by 6 to 7 runs), still over 20. ``make
+       dr3-fault`` failed that deck with 3,192 bits, as it must (DR-3). The reworked read-yield slice takes 13.4 s of CPU
        a sample with six offset trials and 22.0 s with fourteen, where the old bench took 50.9 and
        44.1 s beside it (run build/runs/yield_time). Its two reads at the reference settings alone
        take about 5 s, so the 3 s budget stays out of reach (doc/failures.rst).
