@@ -9,9 +9,11 @@ fails is mended and kept as a row of the project's own, or listed in ``signoff/p
 Slow and cold at 0.9 V is the ss corner of the sign-off itself, and fast and hot at 0.9 V on fs is
 its fs corner, so neither has a target here.
 
-The runs were made on 2026-12-25 with ``signoff sim`` on the cells of commit e5e9ae0, which later
-commits leave unchanged; the folders are under ``build/``. The read-yield runs used the slice's
-charge tolerance of 1e-16 (doc/failures.rst). The access and func
+The runs were made on 2026-12-25 with ``signoff sim`` on the cells of commit e5e9ae0, and the
+folders are under ``build/``. Commit 58758d4 widened the sense amplifier's output pull-ups to 0.5 um
+and reworked the read-yield slice. Of the runs below only the fast-timing slice was run again on it;
+the others stand on the 0.3 um pull-ups. The read-yield runs at 0.9 V used the old slice's charge
+tolerance of 1e-16 (doc/failures.rst). The access and func
 runs simulate the extracted critical column among the schematic columns. Every access run below
 read every Q bit right, counted exactly one word-line and SAE pulse where one was due, and applied
 the datasheet's hold and setup (0 failed bits, pulses and stimulus checks). Those access runs used
@@ -60,11 +62,11 @@ so their passes stand.
        at fs (-40 and 105 C; limit 20 mV); every sample ran
      - ``build/crossings/yield``
    * - read-yield slice with fast timing at ss, sf and fs, 1.08 V, -40 and 105 C, 20 samples
-       each, on the slice's charge tolerance of 1e-16
+       each, on the reworked slice and the 0.5 um sense pull-ups of commit 58758d4
      - ``yield-fast`` with ``YIELD_SAMPLES=20``
-     - mean - 3 sigma of the margin -0.4 and 25.7 mV at ss, 25.0 and 51.8 mV
-       at sf, 42.4 and 76.0 mV at fs (-40 and 105 C); least single sample 67.9 mV (ss, -40 C).
-       Misses the 60 mV target for fast timing: open in ``signoff/pending``
+     - mean - 3 sigma of the margin 27.2 and 44.8 mV at ss, 51.6 and 68.3 mV
+       at sf, 73.7 and 99.4 mV at fs (-40 and 105 C); least single sample 49.5 mV (ss, -40 C).
+       Misses the 60 mV target for fast timing at ss and at sf, -40 C: open in ``signoff/pending``
      - ``build/yield_fast``
    * - write trip, sf, 0.9 V, 105 C, 200 samples
      - ``crossing-write``
@@ -75,10 +77,13 @@ so their passes stand.
      - 14.7 nA a bit (limit 30 nA)
      - ``build/crossings/leak_clkhigh``
 
-The one case that misses is the read-yield slice with fast timing at ss, 1.08 V. Its split is 215 mV
-in the mean with a sigma of 32 to 40 mV, and the latch's offset in the read direction 34 to 36 mV in
-the mean with a sigma of 31 to 32 mV (20 samples at each temperature), so the mean less 3 sigma of
-the margin comes to -0.4 mV at -40 C and 25.7 mV at 105 C against the 60 mV target for each timing.
-No sample failed to read: the least margin was 67.9 mV. The offset is near three times the 12 mV
-budget of the sense amplifier, and it stays open in ``signoff/pending`` (yield_fast). The fast-timing
+The one case that misses is the read-yield slice with fast timing at ss, 1.08 V, and at sf, 1.08 V,
+-40 C. At ss its split is 212 mV in the mean with a sigma of 34 to 41 mV, and the latch's offset in
+the read direction 33 mV in the mean with a sigma of 33 mV (20 samples at each temperature), so the
+mean less 3 sigma of the margin comes to 27.2 mV at -40 C and 44.8 mV at 105 C against the 60 mV
+target for each timing. No sample failed to read. The offset is near three times the 12 mV budget
+of the sense amplifier, and it stays open in ``signoff/pending`` (yield_fast). The first run of the
+same target, on the old slice with its 1e-16 charge tolerance through whole cycles and the 0.3 um
+pull-ups, gave -0.4 and 25.7 mV at ss, 25.0 and 51.8 mV at sf and 42.4 and 76.0 mV at fs; its folder
+has since been overwritten by the run above. The fast-timing
 slice is not behind a row of the specification, whose read yield is stated with slow timing.

@@ -143,17 +143,16 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        integration, reltol and trtol (doc/failures.rst).
      - The README's CPU table from the sign-off run. ``make dr3-fault`` (a copy whose schematic data
        columns cannot write 0) must fail func.
-     - Open. In the sign-off run of ``.ci/run`` on commit 4e146ee a func run took 39 to 45
-       minutes on a loaded core (38 to 43 of analysis) against 20, and a read-yield sample 53 s in the mean (43 to 75 s) against 3, since the
-       slice now runs at a charge tolerance of 1e-16; the default tolerance read its split 30 to
-       45 mV high and stopped 3 of 400 samples (doc/failures.rst). ``.ci/run`` took 85 minutes on 8 cores and about 650 CPU minutes
-       (README). With the capacitor loads and the looser voltage tolerance a func run took 25 to 30
-       minutes of analysis at tt, ss, ff and sf (runs build/runs/full_tt2, full_ss2, full_tt_tsel1,
-       full_ff_tsel0 and full_sf_tsel0 on a machine loaded by 6 to 7 runs), still over 20. ``make
-       dr3-fault`` failed that deck with 3,192 bits, as it must (DR-3). The reworked read-yield slice takes 13.4 s of CPU
-       a sample with six offset trials and 22.0 s with fourteen, where the old bench took 50.9 and
-       44.1 s beside it (run build/runs/yield_time). Its two reads at the reference settings alone
-       take about 5 s, so the 3 s budget stays out of reach (doc/failures.rst).
+     - Open. In the sign-off run of ``.ci/run`` on commit 58758d4 a func run took 25 to 29 minutes
+       on a loaded core (24 to 28 of analysis) against 20, a read-yield sample 15.5 s in the mean
+       (12 to 35 s) against 3, and ``.ci/run`` 41 minutes on 8 cores and 303 CPU minutes against 30
+       minutes and 200 (README). The run of commit 4e146ee before these changes took 85 minutes and
+       647 CPU minutes. The capacitor loads on Q took 16% off func's time and the voltage tolerance and
+       the larger step about 3% of its iterations (doc/failures.rst). ``make dr3-fault`` failed the
+       new deck with 3,192 bits, as it must (DR-3). The read-yield slice runs each read and each
+       offset trial from the operating point and trims rf_dec to the rows that it needs. Its two reads
+       at the reference settings alone take about 5 s, so the 3 s budget stays out of reach
+       (doc/failures.rst).
    * - DR-11
      - The read-yield slice was driven by PWL word-line and SAE edges typed in from an access run,
        so it did not follow the timing blocks or their spread.
@@ -164,8 +163,8 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        The bench runs with either timing.
      - read_yield on the new slice. ``make yield-fast`` runs the slice with fast timing at ss, sf and
        fs, 1.08 V, both temperatures, 200 samples.
-     - Met with slow timing: read_yield 232.6 mV at -40 C and 240.4 mV at 105 C (ss, 0.9 V, the
-       mean less 3 sigma of 200 samples, sign-off run). Open with fast timing: ``make yield-fast`` with 20
+     - Met with slow timing: read_yield 222.4 mV at -40 C and 239.2 mV at 105 C (ss, 0.9 V, the
+       mean less 3 sigma of 200 samples, sign-off run of commit 58758d4, with the reworked slice). Open with fast timing: ``make yield-fast`` with 20
        samples (run build/yield_fast) gave -0.4 mV at ss, 1.08 V, -40 C against the 60 mV target,
        with a latch offset sigma of 31 to 35 mV against the 12 mV budget (``signoff/pending``,
        doc/crossings.rst). The reworked slice, whose reads run at the reference settings, gave
@@ -184,9 +183,9 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        and 8 ns with fast timing, with 50% duty, and every macro bench clocks at it.
      - func, access and energy at the datasheet cycle at every corner. The crossing at ss, 1.08 V,
        105 C with slow timing (``make crossing-ss-slow``, 12 and 10 ns).
-     - Met on the sign-off run of commit 4e146ee: access 2.76 ns (fast timing, ss, 1.08 V) and
-       5.91 ns (slow timing, ss, 0.9 V, -40 C), func at every corner at the datasheet cycle with 0
-       bits, read energy 1.89 pJ. The least high phase at ss, -40 C is 1.3 ns with fast timing
+     - Met on the sign-off run of commit 58758d4: access 2.65 ns (fast timing, ss, 1.08 V) and
+       5.70 ns (slow timing, ss, 0.9 V, -40 C), func at every corner at the datasheet cycle with 0
+       bits, read energy 1.90 pJ. The least high phase at ss, -40 C is 1.3 ns with fast timing
        and 3.0 ns with slow timing (access runs high_f13 and high_s30). Past those the read completes
        only because the latch resets slowly, so the datasheet gives the 50% duty. The crossing at
        ss, 1.08 V, 105 C with slow timing read with 0 failures at 12 and 10 ns cycles, access 2.90 ns
@@ -210,10 +209,15 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        short-gate latch devices, because the long-gate latch that met the 12 mV offset budget took
        read energy to 2.04 pJ.
      - read_energy with the column extracted, and ``make energy-split``.
-     - Open against the 1.7 pJ target, met against the specification's 2 pJ: 1.89 pJ with slow
-       timing and 1.87 pJ with fast timing (sign-off run, extracted column). ``make energy-split``
+     - Open against the 1.7 pJ target, met against the specification's 2 pJ: 1.90 pJ with slow
+       timing and 1.89 pJ with fast timing (sign-off run of commit 58758d4, extracted column, with
+       the 0.5 um sense pull-ups). ``make energy-split``
        (run build/energy_split, tt, the groups variant with the schematic column) gave 1.80 and
        1.79 pJ: 0.48 pJ rf_timing, 0.31 pJ sense amplifiers, 0.29 pJ output latches and Q loads,
        0.27 pJ bit-line restore, 0.17 pJ XORs and flip rails, 0.12 pJ capture latches, 0.11 pJ
-       decoder and 0.05 pJ delay chain (slow timing). A shorter bit-line swing would cut restore
+       decoder and 0.05 pJ delay chain (slow timing). The same deck with rf_timing's supply split
+       by section (probe run build/runs/timing_split, slow timing) put its 0.48 pJ at 0.15 pJ for
+       the SAE driver and line, 0.10 pJ PCH_B, 0.06 pJ capture clocks, 0.05 pJ precharge hold-off
+       line, 0.05 pJ word-line enable, 0.04 pJ clock buffer and 0.03 pJ WLSTART, so no single
+       section holds the 0.2 pJ that the target needs. A shorter bit-line swing would cut restore
        energy but needs a latch with less offset first (DR-11).

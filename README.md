@@ -30,7 +30,7 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone of commit 4e146ee on 2026-12-25, on 8 cores. The critical
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit 58758d4 on 2026-12-25, on 8 cores. The critical
 column (bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip
 column, so every figure of a whole-macro bench comes from the extracted column. Rows not yet met or
 built stand in `signoff/pending`.
@@ -39,27 +39,26 @@ built stand in `signoff/pending`.
 |---|---|---|---|---|
 | func_tt | 0 bits | 0 bits | extracted column | tt, 1.2 V, 25 C, fast timing, 8 ns cycle |
 | func_all | 0 bits | 0 bits at every corner | extracted column | tt, ss, ff, sf, fs, slow timing, 12 ns cycle |
-| access_fast | at most 4 ns | 2.76 ns | extracted column | ss, 1.08 V, -40 C, fast timing |
-| access_slow | at most 10 ns | 5.91 ns | extracted column | ss, 0.9 V, -40 C, slow timing |
+| access_fast | at most 4 ns | 2.65 ns | extracted column | ss, 1.08 V, -40 C, fast timing |
+| access_slow | at most 10 ns | 5.70 ns | extracted column | ss, 0.9 V, -40 C, slow timing |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | 232.6 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (240.4 mV at 105 C) |
-| standby_leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
-| read_energy | at most 2 pJ | 1.89 pJ | extracted column | tt, 1.2 V, slow timing (1.87 pJ with fast timing) |
+| read_yield | at least 20 mV | 222.4 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (239.2 mV at 105 C) |
+| standby_leakage | at most 30 nA a bit | 17.8 nA | extracted column | ff, 1.32 V, 105 C |
+| read_energy | at most 2 pJ | 1.90 pJ | extracted column | tt, 1.2 V, slow timing (1.89 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
-| read_to_rails (rf_col) | at most 0.9 ns | 1.20 ns, open | extracted column alone | ss, 1.08 V, 105 C |
+| read_to_rails (rf_col) | at most 0.9 ns | 1.12 ns, open | extracted column alone | ss, 1.08 V, 105 C |
 | model_agreement | within 15% | not built | | open in signoff/pending |
 | logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
 
-The read-yield slice ran at a charge tolerance of 1e-16 in the sign-off run, since the default
-read its split 30 to 45 mV high and stopped 3 of 400 samples in the sign-off run of commit e5e9ae0.
-That tolerance still read the margin 2 to 8 mV high against the reference settings, so the reworked
-slice runs its reads at those settings. It gave 223.4 mV at -40 C and 236.3 mV at 105 C over 50
-samples (run build/runs/yield_final, doc/failures.rst). With fast timing the
-slice misses its 60 mV target at ss, 1.08 V (`make yield-fast`, doc/crossings.rst), which stays open
-in `signoff/pending`. Access runs at tt with fast timing and the same tighter tolerance read 3.5 to
-4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures above lean
-to the safe side.
+The read-yield slice runs each read and each offset trial as a transient of its own from the
+operating point. The reads run at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step),
+since chgtol = 1e-16 still read the margin 2 to 8 mV high, and the trials at reltol = 1e-3 with
+chgtol = 1e-16 (doc/failures.rst). The figure above is 10.2 mV lower than the 232.6 mV of the old
+slice in the sign-off run of commit 4e146ee. With fast timing the slice misses its 60 mV target at
+ss, 1.08 V (`make yield-fast`, doc/crossings.rst), which stays open in `signoff/pending`. Access runs
+at tt with fast timing and a charge tolerance of 1e-16 read 3.5 to 4.5% faster than with the
+sign-off's (probe runs r_acc and r_acc16), so the access figures above lean to the safe side.
 
 The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
 layout fault in the same run. Its row, word line to D1 or D0 with SAE 0.6 ns after the word line,
@@ -70,11 +69,11 @@ The access probes of the same run:
 | Stage | ss, 1.08 V, fast timing | ss, 0.9 V, slow timing |
 |---|---|---|
 | clock to CAP (capture latches close) | 0.07 ns | 0.13 ns |
-| clock to WLEN | 0.48 ns | 0.92 ns |
+| clock to WLEN | 0.47 ns | 0.92 ns |
 | clock to word line | 0.93 ns | 1.84 ns |
 | word line to SAE | 0.17 ns | 0.62 ns |
-| SAE to flip rail | 0.62 ns | 1.31 ns |
-| clock to last Q (access) | 2.76 ns | 5.91 ns |
+| SAE to flip rail | 0.58 ns | 1.21 ns |
+| clock to last Q (access) | 2.65 ns | 5.70 ns |
 
 The sense amplifier near its offset (`make saglitch`, nominal devices, 0.9 V, -40 C, split 1 mV above
 the offset) kept the lower of D1 and D0 at 1.7% of VDD at ss and 6.5% at sf, with the output pull-up
@@ -130,28 +129,22 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 ## CPU time per bench
 
 Measured in the sign-off run above, on a fully loaded 8-core machine, from the times at which each
-run's deck and log were written; func's own statistics give 38 to 43 minutes of analysis a run. Each
+run's deck and log were written. func's own statistics give 24 to 28 minutes of analysis a run. Each
 run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 42 min (39 to 45) | 254 |
-| access | 4 | 5.0 min (4.7 to 5.5) | 20 |
-| energy | 2 | 3.4 min | 6.7 |
-| yield | 400 samples | 53 s (43 to 75 s) | 352 |
-| snm, write and leak | 3,001 | under 1 s, and 26 s for leak | 17 |
-| rf_col's column bench | 2 | 47 s | 1.6 |
+| func | 6 | 27.5 min (25.3 to 29.0) | 165 |
+| access | 4 | 4.2 min (4.0 to 4.3) | 16.6 |
+| energy | 2 | 2.6 min | 5.2 |
+| yield | 400 samples | 15.5 s (12.2 to 35.2 s) | 104 |
+| snm, write and leak | 3,001 | under 1 s, and 27 s for leak | 13.1 |
+| rf_col's column bench | 2 | 36 s | 1.2 |
 
-func's deck has changed since that run. The current deck took 29.8 minutes of analysis at tt and 28.5
-minutes at ss, both with slow timing, on a machine shared at a load of about 6.5 (runs
-build/runs/full_tt2 and build/runs/full_ss2). On a short proxy run beside the old deck it took 15%
-less time. The design failures note "func still over its CPU budget" gives the levers behind the
-change.
-
-`.ci/run` took 85 minutes on 8 cores and 647 CPU minutes (user time of the whole run). This misses
-the budgets of DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU
-minutes for `.ci/run`), and a 2-core runner would exceed CI's 120 minutes. func and the read-yield
-slice set the total; the slice doubled its time when its charge tolerance was tightened so that its
-figure and its runs could be trusted (doc/design_review.rst, doc/failures.rst). The reworked slice
-takes 13 to 22 s of CPU a sample, against 44 to 51 s for the old one run beside it (run
-build/runs/yield_time).
+`.ci/run` took 41 minutes on 8 cores and 303 CPU minutes (user time of the whole run), against 85
+minutes and 647 CPU minutes in the sign-off run of commit 4e146ee. This still misses the budgets of
+DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU minutes for
+`.ci/run`). func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins,
+and it runs at vntol = 1e-5 with steps of up to 2 ns. What remains is the macro's own switching, at
+about 125 time points an idle cycle and 145 a read (doc/failures.rst, "func still over its CPU
+budget"). The read-yield slice's two reads take about 5 s at the settings that its accuracy needs.
