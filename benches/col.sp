@@ -68,6 +68,8 @@ XCR r_b 0 cparasitic c=3f
 XDUT wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_b sae wden d f f1 f0 s_b r_b vdd 0 rf_col
 
 .control
+* The latch nodes carry the names that the extraction gives them, so the bench runs on the drawn
+* column only and stops on the schematic.
 save v(vdd) v(wl0) v(wl1) v(sae) v(xdut.d1) v(xdut.d0) v(s_b) v(r_b) v(xdut.bl) v(xdut.blb) v(xdut.xsa_lt) v(xdut.xsa_lc)
 let worst = -1
 let latch_worst = -1
