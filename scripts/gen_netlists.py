@@ -54,11 +54,11 @@ def nand(name, out, inputs, wp, wn):
     return lines
 
 
-def decoder():
-    word_lines = " ".join(f"WL{r}" for r in range(WORDS))
-    lines = [GENERATED, f".subckt rf_dec A0 A1 A2 A3 WLEN {word_lines} VDD VSS", "", "* ADDRESS INVERTERS"]
-    for bit in range(4):
-        lines += inverter(f"AI{bit}", f"a{bit}b", f"A{bit}", 0.6, 0.3)
+def low_predecoder(addresses):
+    """The address inverters and the low predecoder with WLEN, from the nets on the four address inputs."""
+    lines = ["* ADDRESS INVERTERS"]
+    for bit, net in enumerate(addresses):
+        lines += inverter(f"AI{bit}", f"a{bit}b", net, 0.6, 0.3)
     lines += ["", "* LOW PREDECODER WITH WLEN"]
     for i in range(4):
         a0 = "A0" if i & 1 else "a0b"
@@ -66,6 +66,13 @@ def decoder():
         lines += nand(f"PL{i}", f"pln{i}", [a0, a1, "WLEN"], 0.6, 0.9)
         lines += inverter(f"PLI{i}", f"pl{i}", f"pln{i}", 1.6, 0.8)
         lines.append(wire(f"PL{i}", f"pl{i}", PREDECODE_FF))
+    return lines
+
+
+def decoder():
+    word_lines = " ".join(f"WL{r}" for r in range(WORDS))
+    lines = [GENERATED, f".subckt rf_dec A0 A1 A2 A3 WLEN {word_lines} VDD VSS", ""]
+    lines += low_predecoder([f"A{bit}" for bit in range(4)])
     lines += ["", "* HIGH PREDECODER"]
     for j in range(4):
         a2 = "A2" if j & 1 else "a2b"
@@ -82,16 +89,8 @@ def decoder():
 
 
 def decoder_slice():
-    lines = [GENERATED, ".subckt rf_dec_slice A0 A1 WLEN WL0 WL1 VDD VSS", "", "* ADDRESS INVERTERS"]
-    for bit in range(4):
-        lines += inverter(f"AI{bit}", f"a{bit}b", "VSS" if bit > 1 else f"A{bit}", 0.6, 0.3)
-    lines += ["", "* LOW PREDECODER WITH WLEN"]
-    for i in range(4):
-        a0 = "A0" if i & 1 else "a0b"
-        a1 = "A1" if i & 2 else "a1b"
-        lines += nand(f"PL{i}", f"pln{i}", [a0, a1, "WLEN"], 0.6, 0.9)
-        lines += inverter(f"PLI{i}", f"pl{i}", f"pln{i}", 1.6, 0.8)
-        lines.append(wire(f"PL{i}", f"pl{i}", PREDECODE_FF))
+    lines = [GENERATED, ".subckt rf_dec_slice A0 A1 WLEN WL0 WL1 VDD VSS", ""]
+    lines += low_predecoder(["A0", "A1", "VSS", "VSS"])
     lines += ["", "* HIGH PREDECODER",
               "* A2 and A3 rest low, so only group 0 is on and the other groups are held off."]
     lines += nand("PH0", "phn0", ["a2b", "a3b"], 0.5, 0.6)
