@@ -575,3 +575,22 @@ full_ss2, 84,748 and 82,312 iterations, about 17 s a cycle), on a machine shared
 much of that drop is load. ``make dr3-fault`` still fails the committed deck, with 3,192 failed bits
 at tt with fast timing. The remaining cost is the macro's own switching at about 4.7 iterations a
 time point, and func stays over its budget.
+
+Read energy above its 1.7 pJ target
+-----------------------------------
+
+The 0.27 pJ of bit-line restore at tt (``make energy-split``) comes from a swing of about 0.5 V a
+column, because the word line closes a few gates after the early tap of the chain, about when SAE
+rises. We tried two earlier closes on the energy bench at tt, 1.2 V, against 1.90 pJ with slow
+timing and 1.89 pJ with fast timing on the unchanged cells (run build/runs/e_base):
+
+- The early tap taken from the chain's input, two stages sooner, closed the word line before the
+  split built up. Reads at tt returned 36 and 34 wrong bits and three wrong pulse counts (run
+  build/runs/e_early_in).
+- A quicker close, with the close NAND's pull-downs at 0.9 um and the early-tap inverter doubled,
+  read every bit and gave 1.86 pJ with either timing (run build/runs/e_quick_close). It was not kept,
+  because the same close also shortens the fast-timing split at ss, 1.08 V, whose 60 mV yield target
+  is already missed.
+
+The target stays open. The swing can only shrink once the latch needs less split, so the next cut
+waits on a sense amplifier with less offset.
