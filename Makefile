@@ -36,6 +36,12 @@ $(BUILD)/rf_ctrl.spice: rtl/rf_ctrl.sv scripts/rf_ctrl.tcl $(BUILD)/sg13g2_stdce
 	LIBERTY=$(LIBERTY) CELL_STUBS=$(BUILD)/sg13g2_stdcell.v NETLIST=$@ \
 		$(YOSYS) -q -l $(BUILD)/rf_ctrl.log -c scripts/rf_ctrl.tcl
 
+# LOGIC FLOW
+.PHONY: flow
+
+flow:
+	$(PYTHON) scripts/flow.py --work $(BUILD)/flow
+
 # The picture of the column for the datasheet, committed as doc/rf_col.png.
 plot: $(BUILD)/gds/rf_col.gds
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/plot_col.py -rd gds=$< -rd png=doc/rf_col.png
