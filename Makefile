@@ -36,11 +36,23 @@ $(BUILD)/rf_ctrl.spice: rtl/rf_ctrl.sv scripts/rf_ctrl.tcl $(BUILD)/sg13g2_stdce
 	LIBERTY=$(LIBERTY) CELL_STUBS=$(BUILD)/sg13g2_stdcell.v NETLIST=$@ \
 		$(YOSYS) -q -l $(BUILD)/rf_ctrl.log -c scripts/rf_ctrl.tcl
 
-# LOGIC FLOW
-.PHONY: flow
+# LOGIC BENCH AND FLOW
+.PHONY: logic flow logic-fault
+
+logic:
+	$(PYTHON) scripts/logic_bench.py --work $(BUILD)/logic
 
 flow:
 	$(PYTHON) scripts/flow.py --work $(BUILD)/flow
+
+# A copy whose reset also clears the address latches must fail the logic bench.
+logic-fault:
+	rm -rf $(BUILD)/logic_fault && mkdir -p $(BUILD)/logic_fault
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(BUILD)/logic_fault
+	cd $(BUILD)/logic_fault && patch -p1 < tests/faults/ctrl_reset_clears_address.patch
+	cd $(BUILD)/logic_fault && $(PYTHON) scripts/logic_bench.py --work run | tee bench.log
+	grep -Eq '^failures = [0-9]+$$' $(BUILD)/logic_fault/bench.log
+	! grep -Eq '^failures = 0$$' $(BUILD)/logic_fault/bench.log
 
 # The picture of the column for the datasheet, committed as doc/rf_col.png.
 plot: $(BUILD)/gds/rf_col.gds
