@@ -135,3 +135,16 @@ crossing-leak-clkhigh: all
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL
+.PHONY: model-smoke
+
+MODEL_SOURCES = $(wildcard model/*.sv) rtl/rf_ctrl.sv
+MODEL_PARAMS ?= model/rf16x16_params_tt.svh
+
+model-smoke:
+	@mkdir -p $(BUILD)/model
+	cp $(MODEL_PARAMS) $(BUILD)/model/rf16x16_params.svh
+	iverilog -g2012 -I $(BUILD)/model -o $(BUILD)/model/smoke.vvp model/tb/smoke_tb.sv $(MODEL_SOURCES)
+	vvp -n $(BUILD)/model/smoke.vvp | tee $(BUILD)/model/smoke.log
+	grep -q '^model smoke: 0 failures' $(BUILD)/model/smoke.log

@@ -1,0 +1,25 @@
+// Provisional values, typed in before the first block run of scripts/model_bench.py; they are not measured.
+localparam real T_CLK_CAP = 0.05;
+localparam real T_CLK_PCH = 0.1;
+localparam real T_CLK_WLEN = 0.3;
+localparam real T_CLK_WLEN_OFF = 1.0;
+localparam real T_CLK_WDEN = 0.3;
+localparam real T_WLEN_WL = 0.3;
+localparam real T_WL_SAE_FAST = 0.1;
+localparam real T_WL_SAE_SLOW = 0.4;
+localparam real T_WRITE = 0.2;
+localparam real T_SAE_D = 0.2;
+localparam real T_SAE_RAIL = 0.35;
+localparam real T_RAIL_Q = 0.3;
+localparam real T_FALL_WLEN = 0.1;
+localparam real T_FALL_WDEN = 0.1;
+localparam real T_FALL_SAE = 0.3;
+localparam real T_FALL_PCH = 0.4;
+localparam real T_FALL_CAP = 0.5;
+localparam real E_CTRL = 0.2;
+localparam real E_TIMING_FAST = 0.4;
+localparam real E_TIMING_SLOW = 0.45;
+localparam real E_DEC = 0.15;
+localparam real E_COLUMN = 0.06;
+localparam real E_FLIP_COLUMN = 0.1;
+localparam real E_OLAT = 0.008;
