@@ -16,7 +16,7 @@ module rf16x16 (
   logic [3:0]  a_l;
   logic [15:0] d_l;
   logic        pch_b, wlen, sae, wden, read, fast;
-  logic [15:0] wl, d1, d0;
+  logic [15:0] wl, d1, d0, decided;
   logic        f1, f0;
   int          toggles;
 
@@ -30,9 +30,10 @@ module rf16x16 (
   // ARRAY
   rf_dec_model decoder (.A_L(a_l), .WLEN(wlen), .WL(wl));
 
-  rf_array_model array (.WL(wl), .PCH_B(pch_b), .SAE(sae), .WDEN(wden), .D_L(d_l), .D1(d1), .D0(d0));
+  rf_array_model array (.WL(wl), .PCH_B(pch_b), .SAE(sae), .WDEN(wden), .D_L(d_l), .D1(d1), .D0(d0),
+                        .DECIDED(decided));
 
-  rf_rails_model rails (.D1(d1[2]), .D0(d0[2]), .F1(f1), .F0(f0));
+  rf_rails_model rails (.SAE(sae), .DECIDED(decided[2]), .F1(f1), .F0(f0));
 
   // OUTPUTS
   rf_olat_model outputs (.D1(d1), .D0(d0), .F1(f1), .F0(f0), .RST_N, .Q, .toggles);
@@ -44,7 +45,8 @@ module rf16x16 (
 
   always @(posedge read) begin
     reads++;
-    access_pj += E_CTRL + (fast === 1'b1 ? E_TIMING_FAST : E_TIMING_SLOW) + E_DEC + 15.0*E_COLUMN + E_FLIP_COLUMN;
+    access_pj += E_CTRL + (fast === 1'b1 ? E_TIMING_FAST : E_TIMING_SLOW) + E_DEC + 14.0*E_COLUMN + E_CRITICAL_COLUMN
+                 + E_FLIP_COLUMN;
   end
 
   always @(reads or toggles)

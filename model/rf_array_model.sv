@@ -7,7 +7,8 @@ module rf_array_model (
   input  logic        WDEN,
   input  logic [15:0] D_L,
   output logic [15:0] D1,
-  output logic [15:0] D0
+  output logic [15:0] D0,
+  output logic [15:0] DECIDED    // what each latch resolved at the last SAE
 );
   `include "rf16x16_params.svh"
 
@@ -19,6 +20,7 @@ module rf_array_model (
       stored[word] = 'x;
     D1 = '0;
     D0 = '0;
+    DECIDED = 'x;
   end
 
   function automatic logic [15:0] coded(logic [15:0] data);
@@ -71,6 +73,7 @@ module rf_array_model (
       for (int word = 0; word < 16; word++)
         if (opened[word])
           data = stored[word];
+    DECIDED = data;
     D1 <= #(T_SAE_D) data;
     D0 <= #(T_SAE_D) ~data;
   end

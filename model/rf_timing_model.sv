@@ -43,10 +43,10 @@ module rf_timing_model (
   end
 
   // The captured CE, WE and TSEL are taken once the latches have closed, as WLSTART and the tap
-  // mux see them.
+  // mux see them. Each edge then runs from the clock on its own, so any order of the stage times
+  // holds.
   task automatic access(int id);
     logic enable, write, fast;
-    real  sense;
     #(T_CLK_CAP);
     enable = CE_L;
     write  = WE_L;
@@ -54,39 +54,38 @@ module rf_timing_model (
     if (enable === 1'b0)
       return;
 
-    #(T_CLK_WLEN - T_CLK_CAP);
-    if (!live(id))
-      return;
-    WLEN = enable;
-    if (write === 1'b1) begin
-      #(T_CLK_WDEN - T_CLK_WLEN);
-      if (live(id))
-        WDEN = enable;
-      return;
+    if (write !== 1'b1) begin
+      READ <= 1'b1;
+      READ <= #(0.001) 1'b0;
+      FAST = fast;
     end
-
-    READ <= 1'b1;
-    READ <= #(0.001) 1'b0;
-    FAST = fast;
-    sense = fast === 1'b1 ? T_WL_SAE_FAST : T_WL_SAE_SLOW;
     fork
       begin
-        #(T_CLK_WLEN_OFF - T_CLK_WLEN);
+        #(after(T_CLK_WLEN));
+        if (live(id))
+          WLEN = enable;
+      end
+      begin
+        #(after(T_CLK_WLEN_OFF));
         if (live(id) && write === 1'b0)
           WLEN = 1'b0;
       end
       begin
-        #(T_WLEN_WL + sense);
-        if (live(id))
-          SAE = (enable === 1'b1 && write === 1'b0 && fast !== 1'bx) ? 1'b1 : 1'bx;
+        #(after(T_CLK_WDEN));
+        if (live(id) && write !== 1'b0)
+          WDEN = write === 1'b1 ? enable : 1'bx;
       end
       begin
-        #(T_CLK_WDEN - T_CLK_WLEN);
-        if (live(id) && write === 1'bx)
-          WDEN = 1'bx;
+        #(after(T_CLK_WLEN + T_WLEN_WL + (fast === 1'b1 ? T_WL_SAE_FAST : T_WL_SAE_SLOW)));
+        if (live(id) && write !== 1'b1)
+          SAE = (enable === 1'b1 && write === 1'b0 && fast !== 1'bx) ? 1'b1 : 1'bx;
       end
     join
   endtask
+
+  function automatic real after(real time_from_clock);
+    return time_from_clock > T_CLK_CAP ? time_from_clock - T_CLK_CAP : 0.0;
+  endfunction
 
   function automatic bit live(int id);
     return id == cycle && CLK === 1'b1;
