@@ -33,7 +33,7 @@ COLUMN = {
     "E_FLIP_COLUMN": "e_flip_column",
     "E_OLAT": "e_olat",
 }
-PATH = ("access_rise", "access_fall")
+PATH = ("path_fail_bits", "access_rise", "access_fall")
 COMMENTS = {
     "T_CLK_CAP": "clock pin to CAP low, capture latches closed",
     "T_CLK_PCH": "clock to PCH_B high, precharge off",
@@ -197,8 +197,9 @@ def main():
     # BLOCK RUNS
     timing = parameters(simulate("timing", folder, header, netlist, list(TIMING.values())), TIMING)
     column_names = [name for source in COLUMN.values() for name in (source if isinstance(source, tuple) else (source,))]
-    edges = {key: timing[key] for key in ("T_CLK_PCH", "T_CLK_WLEN", "T_CLK_WLEN_OFF", "T_WLEN_WL", "T_WL_SAE_SLOW",
-                                          "T_FALL_SAE", "T_FALL_PCH", "T_FALL_WLEN", "T_CLK_WDEN", "T_FALL_WDEN")}
+    edges = {key: timing[key] for key in ("T_CLK_PCH", "T_CLK_WLEN", "T_CLK_WLEN_OFF", "T_WLEN_WL", "T_FALL_SAE",
+                                          "T_FALL_PCH", "T_FALL_WLEN", "T_CLK_WDEN", "T_FALL_WDEN")}
+    edges["T_WL_SAE"] = timing["T_WL_SAE_FAST" if tsel else "T_WL_SAE_SLOW"]
     column = parameters(simulate("column", folder, header, netlist, column_names, edges), COLUMN)
     values = timing | column
     run = folder.resolve().relative_to(ROOT) if folder.resolve().is_relative_to(ROOT) else folder
@@ -207,6 +208,8 @@ def main():
     # MODEL AGAINST THE READ PATH
     model = run_model(folder, tsel)
     path = simulate("path", folder, header, netlist, PATH)
+    if path["path_fail_bits"] != 0:
+        raise BenchError(f"the read path read {path['path_fail_bits']:g} bits wrong")
     model_ns = max(model["model_access_rise"], model["model_access_fall"])
     transistor_ns = max(path["access_rise"], path["access_fall"])
 
@@ -215,8 +218,8 @@ def main():
     print(f"model_access_ns = {model_ns:.4f}")
     print(f"transistor_access_ns = {transistor_ns:.4f}")
     print(f"model_read_pj = {model['model_read_pj']:.4f}")
-    for name in ("T_CLK_WLEN", "T_WLEN_WL", "T_WL_SAE_SLOW", "T_WL_SAE_FAST", "T_SAE_RAIL", "T_RAIL_Q"):
-        print(f"{name.lower()}_ns = {values[name]:.4f}")
+    for name, value in values.items():
+        print(f"{name.lower()}_{'pj' if name.startswith('E_') else 'ns'} = {value:.4f}")
     print(f"bench_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     print(f"bench_wall_s = {time.time() - started:.1f}")
 

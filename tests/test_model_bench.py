@@ -63,19 +63,19 @@ def test_timing_deck_measures_each_stage_and_energy_on_known_edges(tmp_path):
         "clk": edges(2*n, 8*n, 14*n, 20*n, 26*n, 32*n),
         "wden": edges(2.35*n, 8.37*n),
         "wlen": edges(2.3*n, 8.29*n, 14.29*n, 14.47*n, 26.29*n, 26.47*n),
-        "cap": edges(2.05*n, 8.93*n, 14.05*n, 20.93*n, 26.05*n, start=VDD),
-        "pch_b": edges(2.12*n, 8.83*n, 14.12*n, 20.83*n, 26.12*n),
+        "cap": edges(2.05*n, 8.93*n, 14.05*n, 20.93*n, 26.05*n, 32.92*n, start=VDD),
+        "pch_b": edges(2.12*n, 8.83*n, 14.12*n, 20.83*n, 26.12*n, 32.84*n),
         "wl1": edges(14.56*n, 14.75*n),
         "wl2": edges(26.55*n, 26.75*n),
         "wl3": edges(2.6*n, 8.6*n),
-        "sae": edges(14.73*n, 20.37*n, 26.64*n, 32.37*n),
+        "sae": edges(14.73*n, 20.37*n, 26.64*n, 32.38*n),
     }
     currents = {"VTIM": steps((14*n, 26*n, 10e-6), (26*n, 38*n, 20e-6)), "VDEC": steps((14*n, 26*n, 2e-6)),
                 "VCTRL": steps((14*n, 26*n, 3e-6))}
     found = model_bench.figures(run_control(tmp_path, "timing", voltages, currents), list(model_bench.TIMING.values()))
     want = {"t_clk_cap": 0.05, "t_clk_pch": 0.12, "t_clk_wlen": 0.29, "t_clk_wlen_off": 0.47, "t_wlen_wl": 0.27,
             "t_wl_sae_slow": 0.17, "t_wl_sae_fast": 0.09, "t_clk_wden": 0.35, "t_fall_wlen": 0.29, "t_fall_wden": 0.37,
-            "t_fall_sae": 0.37, "t_fall_pch": 0.83, "t_fall_cap": 0.93,
+            "t_fall_sae": 0.38, "t_fall_pch": 0.84, "t_fall_cap": 0.92,
             "e_timing_slow": 0.144, "e_timing_fast": 0.288, "e_dec": 0.0288, "e_ctrl": 0.0432}
     for name, value in want.items():
         assert found[name] == pytest.approx(value, abs=2e-3), name
@@ -97,7 +97,7 @@ def test_column_deck_measures_latch_rail_and_q_from_the_later_input(tmp_path):
     currents = {"VCOL": steps((1*n, 25*n, 8e-6)), "VDATA": steps((1*n, 25*n, 4e-6)), "VFLIP": steps((1*n, 25*n, 5e-6)),
                 "VOUT": steps((1*n, 25*n, 3e-6))}
     params = " ".join(f".param {name}=0.1n" for name in ("t_clk_pch", "t_clk_wlen", "t_clk_wlen_off", "t_wlen_wl",
-                                                        "t_wl_sae_slow", "t_fall_sae", "t_fall_pch", "t_fall_wlen",
+                                                        "t_wl_sae", "t_fall_sae", "t_fall_pch", "t_fall_wlen",
                                                         "t_clk_wden", "t_fall_wden")).replace(" .param", "\n.param")
     names = [name for source in model_bench.COLUMN.values() for name in (source if isinstance(source, tuple) else (source,))]
     found = model_bench.figures(run_control(tmp_path, "column", voltages, currents, params), names)

@@ -3,8 +3,9 @@ rf16x16 model block run: SAE to the latch outputs and the flip rails, on to Q, t
 .include ../../cells/rf_cold.spice
 .include ../../cells/rf_colf.spice
 
-* Two slow reads and a write, 12 ns apart. The lines take the edges that the timing run gave, each
-* through a kit buffer. The bench sets t_clk_pch and the other stage times in ns.
+* Two reads and a write, 12 ns apart. The lines take the edges that the timing run gave, each
+* through a kit buffer. The bench sets t_clk_pch and the other stage times in ns, and t_wl_sae to
+* the selected tap's.
 .param period=12n
 .param c1=1n
 .param c2={c1 + period}
@@ -12,7 +13,7 @@ rf16x16 model block run: SAE to the latch outputs and the flip rails, on to Q, t
 .param half={period/2}
 .param wl_on={t_clk_wlen + t_wlen_wl}
 .param wl_off={t_clk_wlen_off + t_wlen_wl}
-.param sae_on={wl_on + t_wl_sae_slow}
+.param sae_on={wl_on + t_wl_sae}
 .param tstop={c3 + half}
 .csparam tstop={tstop}
 .csparam period={period}

@@ -129,12 +129,13 @@ meas tran sae2 when v(sae)=$&h rise=1 td=$&clk2
 meas tran rail2 when v(f1)=$&h rise=1 td=$&clk2
 
 * WORDS READ
-* Q15 must hold 1 at the end of read 0 and 0 at the end, and Q2 the flip bit of each word.
+* Q15 must hold 1 at the end of read 0 and 0 at the end of read 1, and Q2 the flip bit of each word.
 let before = clk2 - 0.2n
 meas tran q15_0 find v(q15) at=$&before
 meas tran q2_0 find v(q2) at=$&before
-meas tran q15_1 find v(q15) at=$&tstop
-meas tran q2_1 find v(q2) at=$&tstop
+let after = tstop - 0.1n
+meas tran q15_1 find v(q15) at=$&after
+meas tran q2_1 find v(q2) at=$&after
 let path_fail_bits = (q15_0 lt h) + (q2_0 gt h) + (q15_1 gt h) + (q2_1 lt h)
 
 let access_rise = 1e9*(q_rise - clk1)

@@ -78,19 +78,20 @@ meas tran wdenoff1 when v(wden)=$&h fall=1 td=$&fall1
 
 * SLOW READ
 meas tran clk2 when v(clk)=$&h rise=2
-meas tran fall2 when v(clk)=$&h fall=2
 meas tran cap2 when v(cap)=$&h fall=1 td=$&clk2
 meas tran pch2 when v(pch_b)=$&h rise=1 td=$&clk2
 meas tran wlen2 when v(wlen)=$&h rise=1 td=$&clk2
 meas tran at_wl2 when v(wl1)=$&h rise=1 td=$&clk2
 meas tran sae2 when v(sae)=$&h rise=1 td=$&clk2
 meas tran wlenoff2 when v(wlen)=$&h fall=1 td=$&wlen2
-meas tran saeoff2 when v(sae)=$&h fall=1 td=$&fall2
-meas tran pchoff2 when v(pch_b)=$&h fall=1 td=$&fall2
-meas tran capon2 when v(cap)=$&h rise=1 td=$&fall2
 
 * FAST READ
+* The falling edge clears SAE and returns precharge by the same gates with either tap.
 meas tran clk3 when v(clk)=$&h rise=3
+meas tran fall3 when v(clk)=$&h fall=3
+meas tran saeoff3 when v(sae)=$&h fall=1 td=$&fall3
+meas tran pchoff3 when v(pch_b)=$&h fall=1 td=$&fall3
+meas tran capon3 when v(cap)=$&h rise=1 td=$&fall3
 meas tran at_wl3 when v(wl2)=$&h rise=1 td=$&clk3
 meas tran sae3 when v(sae)=$&h rise=1 td=$&clk3
 let end3 = clk3 + period
@@ -111,9 +112,9 @@ let t_wl_sae_fast = 1e9*(sae3 - at_wl3)
 let t_clk_wden = 1e9*(wden1 - clk1)
 let t_fall_wlen = 1e9*(wlenoff1 - fall1)
 let t_fall_wden = 1e9*(wdenoff1 - fall1)
-let t_fall_sae = 1e9*(saeoff2 - fall2)
-let t_fall_pch = 1e9*(pchoff2 - fall2)
-let t_fall_cap = 1e9*(capon2 - fall2)
+let t_fall_sae = 1e9*(saeoff3 - fall3)
+let t_fall_pch = 1e9*(pchoff3 - fall3)
+let t_fall_cap = 1e9*(capon3 - fall3)
 let e_timing_slow = -1e12*q_tim_slow*vfull
 let e_timing_fast = -1e12*q_tim_fast*vfull
 let e_dec = -1e12*q_dec*vfull
