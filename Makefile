@@ -137,7 +137,7 @@ clean:
 	rm -rf $(BUILD)
 
 # MODEL
-.PHONY: model-smoke
+.PHONY: model-smoke sedly-fault
 
 MODEL_SOURCES = $(wildcard model/*.sv) rtl/rf_ctrl.sv
 MODEL_PARAMS ?= model/rf16x16_params_tt.svh
@@ -148,3 +148,11 @@ model-smoke:
 	iverilog -g2012 -I $(BUILD)/model -o $(BUILD)/model/smoke.vvp model/tb/smoke_tb.sv $(MODEL_SOURCES)
 	vvp -n $(BUILD)/model/smoke.vvp | tee $(BUILD)/model/smoke.log
 	grep -q '^model smoke: 0 failures' $(BUILD)/model/smoke.log
+
+# A copy whose rf_sedly has the slow NAND's lower NMOS on TSEL must fail read_energy.
+sedly-fault:
+	rm -rf $(BUILD)/sedly_fault && mkdir -p $(BUILD)/sedly_fault
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(BUILD)/sedly_fault
+	cd $(BUILD)/sedly_fault && patch -p1 < tests/faults/sedly_nand_gate_on_tsel.patch && $(MAKE) all
+	cd $(BUILD)/sedly_fault && $(SIGNOFF) sim $(CONFIG) energy --corner tt --at tsel=0,1 -j 2 | tee energy.log
+	grep -Eq 'row read_energy, (missed|not measured)' $(BUILD)/sedly_fault/energy.log

@@ -19,7 +19,7 @@ localparam real E_TIMING_SLOW = 0.4955;  // rf_timing and rf_sedly with their li
 localparam real E_DEC = 0.1081;  // decoder and word line, a read
 // COLUMNS AND OUTPUTS
 localparam real T_WRITE = 0.1014;  // word line to the cell flipped with WDEN on (rf_wdrv)
-localparam real T_SAE_D = 0.3128;  // SAE to a data column's D1 or D0 (rf_sa)
+localparam real T_SAE_D = 0.3128;  // SAE to the critical column's D1 (rf_sa)
 localparam real T_SAE_RAIL = 0.3029;  // SAE to flip rail (rf_sa and rf_flipbuf)
 localparam real T_RAIL_Q = 0.5524;  // later XOR input to Q (rf_xor, rf_olat and the Q load)
 localparam real E_COLUMN = 0.0395;  // one of the fourteen schematic data columns, a read

@@ -49,7 +49,7 @@ COMMENTS = {
     "T_FALL_PCH": "clock fall to PCH_B low, precharge on",
     "T_FALL_CAP": "clock fall to CAP high, capture latches open",
     "T_WRITE": "word line to the cell flipped with WDEN on (rf_wdrv)",
-    "T_SAE_D": "SAE to a data column's D1 or D0 (rf_sa)",
+    "T_SAE_D": "SAE to the critical column's D1 (rf_sa)",
     "T_SAE_RAIL": "SAE to flip rail (rf_sa and rf_flipbuf)",
     "T_RAIL_Q": "later XOR input to Q (rf_xor, rf_olat and the Q load)",
     "E_CTRL": "capture logic, a read",
