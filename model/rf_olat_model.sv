@@ -24,19 +24,22 @@ module rf_olat_model (
     wire reset = D0[column] & flip0 | D1[column] & flip1;
 
     // Reset wins, RST_N blocks the set, and with neither the latch holds.
+    logic target = 1'bx;    // the level last sent towards Q
     always @(set or reset or RST_N) begin
       logic next;
-      next = Q[column];
+      next = target;
       if (RST_N === 1'b0 || reset === 1'b1)
         next = 1'b0;
       else if (set === 1'b1 && RST_N === 1'b1 && reset === 1'b0)
         next = 1'b1;
       else if (set !== 1'b0 || reset !== 1'b0 || RST_N !== 1'b1)
         next = 1'bx;
-      if (next !== Q[column])
-        Q[column] <= #(T_RAIL_Q) next;
-      if (next !== Q[column] && RST_N === 1'b1 && (set === 1'b1 || reset === 1'b1))
+      if (next !== target && RST_N === 1'b1 && (set === 1'b1 || reset === 1'b1))
         toggles++;
+      if (next !== target) begin
+        target = next;
+        Q[column] <= #(T_RAIL_Q) next;
+      end
     end
   end
 endmodule
