@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (func, access, energy, leak) from one cycle-level model of rf16x16."""
+"""Types out the whole-macro benches (func, access, energy, leak, recovery) from one cycle-level model of rf16x16."""
 
 import argparse
 import dataclasses
@@ -113,6 +113,24 @@ def energy_sequence():
     return cycles, len(cycles) - 3
 
 
+# RST_N holds from time zero and rises recovery before edge 1, whose write stores all ones in row 5. It
+# falls again in the high phase of the idle cycle 2 and rises recovery before edge 3, whose read of row 9
+# takes Q from 0 to all ones. Both words have the flip bit set.
+RECOVERY_WRITE = (5, 0x0004)
+RECOVERY_READ = (9, 0xFFFF)
+RECOVERY_FALL = 2.25
+RECOVERY_RELEASES = (1, 3)
+
+
+def recovery_sequence():
+    cycles = [Cycle(), Cycle("write", *RECOVERY_WRITE), Cycle(), Cycle("read", RECOVERY_READ[0])]
+    preload = {RECOVERY_READ[0]: stored(RECOVERY_READ[1])}
+    after_write = preload | {RECOVERY_WRITE[0]: stored(RECOVERY_WRITE[1])}
+    expects = [Expect(0, dict(preload), False), Expect(0, dict(after_write), True), Expect(0, dict(after_write), False),
+               Expect(RECOVERY_READ[1], dict(after_write), True)]
+    return cycles, preload, expects
+
+
 # BENCH AROUND THE MACRO
 
 def at(periods, extra=""):
@@ -165,7 +183,7 @@ def masks(cycles, window):
 
 
 def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=True, top="rf16x16", groups=(),
-          flops=True, largest=10 * STEP):
+          flops=True, largest=10 * STEP, reset=None):
     """The macro, or its variant with a supply for each group, with its clock (running, or stopped low or
     high), input buffers and loads. Without flops, each Q carries a capacitor for the flip-flop's D pin."""
     assert not any(levels(cycles[0]).values()), "calibration starts from every input low"
@@ -198,7 +216,7 @@ def bench(title, cycles, window=True, toggle_tsel=False, clock="run", timing=Tru
     lines.append("")
 
     lines.append("* RESET")
-    changes = [(at(0.5), 1)]
+    changes = reset or [(at(0.5), 1)]
     for edge, cycle in zip(times, cycles):
         if cycle.reset:
             changes += [(at(edge, " + 1.5n"), 0), (at(edge + 1.5), 1)]
@@ -329,12 +347,12 @@ def applied_offsets(cycles, window):
 PULSES = "floor(mean(rises)*length(rises) + 0.5)"
 
 
-def checks(cycles, nodes=False):
+def checks(cycles, nodes=False, expects=None):
     """Q and, with nodes, every stored node at the end of each cycle, and the word-line and SAE pulses.
 
     Every word line and SAE pulse exactly as often as the cycle's access asks, so none where it is not expected.
     """
-    expects, times = model(cycles), edges(cycles)
+    expects, times = expects or model(cycles), edges(cycles)
     lines = ["* CHECKS", "linearize", "let h = v(vref)[0]/2", "let p = v(per)[0]", "let t0 = p",
              compose("edges", times), compose("q_words", [expect.q for expect in expects]),
              # compose reads "-1 -1" as a difference, so a cycle without a word line gives the row past the last.
@@ -464,6 +482,30 @@ def energy_groups_deck():
     return "\n".join(lines)
 
 
+def recovery_deck():
+    """The first write and the first read after RST_N rises recovery before the clock edge."""
+    cycles, preload, expects = recovery_sequence()
+    first, second = RECOVERY_RELEASES
+    reset = [(at(first, " - recovery"), 1), (at(RECOVERY_FALL), 0), (at(second, " - recovery"), 1)]
+    lines = bench("rf16x16 reset recovery: RST_N rising to the clock edge of the next access", cycles, reset=reset)
+    lines.insert(lines.index(".param hold=0.1n setup=2.0n") + 1, ".param recovery=0.5n")
+    lines += initial_cells(preload) + ["", ".control", *calibrated_run(saved(cycles, nodes=True, probes=["rst_n"])), ""]
+
+    # Measured at the pins, since RST_N reaches its pin through a kit buffer of its own.
+    lines += ["* APPLIED RECOVERY", "let h = v(vref)[0]/2", "let p = v(per)[0]", "let t0 = p", "let applied = 1"]
+    for number in RECOVERY_RELEASES:
+        lines += [f"let tk = t0 + {number - 0.5:g}*p", f"meas tran release{number} when v(rst_n)=$&h rise=1 td=$&tk",
+                  f"let tk = t0 + {number - 0.25:g}*p", f"meas tran edge{number} when v(clk)=$&h rise=1 td=$&tk",
+                  f"if edge{number} - release{number} lt applied", f"let applied = edge{number} - release{number}", "end"]
+    lines += ["let applied_recovery_ns = applied*1e9", "set applied_recovery_ns = \"$&applied_recovery_ns\"", ""]
+    lines += applied_offsets(cycles, window=True) + [""] + checks(cycles, nodes=True, expects=expects)
+    lines += ["", "let recovery_fail_bits = q_fails + node_fails + pulse_fails", *stimulus_report(True),
+              "echo \"applied_recovery_ns = $applied_recovery_ns\"", "echo \"q_fails = $&q_fails\"",
+              "echo \"node_fails = $&node_fails\"", "echo \"pulse_fails = $&pulse_fails\"",
+              "if $stimulus_fails eq 0", "echo \"recovery_fail_bits = $&recovery_fail_bits\"", "end", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def leak_deck(clock="low"):
     """Standby: chip disabled, inputs still, and the clock stopped low or high."""
     cycles = [Cycle()] * 8
@@ -484,7 +526,7 @@ def main():
     folder = pathlib.Path(parser.parse_args().out)
     folder.mkdir(parents=True, exist_ok=True)
     decks = (("func", func_deck), ("access", access_deck), ("energy", energy_deck), ("energy_groups", energy_groups_deck),
-             ("leak", leak_deck), ("leak_clkhigh", lambda: leak_deck("high")))
+             ("leak", leak_deck), ("leak_clkhigh", lambda: leak_deck("high")), ("recovery", recovery_deck))
     for name, deck in decks:
         (folder / f"{name}.sp").write_text(deck())
 

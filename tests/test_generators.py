@@ -136,6 +136,31 @@ def test_access_pairs_toggle_the_outputs_and_sense_each_column_both_ways():
         assert {word >> column & 1 for word in sensed} == {0, 1}, column
 
 
+# RECOVERY SEQUENCE
+
+def test_recovery_releases_lead_a_write_and_a_read_that_set_every_bit():
+    cycles, preload, expects = gen_benches.recovery_sequence()
+    assert [cycles[number].op for number in gen_benches.RECOVERY_RELEASES] == ["write", "read"]
+    assert all(expects[number].access for number in gen_benches.RECOVERY_RELEASES)
+    write, read = (cycles[number] for number in gen_benches.RECOVERY_RELEASES)
+    assert preload.get(write.address, 0) ^ expects[1].image[write.address] == 0xFFFF
+    assert expects[2].q == 0 and expects[3].q == 0xFFFF == gen_benches.stored(preload[read.address])
+    assert not expects[0].access and not expects[2].access
+
+
+def test_recovery_deck_releases_rst_n_recovery_before_each_edge():
+    deck = gen_benches.recovery_deck()
+    assert ".param recovery=0.5n" in deck
+    source = deck[deck.index("VRST rst_src"):deck.index("XBRST")]
+    assert "{t0 + 1*period - recovery} {0} {t0 + 1*period - recovery + 100p} {vdd}" in source
+    assert "{t0 + 2.25*period} {vdd} {t0 + 2.25*period + 100p} {0}" in source
+    assert "{t0 + 3*period - recovery} {0} {t0 + 3*period - recovery + 100p} {vdd}" in source
+    _, _, expects = gen_benches.recovery_sequence()
+    assert composed(deck, "q_words") == [expect.q for expect in expects]
+    assert composed(deck, "wl_rows") == [16, 5, 16, 9] and composed(deck, "sae_pulses") == [0, 0, 0, 1]
+    assert composed(deck, "image5") == [0, 0xFFFF, 0xFFFF, 0xFFFF] and composed(deck, "image9") == [4, 4, 4, 4]
+
+
 # STIMULUS
 
 def test_window_inputs_leave_at_hold_and_settle_at_setup():
@@ -270,7 +295,8 @@ def test_leak_decks_stop_the_clock_low_and_high():
 
 @pytest.mark.parametrize("script, folder, names", [
     ("gen_netlists.py", "cells", ["rf_dec", "rf_dec_slice", "rf_col", "rf_cold", "rf_colf", "rf16x16", "rf16x16_groups"]),
-    ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak", "leak_clkhigh"]),
+    ("gen_benches.py", "benches", ["func", "access", "energy", "energy_groups", "leak", "leak_clkhigh",
+                                    "recovery"]),
 ])
 def test_committed_files_match_their_generator(tmp_path, script, folder, names):
     subprocess.run([sys.executable, str(ROOT / "scripts" / script), "--out", str(tmp_path)], check=True)
