@@ -133,5 +133,82 @@ crossing-write: all
 crossing-leak-clkhigh: all
 	$(SIGNOFF) sim $(CONFIG) leak_clkhigh --corner ff --at vdd=1.32 --at temp=105 --out $(BUILD)/crossings/leak_clkhigh
 
+# DATASHEET
+# Sweeps and short runs behind the datasheet's plots, each into a folder of its own under build/runs.
+# `make datasheet` draws every plot again from the recorded runs and starts no simulation.
+RUNS = $(BUILD)/runs
+JOBS ?= 3
+DATASHEET_CONFIG = benches/datasheet.toml
+
+# The corners keep their own temperatures, which the access rows would otherwise replace by -40 and 105 C.
+# A sweep is sweep-BENCH-TIMING-CORNER, for example sweep-access-slow-tt, into build/runs/access_slow_tt.
+TEMP_ss = -40
+TEMP_tt = 25
+TEMP_ff = 105
+TSEL_slow = 0
+TSEL_fast = 1
+VDD_slow ?= 0.9,1.08,1.2,1.32
+# Fast timing is not used below 1.08 V.
+VDD_fast ?= 1.08,1.2,1.32
+
+SWEEPS = $(foreach bench,access energy,$(foreach timing,slow fast,$(foreach corner,ss tt ff,sweep-$(bench)-$(timing)-$(corner))))
+.PHONY: sweeps $(SWEEPS) leak-temp butterfly recovery-slow recovery-fast flip-worth datasheet
+sweeps: $(SWEEPS)
+
+sweep_word = $(word $(2),$(subst -, ,$(1)))
+$(SWEEPS): sweep-%: all
+	$(SIGNOFF) sim $(CONFIG) $(call sweep_word,$*,1) --corner $(call sweep_word,$*,3) \
+		--at temp=$(TEMP_$(call sweep_word,$*,3)) --at vdd=$(VDD_$(call sweep_word,$*,2)) \
+		--at tsel=$(TSEL_$(call sweep_word,$*,2)) -j $(JOBS) --out $(RUNS)/$(subst -,_,$*)
+
+# Standby leakage against temperature at ff, 1.32 V and at tt, 1.2 V.
+LEAK_TEMPS ?= -40,0,25,55,85,105
+leak-temp: all
+	$(SIGNOFF) sim $(CONFIG) leak --corner ff --at vdd=1.32 --at temp=$(LEAK_TEMPS) -j $(JOBS) --out $(RUNS)/leak_ff
+	$(SIGNOFF) sim $(CONFIG) leak --corner tt --at vdd=1.2 --at temp=$(LEAK_TEMPS) -j $(JOBS) --out $(RUNS)/leak_tt
+
+# The nominal cell at the corner of the least read SNM.
+butterfly:
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) butterfly --corner ff --at vdd=0.9 --out $(RUNS)/butterfly
+
+# RST_N rising RECOVERY before the clock edge of a write and of a read, at the slow corner of each timing.
+RECOVERY ?= 0.1n,0.2n,0.4n
+RECOVERY_RUN ?= 1
+recovery-slow: all
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) recovery --corner ss --at vdd=0.9 --at tsel=0 --at recovery=$(RECOVERY) -j $(JOBS) \
+		--out $(RUNS)/recovery_slow_$(RECOVERY_RUN)
+
+recovery-fast: all
+	$(SIGNOFF) sim $(DATASHEET_CONFIG) recovery --corner ss --at vdd=1.08 --at tsel=1 --at recovery=$(RECOVERY) -j $(JOBS) \
+		--out $(RUNS)/recovery_fast_$(RECOVERY_RUN)
+
+# The flipping's worth: a synthetic trace through the model in Icarus, every cell's share of time at 1.
+MODEL ?= model
+MODEL_SOURCES ?= $(wildcard $(MODEL)/*.sv)
+FLIP_RUN = $(RUNS)/flip_worth
+IVERILOG ?= iverilog
+VVP ?= vvp
+flip-worth:
+	rm -rf $(FLIP_RUN) && mkdir -p $(FLIP_RUN)
+	$(PYTHON) scripts/gen_trace.py --out $(FLIP_RUN)/trace.txt | tee $(FLIP_RUN)/trace.log
+	cp $(MODEL)/rf16x16_params_tt.svh $(FLIP_RUN)/rf16x16_params.svh
+	$(IVERILOG) -g2012 -s flip_worth_tb -I $(FLIP_RUN) -o $(FLIP_RUN)/flip_worth.vvp benches/flip_worth_tb.sv \
+		rtl/rf_ctrl.sv $(MODEL_SOURCES)
+	$(VVP) -n $(FLIP_RUN)/flip_worth.vvp +trace=$(FLIP_RUN)/trace.txt +result=$(FLIP_RUN)/cells.txt > $(FLIP_RUN)/vvp.log
+	$(PYTHON) scripts/flip_worth.py $(FLIP_RUN) | tee $(FLIP_RUN)/summary.txt
+
+# The plots of doc/datasheet.md, from the recorded runs named here.
+SIGNOFF_RUN = $(RUNS)/signoff_58758d4
+ACCESS_RUNS = $(foreach timing,slow fast,$(foreach corner,ss tt ff,$(RUNS)/access_$(timing)_$(corner))) \
+	$(RUNS)/sweep_slow $(SIGNOFF_RUN)
+ENERGY_RUNS = $(foreach timing,slow fast,$(foreach corner,ss tt ff,$(RUNS)/energy_$(timing)_$(corner))) $(SIGNOFF_RUN)
+datasheet: plot
+	$(PYTHON) -m pip install -q matplotlib==3.11.2
+	$(PYTHON) scripts/datasheet_plots.py sweep --access $(ACCESS_RUNS) --energy $(ENERGY_RUNS) --out doc/access_energy.png
+	$(PYTHON) scripts/datasheet_plots.py leakage $(RUNS)/leak_ff $(RUNS)/leak_tt --out doc/leakage.png
+	$(PYTHON) scripts/datasheet_plots.py margins $(SIGNOFF_RUN) --out doc/cell_margins.png
+	$(PYTHON) scripts/datasheet_plots.py butterfly $(RUNS)/butterfly --out doc/butterfly.png
+	$(PYTHON) scripts/datasheet_plots.py flip $(FLIP_RUN) --out doc/flip_worth.png
+
 clean:
 	rm -rf $(BUILD)
