@@ -280,6 +280,7 @@ def plot_flip(folder, out):
                   linewidth=1.2, alpha=0.8,
                   label=f"{label}, worst {figures[f'worst_{name}_pct']:.1f}% ({figures[f'worst_{name}_cell']})")
     axis.axvline(50, color="k", linestyle=":", linewidth=1)
+    axis.set_ylim(0, axis.get_ylim()[1] * 1.3)
     axis.set_xlim(0, 100)
     axis.set_xlabel("share of time at 1 (%)")
     axis.set_ylabel("cells of 256")
