@@ -36,7 +36,6 @@ class Core:
         self.rng = rng
         self.registers = [0] * WORDS
         self.trace = []
-        self.depth = 0
         self.call_sites = [rng.randrange(*CODE_BASE) & ~1 for _ in range(CALL_SITES)]
 
     def read(self, *sources):
@@ -145,9 +144,10 @@ class Core:
         for register in range(WORDS):
             self.write(register, 0)
         self.write(STACK_POINTER, STACK_TOP)
+        # Each kernel with the number of registers that it uses and its weight in the mix.
         kernels = [(self.dot, 6, 40), (self.scale, 5, 25), (self.search, 5, 20), (self.checksum, 4, 15)]
         while len(self.trace) < accesses:
-            kernel, uses, weight = self.rng.choices(kernels, weights=[k[2] for k in kernels])[0]
+            kernel, uses, _ = self.rng.choices(kernels, weights=[k[2] for k in kernels])[0]
             roles = self.rng.sample(GENERAL, uses)
 
             # A kernel saves half of the registers that it uses, and now and then runs under an outer call.
