@@ -142,6 +142,8 @@ DATASHEET_CONFIG = benches/datasheet.toml
 
 # The corners keep their own temperatures, which the access rows would otherwise replace by -40 and 105 C.
 # A sweep is sweep-BENCH-TIMING-CORNER, for example sweep-access-slow-tt, into build/runs/access_slow_tt.
+# signoff sim holds every point to the rows' limits, so a sweep whose energy passes 2 pJ at 1.32 V exits 1
+# with every run recorded. Run them with make -k, and let the plot check that each run printed its figure.
 TEMP_ss = -40
 TEMP_tt = 25
 TEMP_ff = 105
@@ -200,7 +202,9 @@ flip-worth:
 SIGNOFF_RUN = $(RUNS)/signoff_58758d4
 ACCESS_RUNS = $(foreach timing,slow fast,$(foreach corner,ss tt ff,$(RUNS)/access_$(timing)_$(corner))) \
 	$(RUNS)/sweep_slow $(SIGNOFF_RUN)
-ENERGY_RUNS = $(foreach timing,slow fast,$(foreach corner,ss tt ff,$(RUNS)/energy_$(timing)_$(corner))) $(SIGNOFF_RUN)
+# Energy with fast timing was run at tt and at ss up to 1.2 V only, to keep the sweeps within their CPU time.
+ENERGY_RUNS = $(foreach corner,ss tt ff,$(RUNS)/energy_slow_$(corner)) $(RUNS)/energy_fast_ss $(RUNS)/energy_fast_tt \
+	$(SIGNOFF_RUN)
 datasheet: plot
 	$(PYTHON) -m pip install -q matplotlib==3.11.2
 	$(PYTHON) scripts/datasheet_plots.py sweep --access $(ACCESS_RUNS) --energy $(ENERGY_RUNS) --out doc/access_energy.png

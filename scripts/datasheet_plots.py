@@ -53,9 +53,9 @@ def runs(folder, bench):
         yield (*conditions(run.name), run)
 
 
-def sweep(folders, bench, name, expected):
+def sweep(folders, bench, name, expected, optional=()):
     """A figure at each (corner, tsel, vdd), at the corner's own temperature. A point recorded twice must
-    agree, and every expected point must be there."""
+    agree, every expected point must be there, and optional points are kept where they were run."""
     points = {}
     for folder in folders:
         for corner, settings, run in runs(folder, bench):
@@ -69,12 +69,12 @@ def sweep(folders, bench, name, expected):
     missing = sorted(set(expected) - set(points))
     if missing:
         raise RunError(f"{name}: no run at {missing}")
-    return {key: points[key] for key in expected}
+    return {key: points[key] for key in [*expected, *optional] if key in points}
 
 
-def sweep_keys():
-    return ([(corner, 0, vdd) for corner in CORNER_TEMP for vdd in SLOW_VDD]
-            + [(corner, 1, vdd) for corner in CORNER_TEMP for vdd in FAST_VDD])
+def sweep_keys(corners=tuple(CORNER_TEMP), fast=tuple(CORNER_TEMP)):
+    return ([(corner, 0, vdd) for corner in corners for vdd in SLOW_VDD]
+            + [(corner, 1, vdd) for corner in fast for vdd in FAST_VDD])
 
 
 def temperature(log):
@@ -132,20 +132,22 @@ def sources_of(points):
 
 def plot_sweep(access_folders, energy_folders, out):
     access = sweep(access_folders, "access", "access_ns", sweep_keys())
-    energy = sweep(energy_folders, "energy", "read_pj", sweep_keys())
+    # Fast-timing energy is required at tt alone, where the specification states the row.
+    energy = sweep(energy_folders, "energy", "read_pj", sweep_keys(fast=("tt",)), optional=sweep_keys(corners=(), fast=("ss", "ff")))
     plt = pyplot()
     fig, axes = plt.subplots(1, 2, figsize=SIZE)
     fig.subplots_adjust(left=0.08, right=0.98, top=0.9, bottom=0.27, wspace=0.28)
     for axis, points, label in ((axes[0], access, "read access (ns)"), (axes[1], energy, "read energy (pJ)")):
         for corner in CORNER_TEMP:
             for tsel, vdds, style, timing in ((0, SLOW_VDD, "o-", "slow"), (1, FAST_VDD, "s--", "fast")):
+                vdds = [vdd for vdd in vdds if (corner, tsel, vdd) in points]
                 axis.plot(vdds, [points[corner, tsel, vdd][0] for vdd in vdds], style, color=COLOURS[corner],
                           markersize=3.5, linewidth=1, label=f"{corner}, {timing} timing")
         axis.set_xlabel("VDD (V)")
         axis.set_ylabel(label)
     axes[0].plot([0.9], [10], "kv", markersize=5, label="limit, slow timing at ss")
     axes[0].plot([1.08], [4], "k^", markersize=5, label="limit, fast timing at ss")
-    axes[0].set_yscale("log")
+    axes[0].set_ylim(0, 11)
     axes[1].axhline(2.0, color="k", linestyle=":", linewidth=1, label="limit at tt, 1.2 V")
     axes[0].legend(fontsize=5.5, ncol=2, loc="upper right")
     axes[1].legend(fontsize=5.5, ncol=2, loc="lower right", handles=axes[1].get_legend_handles_labels()[0][-1:])

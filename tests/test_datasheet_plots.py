@@ -55,6 +55,8 @@ def test_sweep_keeps_the_corner_temperature_and_checks_repeated_points(tmp_path)
         datasheet_plots.sweep([first], "access", "access_ns", keys + [("ff", 0, 1.32)])
     with pytest.raises(ValueError):
         datasheet_plots.sweep([tmp_path / "absent"], "access", "access_ns", keys)
+    partial = datasheet_plots.sweep([first], "access", "access_ns", keys[:1], optional=[("tt", 1, 1.2), ("ff", 1, 1.32)])
+    assert set(partial) == {("ss", 0, 0.9), ("tt", 1, 1.2)}
 
 
 def test_three_sigma_takes_the_sample_sigma():
