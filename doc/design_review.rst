@@ -220,4 +220,7 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        the SAE driver and line, 0.10 pJ PCH_B, 0.06 pJ capture clocks, 0.05 pJ precharge hold-off
        line, 0.05 pJ word-line enable, 0.04 pJ clock buffer and 0.03 pJ WLSTART, so no single
        section holds the 0.2 pJ that the target needs. A shorter bit-line swing would cut restore
-       energy but needs a latch with less offset first (DR-11).
+       energy but needs a latch with less offset first (DR-11). Of two earlier word-line closes on
+       the energy bench at tt, the close from the chain's input read wrong bits, and a quicker close
+       NAND gave 1.86 pJ but shortens the fast-timing split, so it was not kept (runs
+       build/runs/e_early_in and build/runs/e_quick_close, doc/failures.rst).

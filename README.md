@@ -48,8 +48,11 @@ built stand in `signoff/pending`.
 | read_energy | at most 2 pJ | 1.90 pJ | extracted column | tt, 1.2 V, slow timing (1.89 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
 | read_to_rails (rf_col) | at most 0.9 ns | 1.12 ns, open | extracted column alone | ss, 1.08 V, 105 C |
-| model_agreement | within 15% | not built | | open in signoff/pending |
-| logic_bench, logic_setup_slack, logic_hold_slack, logic_route | | not built | | open in signoff/pending |
+| model_agreement | at most 15% | 2.40% | model against the read path on transistors | ss, 0.9 V, -40 C, slow timing |
+| logic_bench | 0 failed checks | 0 | model and rf_ctrl in Icarus | tt parameters |
+| logic_setup_slack | at least 0 ns | 0.000 ns | routed rf_ctrl | latch inputs borrowing, slow and fast corners, 5% derate |
+| logic_hold_slack | at least 0 ns | 0.148 ns | routed rf_ctrl | fast corner, 5% derate |
+| logic_route | 0 violations | 0 | routed rf_ctrl | |
 
 The read-yield slice runs each read and each offset trial as a transient of its own from the
 operating point. The reads run at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step),
@@ -87,6 +90,98 @@ with 50% duty, at every corner. Fast timing is not used below 1.08 V. Inputs mus
 applies exactly these figures through kit buffers, and a run whose stimulus gives the macro more
 time than that fails.
 
+## Model
+
+model/rf16x16.sv is a real-number SystemVerilog model of the macro. It instantiates rtl/rf_ctrl.sv as
+it is and holds one short module for each analog block: rf_timing_model (rf_timing and rf_sedly),
+rf_dec_model, rf_array_model (cells, precharge, write drivers and sense amplifiers), rf_rails_model
+(rf_flipbuf) and rf_olat_model (XORs, output latches and Q). Each stage has one delay and each block
+one read energy, from `rf16x16_params.svh` on the include path. A read takes
+
+```
+access = T_CLK_WLEN + T_WLEN_WL + T_WL_SAE (slow or fast tap) + max(T_SAE_D, T_SAE_RAIL) + T_RAIL_Q
+energy = E_CTRL + E_TIMING (tap) + E_DEC + 14 E_COLUMN + E_CRITICAL_COLUMN + E_FLIP_COLUMN
+         + E_OLAT for each Q bit that toggles
+```
+
+The model bench (`model`, a command bench) runs three decks at each corner through the sign-off's
+header and netlist:
+
+- The timing run holds rf_timing, rf_sedly, rf_dec and rf_ctrl, with the other columns' line loads
+  as capacitors.
+- The column run holds the extracted rf_col, one schematic rf_cold and the flip column, with their
+  output latches and Q loads, their lines driven through kit buffers at the timing run's edges.
+- The read path holds rf_timing, rf_sedly, the whole rf_dec, the extracted rf_col and the flip column
+  with all fifteen XORs on its rails, and the output latches with their Q loads.
+
+The first two write the parameters, and the model in Icarus is then compared with the read path on
+two reads that toggle Q15 both ways. The read path is never used for a parameter.
+model/rf16x16_params_tt.svh is the tt parameter file that the bench wrote, committed for the logic
+bench and the long records, and `make model-smoke` runs a short self-checking bench on it.
+
+| Corner | Model | Read path on transistors | Error | Model read energy | Run |
+|---|---|---|---|---|---|
+| tt | 1.583 ns | 1.611 ns | 1.72% | 1.815 pJ | build/runs/model_tt |
+| ss | 5.224 ns | 5.353 ns | 2.40% | 0.994 pJ | build/runs/model_ss |
+| ff | 1.147 ns | 1.165 ns | 1.51% | 2.319 pJ | build/runs/model_ff |
+| sf | 3.763 ns | 3.830 ns | 1.76% | 0.984 pJ | build/runs/model_sf |
+| fs | 3.169 ns | 3.236 ns | 2.06% | 1.034 pJ | build/runs/model_fs |
+
+These runs use slow timing, as the row does. With fast timing at tt the error was 1.76%
+(build/runs/model_tt_tsel1). A corner takes 50 to 66 s of CPU. Note that the read path gives 5.35 ns
+at ss, where the whole-macro access bench gives 5.70 ns at the same conditions. The read path has no
+rf_ctrl and only two real data columns, and the cause of the gap has not been found. Against the
+whole macro the model is 8.4% fast at ss, within the 15% of the row. The model reads 1.81 pJ at tt
+where the energy bench reads 1.90 pJ.
+
+`make sedly-fault` and the sign-off's fault run apply a slip in rf_sedly (the slow section's NAND with
+its lower NMOS on TSEL in place of its inverse), so the slow section runs with fast timing too. The
+energy bench then reads 2.16 pJ with fast timing and wrong words with slow timing, and the model
+bench on the same copy moves E_TIMING_FAST from 0.491 to 0.910 pJ (run
+build/runs/fault_copy/build/runs/fault_model_tsel1).
+
+## Logic
+
+rf_ctrl holds the capture latches. Its testbench (tb/rf16x16_tb.sv, `make logic`, bench `logic`) runs
+around the model in Icarus with the committed tt parameters. It covers power-up under reset, the
+checkerboard and its inverse into every word and back with slow timing at 12 ns and fast timing at
+8 ns, the complement image with a reset 1.5 ns into a write and into a read and the ignored accesses
+after each, TSEL taken afresh at every edge, and CE low with WE, A and D live. Every input but RST_N is
+unknown between the hold and setup points. At the end of each cycle the bench compares Q with the
+expected word and the stored image with the word inverted exactly when bit 2 is one. From the first
+release of RST_N, Q must never be X or Z. Two slips of rf_ctrl would pass it, because the model samples
+each control once after the edge: WR taken from WE alone, and a TSEL latch that is always open.
+
+`make logic-fault` and the sign-off's fault run apply a reset that also clears the address latches.
+The reset in mid-write then moves the write in flight to word 0, and the bench failed 44 checks.
+
+`scripts/flow.py` (`make flow`, bench `flow`) takes rf_ctrl through the kit's stock OpenROAD flow to
+a routed block, timed at the Liberty corners slow_1p08V_125C and fast_1p32V_m40C with a 5% derate,
+early and late, on cell and net delays. The SDC takes the fast-timing cycle of 8 ns at 50% duty. CAP
+and CAPD are clocks at their ports. They fall 0 to 0.13 ns after the CLK pin rises and rise 1.4 ns
+after it falls (capture bench at ss, 1.08 V). Inputs come through sg13g2_buf_2 and may change from
+0.1 ns after the CLK edge until 2.0 ns before the next. Latched outputs must settle by the CLK edge,
+and WR 1.0 ns earlier because it opens CAPD in rf_timing. Every input reaches its latch while the
+latch is open, so OpenSTA gives those inputs zero setup slack with time borrowed, and the flow's
+repair after clock-tree synthesis is replaced by a hold repair of its own (flow/post_cts.tcl).
+
+The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um of NMOS and
+1.43 fF/um of PMOS width (loads bench), plus the wire estimate of rf16x16, or 5 fF where it has none.
+
+| Output | Gates driven | Load |
+|---|---|---|
+| D_L[c], c other than 2 | write XOR data input | 6.2 fF |
+| D_L[2] | 15 XOR flip inputs and the flip column's data input | 89.2 fF |
+| A_L[0], A_L[1] | address inverter and two low-predecoder NAND3 | 10.0 fF |
+| A_L[2], A_L[3] | address inverter and two high-predecoder NAND2 | 9.0 fF |
+| CE_L, WR | one NAND input | 6.6 fF |
+| WE_L | sense-enable inverter and WDEN NAND3 | 7.5 fF |
+| TSEL_L | tap inverter and tap-select gate | 6.4 fF |
+
+The flow took 45 s on one thread. Setup slack is 0.000 ns at the borrowing latch inputs, which borrow
+at most 1.20 of the 2.39 ns open to them, and 0.46 ns on the output paths (D_L[2] at the slow corner).
+Hold slack is 0.148 ns at the fast corner, and the route has no violation (run build/runs/flow_1t).
+
 ## Build and test
 
 ```
@@ -95,7 +190,8 @@ make check      # unit tests, the own rule check of the column, then signoff run
 ```
 
 `.ci/run` installs what the checks use and runs `make check`. The sign-off needs the `signoff`
-command on this machine, and KLayout with its Python module for the column. Only a last line of
+command on this machine, KLayout with its Python module for the column, Icarus Verilog for the model
+and the logic bench, and OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME` for the flow. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 `signoff/pending`.
 
@@ -104,7 +200,10 @@ block group), `make capture` (hold, setup and the latches' reopening at every co
 (the read-yield slice with fast timing at ss, sf and fs, 1.08 V), `make crossings` (doc/crossings.rst),
 `make rules` (the own measure of LU.b and the wide-metal spaces on the column), `make plot` (the
 column's picture) and `make dr3-fault` (a copy whose schematic data columns cannot write 0 must fail
-func). `make netlists` and `make benches` type out the regular netlists and the whole-macro benches
+func). `make model-smoke`, `make logic`, `make flow`, `make logic-fault` and `make sedly-fault` run
+the model, the logic and their faults alone. `make flip-worth`, `make -k sweeps`, `make leak-temp`,
+`make butterfly`, `make recovery-slow` and `make recovery-fast` make the datasheet's runs, and
+`make datasheet` draws its plots from them (doc/datasheet.md). `make netlists` and `make benches` type out the regular netlists and the whole-macro benches
 from `scripts/gen_netlists.py` and `scripts/gen_benches.py`.
 
 ![rf_col](doc/rf_col.png)
@@ -119,11 +218,15 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 |---|---|
 | cells/ | one block a file; rf_half, rf_cell, rf_pre, rf_wdrv, rf_sa, rf_xor, rf_olat, rf_flipbuf, rf_sedly and rf_timing are written by hand; rf_dec, rf_col, rf_cold, rf_colf, rf16x16, the diagnostic rf16x16_groups and the read-yield slice's rf_dec_slice are typed out by scripts/gen_netlists.py |
 | rtl/rf_ctrl.sv | capture latches, mapped by scripts/rf_ctrl.tcl |
+| model/ | the real-number model, one module a block, its tt parameters and its smoke bench |
+| tb/ | the logic's self-checking testbench around the model |
+| flow/ | the configuration, SDC and Tcl hooks of rf_ctrl's stock OpenROAD flow, run by scripts/flow.py |
 | layout/ | the column's drawing script and its picture script |
 | benches/ | ngspice decks; func, access, energy, energy_groups, leak and leak_clkhigh are typed out by scripts/gen_benches.py, the others are written by hand |
 | scripts/rule_check.py | the own measure of LU.b and the wide-metal spacing rules on a GDS |
+| scripts/ | also the model, logic and flow benches (model_bench.py, logic_bench.py, flow.py), the synthetic trace and its counts (gen_trace.py, flip_worth.py) and the datasheet's plots (datasheet_plots.py) |
 | signoff/ | the locked limits, the macro's and the column's sign-off configurations and the open items |
-| doc/ | design review table, failure notes, crossings and the column's picture |
+| doc/ | datasheet with its plots, design review table, failure notes and crossings |
 | tests/ | unit tests, their cases and the planted faults |
 
 ## CPU time per bench

@@ -104,7 +104,7 @@ row stated at other conditions names them.
 
 ## Results
 
-All figures come from the sign-off run of commit 58758d4. The limits are the specification's.
+The transistor figures come from the sign-off run of commit 58758d4. The limits are the specification's.
 
 | Row | Limit | Figure | Source | Worst conditions |
 |---|---|---|---|---|
@@ -119,8 +119,16 @@ All figures come from the sign-off run of commit 58758d4. The limits are the spe
 | Read energy, every Q toggling | at most 2 pJ | 1.90 pJ slow timing, 1.89 pJ fast timing | extracted column | tt, 1.2 V, 25 C |
 | Read SNM at 0.8 V (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, 105 C |
 | Word line to D1 or D0 of the column | at most 0.9 ns | 1.12 ns, open | extracted column alone | ss, 1.08 V, 105 C |
+| Model access against transistors | at most 15% | 2.40% | model against the read path on transistors | ss, 0.9 V, -40 C, slow timing |
+| Logic bench failures | 0 | 0 | model and rf_ctrl in Icarus | tt parameters |
+| Setup slack of the routed logic | at least 0 ns | 0.000 ns | routed rf_ctrl | slow and fast Liberty corners, 5% derate |
+| Hold slack of the routed logic | at least 0 ns | 0.148 ns | routed rf_ctrl | fast Liberty corner, 5% derate |
+| Route violations of the logic | 0 | 0 | routed rf_ctrl | |
 
-The last row is the column's own (its sign-off configuration) and stays open.
+The column's row is its own (its sign-off configuration) and stays open. The model's and the logic's
+rows come from runs of their benches on the merged design (build/runs/model_ss and the other model_*
+folders, build/runs/merge_logic and build/runs/merge_flow). The model and the flow are described in
+the README.
 
 ## Plots
 
@@ -212,13 +220,15 @@ XOR at the foot. The column is 23.05 by 71.45 um.
 
 ![flip worth](flip_worth.png)
 
-We ran the real-number model of the macro (model/rf16x16.sv at commit 7ae3466, with its default tt
-parameters) in Icarus over a synthetic trace, and counted for every cell the share of time that it
-holds 1. The share with flipping takes the model's stored image after each write. The share without
-flipping takes the word as written, as a plain array would hold it. Each access is one clock cycle,
-and a word counts from its first write. The bench also checks that every stored image is the flip
-coding of the written word and that every read returns the written word, and the script checks its
-counts against its own count over the trace. The run (build/runs/flip_worth) found no error in either.
+We ran the real-number model of the macro (model/rf16x16.sv at commit d2d2572, with the tt parameters
+of the model bench) in Icarus over a synthetic trace (`make flip-worth`, 2.2 minutes), and counted for
+every cell the share of time that it holds 1. The share with flipping takes the model's stored image
+after each write. The share without flipping takes the word as written, as a plain array would hold
+it. Each access is one clock cycle, and a word counts from its first write. The bench also checks that
+every stored image is the flip coding of the written word and that every read returns the written
+word, and the script checks its counts against its own count over the trace. The run
+(build/runs/flip_worth) found no error in either. An earlier run on the model's first version (commit
+7ae3466, with typed-in parameters) gave the same count for every cell.
 
 The workload is synthetic. It is not a recording of a real program, and the figures hold for this
 trace alone. It models a small 16-bit integer core that calls four leaf kernels at random:
