@@ -152,7 +152,9 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        new deck with 3,192 bits, as it must (DR-3). The read-yield slice runs each read and each
        offset trial from the operating point and trims rf_dec to the rows that it needs. Its two reads
        at the reference settings alone take about 5 s, so the 3 s budget stays out of reach
-       (doc/failures.rst).
+       (doc/failures.rst). With the model, the logic bench and the flow added, the sign-off run of
+       commit d2d2572 took 43 minutes and 311 CPU minutes, with func and the read-yield slice at the
+       same cost.
    * - DR-11
      - The read-yield slice was driven by PWL word-line and SAE edges typed in from an access run,
        so it did not follow the timing blocks or their spread.

@@ -30,10 +30,11 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone of commit 58758d4 on 2026-12-25, on 8 cores. The critical
-column (bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip
-column, so every figure of a whole-macro bench comes from the extracted column. Rows not yet met or
-built stand in `signoff/pending`.
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit d2d2572 on 2026-12-25, on 8
+cores, which ended SIGNOFF PASS for rf16x16 and caught its three planted faults. The critical column
+(bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip column,
+so every figure of a whole-macro bench comes from the extracted column. Rows not yet met stand in
+`signoff/pending`.
 
 | Row | Limit | Value | From | Conditions of the worst value |
 |---|---|---|---|---|
@@ -48,7 +49,7 @@ built stand in `signoff/pending`.
 | read_energy | at most 2 pJ | 1.90 pJ | extracted column | tt, 1.2 V, slow timing (1.89 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
 | read_to_rails (rf_col) | at most 0.9 ns | 1.12 ns, open | extracted column alone | ss, 1.08 V, 105 C |
-| model_agreement | at most 15% | 2.40% | model against the read path on transistors | ss, 0.9 V, -40 C, slow timing |
+| model_agreement | at most 15% | 2.40% | model against the read path on transistors (extracted column) | ss, 0.9 V, -40 C, slow timing |
 | logic_bench | 0 failed checks | 0 | model and rf_ctrl in Icarus | tt parameters |
 | logic_setup_slack | at least 0 ns | 0.000 ns | routed rf_ctrl | latch inputs borrowing, slow and fast corners, 5% derate |
 | logic_hold_slack | at least 0 ns | 0.148 ns | routed rf_ctrl | fast corner, 5% derate |
@@ -119,15 +120,17 @@ two reads that toggle Q15 both ways. The read path is never used for a parameter
 model/rf16x16_params_tt.svh is the tt parameter file that the bench wrote, committed for the logic
 bench and the long records, and `make model-smoke` runs a short self-checking bench on it.
 
-| Corner | Model | Read path on transistors | Error | Model read energy | Run |
-|---|---|---|---|---|---|
-| tt | 1.583 ns | 1.611 ns | 1.72% | 1.815 pJ | build/runs/model_tt |
-| ss | 5.224 ns | 5.353 ns | 2.40% | 0.994 pJ | build/runs/model_ss |
-| ff | 1.147 ns | 1.165 ns | 1.51% | 2.319 pJ | build/runs/model_ff |
-| sf | 3.763 ns | 3.830 ns | 1.76% | 0.984 pJ | build/runs/model_sf |
-| fs | 3.169 ns | 3.236 ns | 2.06% | 1.034 pJ | build/runs/model_fs |
+| Corner | Model | Read path on transistors | Error | Model read energy |
+|---|---|---|---|---|
+| tt | 1.583 ns | 1.611 ns | 1.72% | 1.815 pJ |
+| ss | 5.224 ns | 5.353 ns | 2.40% | 0.994 pJ |
+| ff | 1.147 ns | 1.165 ns | 1.51% | 2.319 pJ |
+| sf | 3.763 ns | 3.830 ns | 1.76% | 0.984 pJ |
+| fs | 3.169 ns | 3.236 ns | 2.06% | 1.034 pJ |
 
-These runs use slow timing, as the row does. With fast timing at tt the error was 1.76%
+The table comes from the sign-off run of commit d2d2572, whose figures equal those of the bench's
+first runs (build/runs/model_tt and the other model_* folders). These runs use slow timing, as the
+row does. With fast timing at tt the error was 1.76%
 (build/runs/model_tt_tsel1). A corner takes 50 to 66 s of CPU. Note that the read path gives 5.35 ns
 at ss, where the whole-macro access bench gives 5.70 ns at the same conditions. The read path has no
 rf_ctrl and only two real data columns, and the cause of the gap has not been found. Against the
@@ -178,7 +181,7 @@ The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um
 | WE_L | sense-enable inverter and WDEN NAND3 | 7.5 fF |
 | TSEL_L | tap inverter and tap-select gate | 6.4 fF |
 
-The flow took 45 s on one thread. Setup slack is 0.000 ns at the borrowing latch inputs, which borrow
+The flow took 39 s in the sign-off run of commit d2d2572 and 45 s on one thread alone. Setup slack is 0.000 ns at the borrowing latch inputs, which borrow
 at most 1.20 of the 2.39 ns open to them, and 0.46 ns on the output paths (D_L[2] at the slow corner).
 Hold slack is 0.148 ns at the fast corner, and the route has no violation (run build/runs/flow_1t).
 
@@ -232,19 +235,25 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 ## CPU time per bench
 
 Measured in the sign-off run above, on a fully loaded 8-core machine, from the times at which each
-run's deck and log were written. func's own statistics give 24 to 28 minutes of analysis a run. Each
+run's deck and log were written, or from the bench's own CPU count for the model. func's own
+statistics give 26.5 minutes of analysis a run in the mean. Each
 run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 27.5 min (25.3 to 29.0) | 165 |
-| access | 4 | 4.2 min (4.0 to 4.3) | 16.6 |
-| energy | 2 | 2.6 min | 5.2 |
-| yield | 400 samples | 15.5 s (12.2 to 35.2 s) | 104 |
-| snm, write and leak | 3,001 | under 1 s, and 27 s for leak | 13.1 |
-| rf_col's column bench | 2 | 36 s | 1.2 |
+| func | 6 | 27.5 min (25.3 to 28.7) | 165 |
+| access | 4 | 4.3 min (4.0 to 4.5) | 17.1 |
+| energy | 2 | 2.7 min | 5.3 |
+| yield | 400 samples | 15.0 s (11.9 to 28.9 s) | 100 |
+| snm, write and leak | 3,001 | under 1 s, and 23 s for leak | 13.4 |
+| model | 5 | 51 to 55 s | 4.5 |
+| flow | 1 | 39 s | 0.7 |
+| logic | 1 | under 1 s | 0 |
+| faults (leak, logic bench, energy at both timings) | 4 | 28 s, under 1 s, and 2.6 min for each energy run | 5.6 |
+| rf_col's column bench | 2 | 35 s | 1.2 |
 
-`.ci/run` took 41 minutes on 8 cores and 303 CPU minutes (user time of the whole run), against 85
+`.ci/run` took 43 minutes on 8 cores and 311 CPU minutes (user time of the whole run), against 41
+minutes and 303 CPU minutes for commit 58758d4, before the model, the logic and the flow, and 85
 minutes and 647 CPU minutes in the sign-off run of commit 4e146ee. This still misses the budgets of
 DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU minutes for
 `.ci/run`). func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins,

@@ -126,9 +126,8 @@ The transistor figures come from the sign-off run of commit 58758d4. The limits 
 | Route violations of the logic | 0 | 0 | routed rf_ctrl | |
 
 The column's row is its own (its sign-off configuration) and stays open. The model's and the logic's
-rows come from runs of their benches on the merged design (build/runs/model_ss and the other model_*
-folders, build/runs/merge_logic and build/runs/merge_flow). The model and the flow are described in
-the README.
+rows come from the sign-off run of commit d2d2572, which gave the transistor rows above to the same
+figures. The model and the flow are described in the README.
 
 ## Plots
 
