@@ -220,9 +220,9 @@ flip-worth:
 SIGNOFF_RUN = $(RUNS)/signoff_58758d4
 ACCESS_RUNS = $(foreach timing,slow fast,$(foreach corner,ss tt ff,$(RUNS)/access_$(timing)_$(corner))) \
 	$(RUNS)/sweep_slow $(SIGNOFF_RUN)
-# Energy with fast timing was run at tt and at ss up to 1.2 V only, to keep the sweeps within their CPU time.
-ENERGY_RUNS = $(foreach corner,ss tt ff,$(RUNS)/energy_slow_$(corner)) $(RUNS)/energy_fast_ss $(RUNS)/energy_fast_tt \
-	$(SIGNOFF_RUN)
+# Energy with fast timing at ss, 1.32 V was run on its own, after the ss sweep.
+ENERGY_RUNS = $(foreach corner,ss tt ff,$(RUNS)/energy_slow_$(corner)) $(foreach corner,ss tt ff,$(RUNS)/energy_fast_$(corner)) \
+	$(RUNS)/energy_fast_ss_1v32 $(SIGNOFF_RUN)
 datasheet: plot
 	$(PYTHON) -m pip install -q matplotlib==3.11.2
 	$(PYTHON) scripts/datasheet_plots.py sweep --access $(ACCESS_RUNS) --energy $(ENERGY_RUNS) --out doc/access_energy.png

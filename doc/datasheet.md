@@ -159,17 +159,18 @@ Read energy (pJ):
 | ss, slow | 1.03 | 1.48 | 1.85 | 2.23 |
 | tt, slow | 1.05 | 1.52 | 1.90 | 2.32 |
 | ff, slow | 1.12 | 1.64 | 2.04 | 2.51 |
-| ss, fast | | 1.47 | 1.84 | not run |
+| ss, fast | | 1.47 | 1.84 | 2.22 |
 | tt, fast | | 1.51 | 1.89 | 2.31 |
+| ff, fast | | 1.60 | 2.02 | 2.47 |
 
 The specification's energy limit of 2 pJ applies at tt, 1.2 V. Above that supply, and at ff from
-1.2 V, a read takes more. Energy with fast timing was run at tt and at ss up to 1.2 V only, to keep
-the sweeps within their CPU time. Where both timings were run, they differ by under 1%.
+1.2 V, a read takes more. The two timings differ by under 3% at every point (2.5% at ff, 1.08 V).
 
 The points come from these runs under build/runs: sweep_slow (ss, slow timing, 0.9 to 1.2 V),
 access_slow_ss (1.32 V), access_slow_tt, access_slow_ff, access_fast_ss (1.2 and 1.32 V),
 access_fast_tt, access_fast_ff, energy_slow_ss, energy_slow_tt (all but 1.2 V), energy_slow_ff,
-energy_fast_ss and energy_fast_tt (1.08 and 1.32 V). Access at ss, 1.08 V with fast timing and energy
+energy_fast_ss (1.08 and 1.2 V), energy_fast_ss_1v32, energy_fast_tt (1.08 and 1.32 V) and
+energy_fast_ff. Access at ss, 1.08 V with fast timing and energy
 at tt, 1.2 V with both timings come from the sign-off run of commit 58758d4. Access at ss, 0.9 V with
 slow timing was run in both and gave 5.7005 ns each time.
 
