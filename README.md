@@ -132,9 +132,13 @@ The table comes from the sign-off run of commit d2d2572, whose figures equal tho
 first runs (build/runs/model_tt and the other model_* folders). These runs use slow timing, as the
 row does. With fast timing at tt the error was 1.76%
 (build/runs/model_tt_tsel1). A corner takes 50 to 66 s of CPU. Note that the read path gives 5.35 ns
-at ss, where the whole-macro access bench gives 5.70 ns at the same conditions. The read path has no
-rf_ctrl and only two real data columns, and the cause of the gap has not been found. Against the
-whole macro the model is 8.4% fast at ss, within the 15% of the row. The model reads 1.81 pJ at tt
+at ss, where the whole-macro access bench gives 5.70 ns at the same conditions. The read path runs at
+reltol = 1e-4 with steps of up to 200 ps. Run again at the access bench's settings (the default
+reltol, steps of up to 500 ps), it gave 5.55 and 5.60 ns, so about 0.25 ns of the gap is the access
+bench's looser tolerance, which reads slow. Most of the rest lies in the delay chain, whose WLSTART to
+SE_OUT took 1.29 ns there and 1.36 ns in the macro (probe runs under build/runs/gap, from the
+sign-off run's decks with the chain's nodes saved). Against the whole macro the model is 8.4% fast at
+ss, within the 15% of the row. The model reads 1.81 pJ at tt
 where the energy bench reads 1.90 pJ.
 
 `make sedly-fault` and the sign-off's fault run apply a slip in rf_sedly (the slow section's NAND with
