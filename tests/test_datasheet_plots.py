@@ -59,11 +59,6 @@ def test_sweep_keeps_the_corner_temperature_and_checks_repeated_points(tmp_path)
     assert set(partial) == {("ss", 0, 0.9), ("tt", 1, 1.2)}
 
 
-def test_three_sigma_takes_the_sample_sigma():
-    # Mean 2, sample sigma 1.
-    assert datasheet_plots.three_sigma([1.0, 2.0, 3.0]) == pytest.approx(-1.0)
-
-
 def test_samples_need_one_temperature(tmp_path):
     folder = recorded(tmp_path / "run", "snm", {
         "ff_vdd_0.9_sample_1": "Doing analysis at TEMP = 105.000000 and TNOM = 27.000000\nread_snm_mv = 120\n",

@@ -194,9 +194,8 @@ The limit of 30 nA a bit applies at ff, 1.32 V, 105 C, where the run gave the si
 ![cell margins](cell_margins.png)
 
 The histograms hold the 200 mismatch samples of the sign-off run of commit 58758d4 at the corner of
-each row's worst figure: read SNM at ff, 0.9 V and write trip at sf, 0.9 V. The plot script checks
-that the mean less 3 sigma of the samples, with the sample sigma, equals the run's recorded figure.
-The smallest single samples were 89.7 mV of SNM and 195.9 mV of write trip.
+each row's worst figure: read SNM at ff, 0.9 V and write trip at sf, 0.9 V. The line marks the
+figure that the sign-off recorded for the row at that corner. The smallest single samples were 89.7 mV of SNM and 195.9 mV of write trip.
 
 ### Read butterfly
 
