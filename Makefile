@@ -203,16 +203,14 @@ recovery-fast: all
 		--out $(RUNS)/recovery_fast_$(RECOVERY_RUN)
 
 # The flipping's worth: a synthetic trace through the model in Icarus, every cell's share of time at 1.
-FLIP_MODEL ?= model
-FLIP_SOURCES = benches/flip_worth_tb.sv rtl/rf_ctrl.sv $(wildcard $(FLIP_MODEL)/*.sv)
 FLIP_RUN = $(RUNS)/flip_worth
 IVERILOG ?= iverilog
 VVP ?= vvp
 flip-worth:
 	rm -rf $(FLIP_RUN) && mkdir -p $(FLIP_RUN)
 	$(PYTHON) scripts/gen_trace.py --out $(FLIP_RUN)/trace.txt > $(FLIP_RUN)/trace.log && cat $(FLIP_RUN)/trace.log
-	cp $(FLIP_MODEL)/rf16x16_params_tt.svh $(FLIP_RUN)/rf16x16_params.svh
-	$(IVERILOG) -g2012 -s flip_worth_tb -I $(FLIP_RUN) -o $(FLIP_RUN)/flip_worth.vvp $(FLIP_SOURCES)
+	cp $(MODEL_PARAMS) $(FLIP_RUN)/rf16x16_params.svh
+	$(IVERILOG) -g2012 -s flip_worth_tb -I $(FLIP_RUN) -o $(FLIP_RUN)/flip_worth.vvp benches/flip_worth_tb.sv $(MODEL_SOURCES)
 	$(VVP) -n $(FLIP_RUN)/flip_worth.vvp +trace=$(FLIP_RUN)/trace.txt +result=$(FLIP_RUN)/cells.txt > $(FLIP_RUN)/vvp.log
 	$(PYTHON) scripts/flip_worth.py $(FLIP_RUN) > $(FLIP_RUN)/summary.txt && cat $(FLIP_RUN)/summary.txt
 
