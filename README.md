@@ -138,13 +138,14 @@ reltol, steps of up to 500 ps), it gave 5.55 and 5.60 ns, so about 0.25 ns of th
 bench's looser tolerance, which reads slow. Most of the rest lies in the delay chain, whose WLSTART to
 SE_OUT took 1.29 ns there and 1.36 ns in the macro (probe runs under build/runs/gap, from the
 sign-off run's decks with the chain's nodes saved). Against the whole macro the model is 8.4% fast at
-ss, within the 15% of the row. The model reads 1.81 pJ at tt
-where the energy bench reads 1.90 pJ.
+ss, within the 15% of the row. In the same sign-off run the model read 1.81 pJ at tt where the
+energy bench read 1.90 pJ.
 
 `make sedly-fault` and the sign-off's fault run apply a slip in rf_sedly (the slow section's NAND with
 its lower NMOS on TSEL in place of its inverse), so the slow section runs with fast timing too. The
-energy bench then reads 2.16 pJ with fast timing and wrong words with slow timing, and the model
-bench on the same copy moves E_TIMING_FAST from 0.491 to 0.910 pJ (run
+energy bench then read 2.16 pJ with fast timing and wrong words with slow timing (run
+build/runs/fault_copy/build/runs/fault_energy, and the sign-off run of commit d2d2572), and the model
+bench on the same copy moved E_TIMING_FAST from 0.491 to 0.910 pJ (run
 build/runs/fault_copy/build/runs/fault_model_tsel1).
 
 ## Logic
@@ -160,20 +161,21 @@ release of RST_N, Q must never be X or Z. Two slips of rf_ctrl would pass it, be
 each control once after the edge: WR taken from WE alone, and a TSEL latch that is always open.
 
 `make logic-fault` and the sign-off's fault run apply a reset that also clears the address latches.
-The reset in mid-write then moves the write in flight to word 0, and the bench failed 44 checks.
+The reset in mid-write then moves the write in flight to word 0, and the bench failed 44 checks in
+the sign-off run of commit d2d2572.
 
 `scripts/flow.py` (`make flow`, bench `flow`) takes rf_ctrl through the kit's stock OpenROAD flow to
 a routed block, timed at the Liberty corners slow_1p08V_125C and fast_1p32V_m40C with a 5% derate,
 early and late, on cell and net delays. The SDC takes the fast-timing cycle of 8 ns at 50% duty. CAP
 and CAPD are clocks at their ports. They fall 0 to 0.13 ns after the CLK pin rises and rise 1.4 ns
-after it falls (capture bench at ss, 1.08 V). Inputs come through sg13g2_buf_2 and may change from
+after it falls (capture bench at ss, 1.08 V, run build/runs/capture_ss). Inputs come through sg13g2_buf_2 and may change from
 0.1 ns after the CLK edge until 2.0 ns before the next. Latched outputs must settle by the CLK edge,
 and WR 1.0 ns earlier because it opens CAPD in rf_timing. Every input reaches its latch while the
 latch is open, so OpenSTA gives those inputs zero setup slack with time borrowed, and the flow's
 repair after clock-tree synthesis is replaced by a hold repair of its own (flow/post_cts.tcl).
 
 The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um of NMOS and
-1.43 fF/um of PMOS width (loads bench), plus the wire estimate of rf16x16, or 5 fF where it has none.
+1.43 fF/um of PMOS width (loads bench, run build/runs/loads), plus the wire estimate of rf16x16, or 5 fF where it has none.
 
 | Output | Gates driven | Load |
 |---|---|---|
@@ -185,9 +187,11 @@ The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um
 | WE_L | sense-enable inverter and WDEN NAND3 | 7.5 fF |
 | TSEL_L | tap inverter and tap-select gate | 6.4 fF |
 
-The flow took 39 s in the sign-off run of commit d2d2572 and 45 s on one thread alone. Setup slack is 0.000 ns at the borrowing latch inputs, which borrow
-at most 1.20 of the 2.39 ns open to them, and 0.46 ns on the output paths (D_L[2] at the slow corner).
-Hold slack is 0.148 ns at the fast corner, and the route has no violation (run build/runs/flow_1t).
+The flow took 39 s in the sign-off run of commit d2d2572, and 45 s on one thread alone (run
+build/runs/flow_1t). Both gave a setup slack of 0.000 ns, a hold slack of 0.148 ns at the fast
+corner and no route violation. The setup slack is that of the borrowing latch inputs, which borrow at
+most 1.20 of the 2.39 ns open to them in the report of flow_1t, where the output paths have 0.46 ns
+(D_L[2] at the slow corner).
 
 ## Build and test
 
