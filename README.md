@@ -262,7 +262,9 @@ run is one ngspice thread.
 
 `.ci/run` took 43 minutes on 8 cores and 311 CPU minutes (user time of the whole run), against 41
 minutes and 303 CPU minutes for commit 58758d4, before the model, the logic and the flow, and 85
-minutes and 647 CPU minutes in the sign-off run of commit 4e146ee. This still misses the budgets of
+minutes and 647 CPU minutes in the sign-off run of commit 4e146ee. A second run on commit 5fa7c4f, whose
+changes after d2d2572 lie outside the benches, gave the same figures in 45 minutes and 330 CPU
+minutes, with func at 27.2 to 31.0 minutes a run. This still misses the budgets of
 DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU minutes for
 `.ci/run`). func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins,
 and it runs at vntol = 1e-5 with steps of up to 2 ns. What remains is the macro's own switching, at
