@@ -409,6 +409,27 @@ def func_deck(cycles=None):
     return "\n".join(lines)
 
 
+def output_crossings(number, before, after, bits=BITS):
+    """The last 50% crossing of each Q that toggles between tk and tend, kept in access when later than any
+    so far. A toggling Q that crosses other than once, or a still Q that crosses at all, counts in
+    crossing_fails, so a glitch can never give an early access."""
+    lines = []
+    for k in range(bits):
+        name = f"q{number}_{k}"
+        if (before ^ after) >> k & 1:
+            lines += [f"let {name}_first = -1", f"let {name} = -1",
+                      f"meas tran {name}_first when v(q{k})=$&h cross=1 td=$&tk",
+                      f"meas tran {name} when v(q{k})=$&h cross=last from=$&tk to=$&tend",
+                      f"if {name}_first lt 0 or {name} lt 0 or {name} - {name}_first gt 0",
+                      "let crossing_fails = crossing_fails + 1", "end",
+                      f"if {name} - clk{number} gt access", f"let access = {name} - clk{number}", "end"]
+        else:
+            level, test = ("min", "lt") if after >> k & 1 else ("max", "gt")
+            lines += [f"meas tran {name}_{level} {level} v(q{k}) from=$&tk to=$&tend",
+                      f"if {name}_{level} {test} h", "let crossing_fails = crossing_fails + 1", "end"]
+    return lines
+
+
 def access_deck():
     cycles, measured = access_sequence()
     expects, times = model(cycles), edges(cycles)
@@ -417,14 +438,12 @@ def access_deck():
     lines += initial_cells({}) + ["", ".control", *calibrated_run(saved(cycles, probes=probes)), "",
                                   "* ACCESS", "let h = v(vref)[0]/2", "let p = v(per)[0]",
                                   "let t0 = p", "let access = 0", *(f"let {stage} = 0" for stage in STAGES)]
+    lines.append("let crossing_fails = 0")
     for number in measured:
         before = f"t0 + {times[number] - 0.25:g}*p"
-        lines += [f"let tk = {before}", f"meas tran clk{number} when v(clk)=$&h rise=1 td=$&tk"]
-        for k in range(BITS):
-            if (expects[number].q ^ expects[number - 1].q) >> k & 1:
-                name = f"q{number}_{k}"
-                lines += [f"meas tran {name} when v(q{k})=$&h cross=1 td=$&tk",
-                          f"if {name} - clk{number} gt access", f"let access = {name} - clk{number}", "end"]
+        lines += [f"let tk = {before}", f"let tend = t0 + {times[number + 1]:g}*p",
+                  f"meas tran clk{number} when v(clk)=$&h rise=1 td=$&tk"]
+        lines += output_crossings(number, expects[number - 1].q, expects[number].q)
         # Probes of the capture clock and the read path, each stage kept at its worst.
         rail = "xdut.f1" if expects[number].q >> FLIP_BIT & 1 else "xdut.f0"
         probes = [("cap", "xdut.cap", "fall"), ("pch", "xdut.pch_b", "rise"), ("wlen", "xdut.wlen", "rise"),
@@ -438,10 +457,11 @@ def access_deck():
     lines += [f"let {stage}_ns = {stage}*1e9" for stage in STAGES]
     lines += [f"set {stage}_ns = \"$&{stage}_ns\"" for stage in STAGES]
     # linearize opens a new plot, so the figures are kept as variables across it.
-    lines += ["let access_ns = access*1e9", "set access_ns = \"$&access_ns\"", ""]
+    lines += ["let access_ns = access*1e9", "set access_ns = \"$&access_ns\"", "set crossing_fails = \"$&crossing_fails\"", ""]
     lines += applied_offsets(cycles, window=True) + [""] + checks(cycles)
     lines += ["", *stimulus_report(True), "echo \"access_fail_bits = $&q_fails\"", "echo \"access_pulse_fails = $&pulse_fails\"",
-              "if q_fails + pulse_fails + $stimulus_fails eq 0", *(f"echo \"{stage}_ns = ${stage}_ns\"" for stage in STAGES),
+              "echo \"crossing_fails = $crossing_fails\"",
+              "if q_fails + pulse_fails + $stimulus_fails + $crossing_fails eq 0", *(f"echo \"{stage}_ns = ${stage}_ns\"" for stage in STAGES),
               "echo \"access_ns = $access_ns\"", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 
