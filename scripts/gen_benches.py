@@ -413,10 +413,13 @@ def access_deck():
     cycles, measured = access_sequence()
     expects, times = model(cycles), edges(cycles)
     lines = bench("rf16x16 read access: clock edge at the pin to the last Q at 50%", cycles)
-    probes = ["xdut.cap", "xdut.pch_b", "xdut.wlen", "xdut.f1", "xdut.f0"]
+    bit_lines = [f"xdut.xcol{gen_netlists.CRITICAL_BIT}.{line}" for line in ("bl", "blb")]
+    probes = ["xdut.cap", "xdut.pch_b", "xdut.wlen", "xdut.f1", "xdut.f0", *bit_lines]
     lines += initial_cells({}) + ["", ".control", *calibrated_run(saved(cycles, probes=probes)), "",
                                   "* ACCESS", "let h = v(vref)[0]/2", "let p = v(per)[0]",
-                                  "let t0 = p", "let access = 0", *(f"let {stage} = 0" for stage in STAGES)]
+                                  "let t0 = p", "let access = 0", *(f"let {stage} = 0" for stage in STAGES),
+                                  "let sae_wl_off = 0", "let low_line = v(vref)[0]", "let split = v(vref)[0]",
+                                  "let probe_fails = 0"]
     for number in measured:
         before = f"t0 + {times[number] - 0.25:g}*p"
         lines += [f"let tk = {before}", f"meas tran clk{number} when v(clk)=$&h rise=1 td=$&tk"]
@@ -435,13 +438,33 @@ def access_deck():
                   ("sae_rail", f"rail{number} - sae{number}")]
         for stage, span in stages:
             lines += [f"if {span} gt {stage}", f"let {stage} = {span}", "end"]
+        # The word line's fall after SAE, and the critical column's lower bit line over the high phase
+        # and its split at SAE.
+        word_line = f"xdut.wl{cycles[number].address}"
+        lines += [f"let off{number} = -1", f"let bl{number} = -1", f"let blb{number} = -1",
+                  f"let blmin{number} = -1", f"let blbmin{number} = -1", f"let te = clk{number} + p/2",
+                  f"meas tran off{number} when v({word_line})=$&h fall=1 td=$&sae{number}",
+                  f"meas tran bl{number} find v({bit_lines[0]}) at=$&sae{number}",
+                  f"meas tran blb{number} find v({bit_lines[1]}) at=$&sae{number}",
+                  f"meas tran blmin{number} min v({bit_lines[0]}) from=$&clk{number} to=$&te",
+                  f"meas tran blbmin{number} min v({bit_lines[1]}) from=$&clk{number} to=$&te",
+                  f"if off{number} lt 0 or bl{number} lt -0.5 or blb{number} lt -0.5 or blmin{number} lt -0.5 or blbmin{number} lt -0.5",
+                  "let probe_fails = probe_fails + 1", "else",
+                  f"if off{number} - sae{number} gt sae_wl_off", f"let sae_wl_off = off{number} - sae{number}", "end",
+                  f"if blmin{number} lt low_line", f"let low_line = blmin{number}", "end",
+                  f"if blbmin{number} lt low_line", f"let low_line = blbmin{number}", "end",
+                  f"let gap = abs(bl{number} - blb{number})", "if gap lt split", "let split = gap", "end", "end"]
     lines += [f"let {stage}_ns = {stage}*1e9" for stage in STAGES]
+    lines += ["let sae_wl_off_ns = sae_wl_off*1e9", "let bl_swing_v = v(vref)[0] - low_line", "let split_sae_mv = split*1e3",
+              *(f"set {name} = \"$&{name}\"" for name in ("sae_wl_off_ns", "bl_swing_v", "split_sae_mv", "probe_fails"))]
     lines += [f"set {stage}_ns = \"$&{stage}_ns\"" for stage in STAGES]
     # linearize opens a new plot, so the figures are kept as variables across it.
     lines += ["let access_ns = access*1e9", "set access_ns = \"$&access_ns\"", ""]
     lines += applied_offsets(cycles, window=True) + [""] + checks(cycles)
     lines += ["", *stimulus_report(True), "echo \"access_fail_bits = $&q_fails\"", "echo \"access_pulse_fails = $&pulse_fails\"",
               "if q_fails + pulse_fails + $stimulus_fails eq 0", *(f"echo \"{stage}_ns = ${stage}_ns\"" for stage in STAGES),
+              "if $probe_fails eq 0", *(f"echo \"{name} = ${name}\"" for name in ("sae_wl_off_ns", "bl_swing_v", "split_sae_mv")),
+              "else", "echo \"bit-line probes failed in $probe_fails reads\"", "end",
               "echo \"access_ns = $access_ns\"", "end", ".endc", ".end", ""]
     return "\n".join(lines)
 

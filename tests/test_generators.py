@@ -136,6 +136,20 @@ def test_access_pairs_toggle_the_outputs_and_sense_each_column_both_ways():
         assert {word >> column & 1 for word in sensed} == {0, 1}, column
 
 
+def test_access_probes_follow_each_read_and_print_only_when_all_were_measured():
+    deck = gen_benches.access_deck()
+    cycles, measured = gen_benches.access_sequence()
+    for number in measured:
+        word_line = f"xdut.wl{cycles[number].address}"
+        assert f"let off{number} = -1" in deck and f"let blmin{number} = -1" in deck
+        # The word line's fall is taken after this read's SAE, on the row that the read opens.
+        assert f"meas tran off{number} when v({word_line})=$&h fall=1 td=$&sae{number}" in deck
+        assert f"meas tran blmin{number} min v(xdut.xcol15.bl) from=$&clk{number} to=$&te" in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("if $probe_fails eq 0") < control.index('echo "sae_wl_off_ns = $sae_wl_off_ns"')
+    assert "let bl_swing_v = v(vref)[0] - low_line" in deck
+
+
 # RECOVERY SEQUENCE
 
 def test_recovery_releases_lead_a_write_and_a_read_that_set_every_bit():
