@@ -591,6 +591,167 @@ timing and 1.89 pJ with fast timing on the unchanged cells (run build/runs/e_bas
   read every bit and gave 1.86 pJ with either timing (run build/runs/e_quick_close). It was not kept,
   because the same close also shortens the fast-timing split at ss, 1.08 V, whose 60 mV yield target
   is already missed.
+- A close taken from SAE in place of the early tap gave 1.94 to 2.03 pJ with fast timing (Word line
+  closed from SAE).
 
 The target stays open. The swing can only shrink once the latch needs less split, so the next cut
 waits on a sense amplifier with less offset.
+
+Word line closed from SAE
+-------------------------
+
+We tried to end a read's word line from SAE instead of the chain's early tap, so that the bit lines
+would stop swinging once the latch fires and a change of tap could never leave the close behind.
+In the access and energy benches every variant below read every bit, with one word-line and one SAE
+pulse a read. Each one raised read energy, so rf16x16 keeps the early tap.
+
+The access bench now also reports, over its four reads, the latest time from SAE rising through half
+of VDD to the word line falling through it, the deepest fall of either bit line of the extracted
+column over the high phase (as a swing from VDD) and the smallest split at SAE. It prints them only
+when every read is right and every one of these measures succeeded. With the early tap at tt, 1.2 V,
+25 C and fast timing the word line falls 0.150 ns after SAE, the lower bit line swings 0.80 V and
+the split at SAE is 217 mV (run build/runs/before_acc_tt). Read energy is 1.885 pJ at the same
+condition (run build/runs/before_energy). At ss, 1.08 V, -40 C the same figures are 0.280 ns, 0.73 V
+and 174 mV with fast timing, and 0.149 ns, 0.74 V and 409 mV with slow timing (runs
+build/runs/before_acc_ss_fast and before_acc_ss108_slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Close
+     - Word line after SAE
+     - Swing
+     - Split at SAE
+     - Read energy
+   * - wl1
+     - SAE ends WLEN in a NOR at its last stage and switches the supply of the decoder's drivers off and to ground
+     - 0.358 ns
+     - 0.72 V
+     - 156 mV
+     - not run
+   * - wl2
+     - SAE ends WLEN, switches the drivers' supply off and pulls each word line down (0.6 um)
+     - 0.213 ns
+     - 0.74 V
+     - 174 mV
+     - not run
+   * - wl3
+     - An inverter of SAE's NAND (WLOFF) does the same with 0.8 um pull-downs
+     - 0.171 ns
+     - 0.70 V
+     - 184 mV
+     - 1.942 pJ
+   * - wl4
+     - WLOFF's inverse as a third input of the high predecoder's NAND
+     - 0.388 ns
+     - 1.20 V
+     - 264 mV
+     - 2.029 pJ
+   * - wl5
+     - WLOFF through three inverters, the drivers' supply also grounded
+     - 0.171 ns
+     - 0.77 V
+     - 166 mV
+     - 2.004 pJ
+   * - wl6
+     - An inverter of SAE's NAND ends WLEN only, with the decoder's falling path widened
+     - 0.252 ns
+     - 0.99 V
+     - 147 mV
+     - 1.959 pJ
+   * - wl7
+     - The same with the decoder unchanged
+     - 0.360 ns
+     - 1.19 V
+     - 266 mV
+     - 1.967 pJ (1.982 pJ slow timing)
+
+All figures are at tt, 1.2 V, 25 C with fast timing and the extracted column, from the access runs
+build/runs/wlN_acc_tt and the energy runs build/runs/wlN_energy. At ss, 1.08 V, -40 C with fast
+timing the word line fell 0.644, 0.344 and 0.282 ns after SAE in wl1, wl2 and wl3, with a swing of
+0.59 to 0.60 V, and 0.592 ns after SAE in wl7, with a swing of 1.09 V (runs
+build/runs/wlN_acc_ss_fast). Each run folder holds the netlist that it ran.
+
+- The early tap is two stages ahead of the fast tap, and the mux adds two more before SE_OUT. A close
+  from SAE's NAND through WLEN and the decoder therefore reaches the word line four gates later than
+  the early tap's close with fast timing, and six with slow timing (wl6, wl7).
+- Acting at the drivers is quicker, but the 16 drivers share their supply. With the supply cut, the
+  selected driver's PMOS stops conducting with its source near 0.65 V because of its body effect, so
+  the word line stays up (wl1), and each pull-down also discharges the shared supply through that
+  PMOS, which every read then restores (wl3, wl5; probe runs build/runs/probe_wl2 and probe_wl3).
+- SAE rises from 10 to 90% in 228 ps at tt, so a supply switch on SAE fights the pull-downs until
+  SAE is nearly high (wl2). WLOFF rose in 223 ps, no faster, because SAE's NAND output falls in
+  164 ps under the SAE driver's gates (probe run build/runs/probe_wl3).
+- The high predecoder's NAND and inverters are sized for settling in the low phase, so a close
+  through them took four slow stages (wl4, probe run build/runs/probe_wl4).
+- Widening the decoder's falling path slowed the word line's rise and cut the split at SAE to
+  147 mV (wl6).
+
+The lowest energy, 1.942 pJ with wl3, is still above the 1.885 pJ of the early tap, and every
+variant went over the 1.90 pJ that the change had to keep. The early tap's close, on the other hand,
+already acts before SAE is halfway up, so it also cuts the split at SAE. With wl7 the split at SAE
+in the extracted column rose from 217 to 266 mV at tt and from 174 to 248 mV at ss, 1.08 V, -40 C
+with fast timing, and from 409 to 489 mV there with slow timing (DR-17), for 1.10 V of swing and
+2.82 ns of access against 2.79 ns (run build/runs/wl7_acc_ss108_slow).
+
+The read-yield slice, which carries the same timing blocks, gained more. With fast timing at ss,
+1.08 V, -40 C over 20 samples, mean - 3 sigma of the margin rose from 27.2 to 112.2 mV, the mean
+split from 212 to 261 mV, and the offset sigma fell from 33.2 to 14.8 mV (runs
+build/runs/before_yield_fast and wl7_yield_fast). We have not found why the offset moved, and it
+needs a longer run before it is relied on. With slow timing at ss, 0.9 V, -40 C wl7 gave 348.4 mV
+over 20 samples (run build/runs/wl7_yield_slow), where the sign-off gives 222.4 mV over 200 with the
+early tap. The close from SAE thus trades about 0.08 pJ a read (wl7 read 1.967 and 1.982 pJ, under
+the specification's 2 pJ but over the 1.90 pJ kept here) for the 60 mV fast-timing margin of DR-16,
+which it met on these 20 samples.
+
+The energy split (``make energy-split``, the groups variant with the schematic column, tt, 1.2 V)
+shows where the energy went. With the close of wl7, bit-line restore rose by 0.07 pJ and rf_timing
+by 0.02 pJ, while the chain lost the early tap's 0.01 pJ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Early tap, slow timing
+     - Early tap, fast timing
+     - wl7, fast timing
+   * - capture latches (rf_ctrl)
+     - 0.124 pJ
+     - 0.125 pJ
+     - 0.121 pJ
+   * - rf_timing
+     - 0.481 pJ
+     - 0.481 pJ
+     - 0.502 pJ
+   * - delay chain
+     - 0.052 pJ
+     - 0.046 pJ
+     - 0.038 pJ
+   * - decoder
+     - 0.111 pJ
+     - 0.111 pJ
+     - 0.116 pJ
+   * - bit-line restore (precharge)
+     - 0.269 pJ
+     - 0.264 pJ
+     - 0.335 pJ
+   * - sense amplifiers
+     - 0.325 pJ
+     - 0.324 pJ
+     - 0.313 pJ
+   * - XORs and flip rails
+     - 0.173 pJ
+     - 0.172 pJ
+     - 0.176 pJ
+   * - output latches and Q loads
+     - 0.288 pJ
+     - 0.285 pJ
+     - 0.285 pJ
+   * - total (cells and write drivers under 1 fJ)
+     - 1.823 pJ
+     - 1.808 pJ
+     - 1.887 pJ
+
+The first two columns are run build/runs/energy_split_before and the third is run
+build/runs/energy_split_sae_close.
