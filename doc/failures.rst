@@ -701,13 +701,14 @@ split from 212 to 261 mV, and the offset sigma fell from 33.2 to 14.8 mV (runs
 build/runs/before_yield_fast and wl7_yield_fast). We have not found why the offset moved, and it
 needs a longer run before it is relied on. With slow timing at ss, 0.9 V, -40 C wl7 gave 348.4 mV
 over 20 samples (run build/runs/wl7_yield_slow), where the sign-off gives 222.4 mV over 200 with the
-early tap. The close from SAE thus trades about 0.08 pJ a read (wl7 read 1.967 and 1.982 pJ, under
+early tap. The access bench there read every bit in 5.65 ns against the sign-off's 5.70 ns, with the
+word line falling 1.14 ns after SAE and a swing of 0.92 V (run build/runs/wl7_acc_ss_slow). The close from SAE thus trades about 0.08 pJ a read (wl7 read 1.967 and 1.982 pJ, under
 the specification's 2 pJ but over the 1.90 pJ kept here) for the 60 mV fast-timing margin of DR-16,
 which it met on these 20 samples.
 
 The energy split (``make energy-split``, the groups variant with the schematic column, tt, 1.2 V)
 shows where the energy went. With the close of wl7, bit-line restore rose by 0.07 pJ and rf_timing
-by 0.02 pJ, while the chain lost the early tap's 0.01 pJ.
+by 0.02 pJ with either timing, while the chain lost the early tap's 0.01 pJ.
 
 .. list-table::
    :header-rows: 1
@@ -716,42 +717,52 @@ by 0.02 pJ, while the chain lost the early tap's 0.01 pJ.
      - Early tap, slow timing
      - Early tap, fast timing
      - wl7, fast timing
+     - wl7, slow timing
    * - capture latches (rf_ctrl)
      - 0.124 pJ
      - 0.125 pJ
      - 0.121 pJ
+     - 0.120 pJ
    * - rf_timing
      - 0.481 pJ
      - 0.481 pJ
+     - 0.502 pJ
      - 0.502 pJ
    * - delay chain
      - 0.052 pJ
      - 0.046 pJ
      - 0.038 pJ
+     - 0.044 pJ
    * - decoder
      - 0.111 pJ
      - 0.111 pJ
+     - 0.116 pJ
      - 0.116 pJ
    * - bit-line restore (precharge)
      - 0.269 pJ
      - 0.264 pJ
      - 0.335 pJ
+     - 0.338 pJ
    * - sense amplifiers
      - 0.325 pJ
      - 0.324 pJ
      - 0.313 pJ
+     - 0.316 pJ
    * - XORs and flip rails
      - 0.173 pJ
      - 0.172 pJ
      - 0.176 pJ
+     - 0.174 pJ
    * - output latches and Q loads
      - 0.288 pJ
      - 0.285 pJ
      - 0.285 pJ
+     - 0.288 pJ
    * - total (cells and write drivers under 1 fJ)
      - 1.823 pJ
      - 1.808 pJ
      - 1.887 pJ
+     - 1.898 pJ
 
-The first two columns are run build/runs/energy_split_before and the third is run
-build/runs/energy_split_sae_close.
+The first two columns are run build/runs/energy_split_before, the third run
+build/runs/energy_split_sae_close and the fourth run build/runs/energy_split_sae_close_slow.
