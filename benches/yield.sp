@@ -19,7 +19,7 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .option reltol=1e-4 chgtol=1e-17 rshunt=1e9
 
 .param period={tsel > 0.5 ? 8n : 12n}
-.param edge=1n
+.param edge=0.1n
 .csparam period={period}
 .csparam edge={edge}
 .csparam vfull={vdd}
@@ -31,8 +31,8 @@ VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
 * CLOCK
-* Each read and each offset trial is a transient of its own from the operating point with the clock
-* low, and ends once the latch has decided.
+* Each read is a transient of its own from the operating point with the clock low, and ends once SAE
+* is high. The offset trials hold the clock high.
 VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
@@ -74,13 +74,27 @@ XCELL1 bl blb wl1 vdd 0 rf_cell
 XCBL bl 0 cparasitic c=12.1f
 XCBLB blb 0 cparasitic c=12.1f
 XPRE bl blb pch_b vdd rf_pre
-XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
+XSA sa_bl sa_blb sae_trial d1 d0 vdd 0 rf_sa
 XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
 
 * MEASUREMENT SOURCES
 * Both are 0 V through the reads. The offset trials lower one input of the same latch.
 VOS0 sa_bl bl 0
 VOS1 sa_blb blb 0
+
+* OFFSET TRIAL ENABLE
+* The measured latch takes its enable from a buffer of its own, which rests low through the reads. A
+* kit buffer into the SAE line's load (LOADS) rises in 300 ps (10 to 90%) at ss, 0.9 V, -40 C, where
+* the macro's SAE takes 360 ps.
+VTRIAL trial_src 0 PULSE(0 0 0.1n 100p 100p 2.6n 3.4n)
+XBTRIAL sae_trial trial_src vbench 0 sg13g2_buf_4
+XCTRIAL sae_trial 0 cparasitic c=58.9f
+
+* SAE LINE SHARE OF THE MEASURED LATCH
+* A latch of the same kind stands in for it on the SAE line. Its inputs rest high, so it loads
+* neither bit line. The measured latch no longer lifts the bit lines as SAE rises, so the split comes
+* out about 2 mV smaller than with the latch on the line.
+XSAE vdd vdd sae d1_load d0_load vdd 0 rf_sa
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
 
@@ -119,6 +133,7 @@ end
 let split0 = blb0 - bl0
 let clk_sae_ns = 1e9*(tsae0 - tclk)
 set split0 = "$&split0"
+set high0 = "$&blb0"
 set clk_sae_ns = "$&clk_sae_ns"
 set tsae0 = "$&tsae0"
 
@@ -139,15 +154,20 @@ if tsae1 lt 0 or bl1 lt -0.5 or blb1 lt -0.5
 end
 let split1 = bl1 - blb1
 set split1 = "$&split1"
+let common = ($high0 + bl1)/2 - vfull
+set common = "$&common"
 destroy all
 
 * OFFSET SEARCH
-* Each trial reads address 2, whose word line reaches no cell, so the latch sees the precharged bit
-* lines and the offset source alone. A trial starts from the same operating point as a read, so the
-* chain fires as in a read, and the sign of lt - lc 1.6 ns after SAE tells on which side of the
-* offset x lies. The bisection starts on -64 to 64 mV, where most samples lie. An end of that
-* interval is tried only once the bracket has shrunk onto it, and if the offset lies beyond, the
-* bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
+* Each trial is a transient of its own from the operating point with the clock held high, so the bit
+* lines float as at SAE in a read, and one enable pulse fires the latch. Both inputs stand at the
+* level of the undischarged bit line at SAE in the reads, which PCH_B lifts above VDD. At VDD the
+* offset came out 4 to 10 mV smaller, and with the bit lines held by precharge 10 to 70 mV larger
+* (probe runs y_newA and y_new2, two samples).
+* The sign of lt - lc 1.6 ns after the enable tells on which side of the offset x lies. The
+* bisection starts on -64 to 64 mV, where most samples lie. An end of that interval is tried only
+* once the bracket has shrunk onto it, and if the offset lies beyond, the bracket reaches out to
+* 256 mV. A bracket still at -256 or 256 mV fails the sample.
 * The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
 * 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
 * it 6 mV high and the default 20 mV high (probe run yield_trialtol).
@@ -155,9 +175,6 @@ if reference < 0.5
   option reltol=1e-3 chgtol=1e-16
   let tmax = 0.5n
 end
-alter va0 dc = 0
-alter va1 dc = $vfull
-let ttrial = $tsae0 + 1.8n
 let inner = 0.064
 let outer = 0.256
 let xlo = -inner
@@ -167,19 +184,25 @@ let lo_open = 1
 let hi_open = 1
 let trials = 0
 let searching = 1
+let ttrial = 2.7n
+alter va0 dc = 0
+alter @vclk[pulse] = [ $vfull $vfull 0 100p 100p 1 2 ]
+alter @vtrial[pulse] = [ 0 $vfull 0.1n 100p 100p 5n 10n ]
 while searching > 0.5
+  let os0 = $common
+  let os1 = $common
   if x gt 0
-    alter vos0 dc = -$&x
-    alter vos1 dc = 0
+    let os0 = $common - x
   else
-    alter vos0 dc = 0
-    alter vos1 dc = $&x
+    let os1 = $common + x
   end
+  alter vos0 dc = $&os0
+  alter vos1 dc = $&os1
   tran 20p $&ttrial 0 $&tmax
   let tfire = -1
   let vt = -1
   let vc = -1
-  meas tran tfire when v(sae)=$half rise=1
+  meas tran tfire when v(sae_trial)=$half rise=1
   let tdecide = tfire + 1.6n
   meas tran vt find v(xsa.lt) at=$&tdecide
   meas tran vc find v(xsa.lc) at=$&tdecide
