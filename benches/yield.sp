@@ -15,8 +15,9 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 * reltol = 2e-4 and chgtol = 1e-16 the split came out up to 8 mV high in ten samples. In sample 17
 * at -40 C, 2e-4 and 1e-17 still read 3.6 mV high, while 5e-5, 3e-18 and 10 ps moved the split by
 * 0.4 mV (probe run yield_acc). The offset trials set their own (OFFSET SEARCH). The shunt keeps
-* the solver off floating stack nodes.
-.option reltol=1e-4 chgtol=1e-17 rshunt=1e9
+* the solver off floating stack nodes. Newton from zero never finds the slice's operating point, so
+* gmin stepping starts at once and in steps of 3, which takes about 140 in place of 240 iterations.
+.option reltol=1e-4 chgtol=1e-17 rshunt=1e9 noopiter gminfactor=3
 
 .param period={tsel > 0.5 ? 8n : 12n}
 .param edge=0.1n
@@ -25,14 +26,40 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 .csparam vfull={vdd}
 .param reference=0
 .csparam reference={reference}
+.param trial=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
+* SENSE AMPLIFIER
+* The offset trials run on a netlist of their own (trial = 1), which holds the amplifier and its bit
+* lines alone. The amplifier and its load come first in both, so both draw the same mismatch for them.
+XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
+XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
+
+* LOADS OF THE OTHER FIFTEEN COLUMNS
+* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
+* (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
+* rf16x16 estimates it. Run loads again when the gates of those blocks change.
+XCPCH pch_b 0 cparasitic c=41.9f
+XCSAE sae 0 cparasitic c=58.9f
+XCWDEN wden 0 cparasitic c=49.9f
+XCCAP cap 0 cparasitic c=28.9f
+XCCAPD capd 0 cparasitic c=55.7f
+XCWL0 wl0 0 cparasitic c=22.4f
+XCWL1 wl1 0 cparasitic c=22.4f
+
+* MEASUREMENT SOURCES
+* Both are 0 V through the reads. The offset trials lower one input of the same latch.
+VOS0 sa_bl bl 0
+VOS1 sa_blb blb 0
+
+.if (trial < 0.5)
+
 * CLOCK
 * Each read is a transient of its own from the operating point with the clock low, and ends once SAE
-* is high. The offset trials hold the clock high.
+* is high.
 VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
@@ -52,18 +79,6 @@ XTIMING clk vdd 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 r
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
 XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 
-* LOADS OF THE OTHER FIFTEEN COLUMNS
-* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
-* (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
-* rf16x16 estimates it. Run loads again when the gates of those blocks change.
-XCPCH pch_b 0 cparasitic c=41.9f
-XCSAE sae 0 cparasitic c=58.9f
-XCWDEN wden 0 cparasitic c=49.9f
-XCCAP cap 0 cparasitic c=28.9f
-XCCAPD capd 0 cparasitic c=55.7f
-XCWL0 wl0 0 cparasitic c=22.4f
-XCWL1 wl1 0 cparasitic c=22.4f
-
 * COLUMN SLICE
 * Word 0 holds 0 and word 1 holds 1. The flip rails rest low while the latch decides, as in the
 * macro, so the latch outputs see equal loads. The fourteen idle cells and the write driver load each bit line
@@ -74,40 +89,40 @@ XCELL1 bl blb wl1 vdd 0 rf_cell
 XCBL bl 0 cparasitic c=12.1f
 XCBLB blb 0 cparasitic c=12.1f
 XPRE bl blb pch_b vdd rf_pre
-XSA sa_bl sa_blb sae_trial d1 d0 vdd 0 rf_sa
-XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
-
-* MEASUREMENT SOURCES
-* Both are 0 V through the reads. The offset trials lower one input of the same latch.
-VOS0 sa_bl bl 0
-VOS1 sa_blb blb 0
-
-* OFFSET TRIAL ENABLE
-* The measured latch takes its enable from a buffer of its own, which rests low through the reads. A
-* kit buffer into the SAE line's load (LOADS) rises in 300 ps (10 to 90%) at ss, 0.9 V, -40 C, where
-* the macro's SAE takes 360 ps.
-VTRIAL trial_src 0 PULSE(0 0 0.1n 100p 100p 2.6n 3.4n)
-XBTRIAL sae_trial trial_src vbench 0 sg13g2_buf_4
-XCTRIAL sae_trial 0 cparasitic c=58.9f
-
-* SAE LINE SHARE OF THE MEASURED LATCH
-* A latch of the same kind stands in for it on the SAE line. Its inputs rest high, so it loads
-* neither bit line. The measured latch no longer lifts the bit lines as SAE rises, so the split comes
-* out about 2 mV smaller than with the latch on the line.
-XSAE vdd vdd sae d1_load d0_load vdd 0 rf_sa
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
+
+.else
+
+* TRIAL COLUMN
+* The same cells, precharge and bit-line load, with both word lines off. Kit buffers into the PCH_B
+* and SAE lines' loads let go of the bit lines and then fire the latch, 0.3 ns apart. PCH_B lifts the
+* bit lines above VDD as in a read. The SAE buffer rises in 300 ps (10 to 90%) at ss, 0.9 V, -40 C,
+* where the macro's SAE takes 360 ps.
+XCELL0 bl blb 0 vdd 0 rf_cell
+XCELL1 bl blb 0 vdd 0 rf_cell
+XCBL bl 0 cparasitic c=12.1f
+XCBLB blb 0 cparasitic c=12.1f
+XPRE bl blb pch_b vdd rf_pre
+VPCH pch_src 0 PULSE(0 {vdd} 0.1n 100p 100p 5n 10n)
+XBPCH pch_b pch_src vbench 0 sg13g2_buf_4
+VSAE sae_src 0 PULSE(0 {vdd} 0.4n 100p 100p 5n 10n)
+XBSAE sae sae_src vbench 0 sg13g2_buf_4
+
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
+
+.endif
 
 .control
 save v(clk) v(sae) v(bl) v(blb) v(xsa.lt) v(xsa.lc)
 let half = vfull/2
-let sae_high = 0.7*vfull
+let sae_high = 0.6*vfull
 set vfull = "$&vfull"
 set half = "$&half"
 let tmax = 20p
 let resolution = 2e-3
-* reference=1 keeps the reads' settings through the trials, searches to 0.0625 mV and takes the
-* middle of the bracket.
+* reference=1 runs each trial as a read cycle of the whole slice at the reads' settings, searches
+* to 0.0625 mV and takes the middle of the bracket.
 if reference > 0.5
   let resolution = 0.0625e-3
 end
@@ -133,7 +148,6 @@ end
 let split0 = blb0 - bl0
 let clk_sae_ns = 1e9*(tsae0 - tclk)
 set split0 = "$&split0"
-set high0 = "$&blb0"
 set clk_sae_ns = "$&clk_sae_ns"
 set tsae0 = "$&tsae0"
 
@@ -154,27 +168,33 @@ if tsae1 lt 0 or bl1 lt -0.5 or blb1 lt -0.5
 end
 let split1 = bl1 - blb1
 set split1 = "$&split1"
-let common = ($high0 + bl1)/2 - vfull
-set common = "$&common"
 destroy all
 
 * OFFSET SEARCH
-* Each trial is a transient of its own from the operating point with the clock held high, so the bit
-* lines float as at SAE in a read, and one enable pulse fires the latch. Both inputs stand at the
-* level of the undischarged bit line at SAE in the reads, which PCH_B lifts above VDD. At VDD the
-* offset came out 4 to 10 mV smaller, and with the bit lines held by precharge 10 to 70 mV larger
-* (probe runs y_newA and y_new2, two samples).
-* The sign of lt - lc 1.6 ns after the enable tells on which side of the offset x lies. The
-* bisection starts on -64 to 64 mV, where most samples lie. An end of that interval is tried only
-* once the bracket has shrunk onto it, and if the offset lies beyond, the bracket reaches out to
-* 256 mV. A bracket still at -256 or 256 mV fails the sample.
+* A trial fires the latch once with the offset source at x, and the sign of lt - lc 1.6 ns after SAE
+* tells on which side of the offset x lies. A latch node that has fallen to 5% of VDD ends a trial
+* sooner, since a latch that far on never turns back. The bisection starts on -64 to 64 mV, where
+* most samples lie. An end of that interval is tried only once the bracket has shrunk onto it, and
+* if the offset lies beyond, the bracket reaches out to 256 mV. A bracket still at -256 or 256 mV
+* fails the sample.
+* Each trial is a transient of its own from the operating point. On the trial netlist a trial costs
+* about a tenth of one on the whole slice, where it read address 2, whose word line reaches no cell.
 * The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
 * 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
 * it 6 mV high and the default 20 mV high (probe run yield_trialtol).
+let ttrial = 2.5n
 if reference < 0.5
+  alterparam trial = 1
+  reset
+  save v(sae) v(xsa.lt) v(xsa.lc)
   option reltol=1e-3 chgtol=1e-16
   let tmax = 0.5n
+else
+  alter va0 dc = 0
+  alter va1 dc = $vfull
+  let ttrial = $tsae0 + 1.8n
 end
+let rail = 0.05*vfull
 let inner = 0.064
 let outer = 0.256
 let xlo = -inner
@@ -184,28 +204,31 @@ let lo_open = 1
 let hi_open = 1
 let trials = 0
 let searching = 1
-let ttrial = 2.7n
-alter va0 dc = 0
-alter @vclk[pulse] = [ $vfull $vfull 0 100p 100p 1 2 ]
-alter @vtrial[pulse] = [ 0 $vfull 0.1n 100p 100p 5n 10n ]
 while searching > 0.5
-  let os0 = $common
-  let os1 = $common
   if x gt 0
-    let os0 = $common - x
+    alter vos0 dc = -$&x
+    alter vos1 dc = 0
   else
-    let os1 = $common + x
+    alter vos0 dc = 0
+    alter vos1 dc = $&x
   end
-  alter vos0 dc = $&os0
-  alter vos1 dc = $&os1
+  stop when v(xsa.lt) < $&rail
+  stop when v(xsa.lc) < $&rail
   tran 20p $&ttrial 0 $&tmax
+  delete all
   let tfire = -1
   let vt = -1
   let vc = -1
-  meas tran tfire when v(sae_trial)=$half rise=1
+  meas tran tfire when v(sae)=$half rise=1
   let tdecide = tfire + 1.6n
-  meas tran vt find v(xsa.lt) at=$&tdecide
-  meas tran vc find v(xsa.lc) at=$&tdecide
+  let last = length(time) - 1
+  if time[last] lt tdecide
+    let vt = v(xsa.lt)[last]
+    let vc = v(xsa.lc)[last]
+  else
+    meas tran vt find v(xsa.lt) at=$&tdecide
+    meas tran vc find v(xsa.lc) at=$&tdecide
+  end
   if tfire lt 0 or vt lt -0.5 or vc lt -0.5
     echo latch decision not found in an offset trial
     quit 1

@@ -534,6 +534,54 @@ reads saved under 10% of their time and read sample 17's split 3.0 and 4.4 mV hi
 build/runs/yield_readtol), so a slice that times its reads through rf_timing, rf_sedly and rf_dec
 cannot meet 3 s at this accuracy.
 
+Offset trials on a netlist of their own
+---------------------------------------
+
+An offset trial needs only the latch to fire, so we gave the measured latch an enable of its own, a
+kit buffer (sg13g2_buf_4) into the SAE line's load, whose 10 to 90% rise of 300 ps at ss, 0.9 V,
+-40 C is close to the macro's 360 ps. Three ways of keeping its bit lines failed first (two samples
+at ss, 0.9 V, -40 C against the old bench's 71.5 and 46 mV):
+
+- With the clock held low, precharge holds the bit lines, and the offsets came out 140.5 and 56 mV
+  (probe run y_new2). On floating bit lines the latch's kickback pulls its own inputs down as it
+  fires, and the held lines take that away.
+- With the clock held high the bit lines float from VDD, and the offsets came out 62 and 42 mV
+  (y_newA). In a read PCH_B lifts them about 37 mV above VDD before SAE, and with both inputs raised
+  by that level the trials gave 73 and 46 mV (y_newA3).
+- A copy of the column in the same netlist, with its own precharge released 0.3 ns before the
+  enable, gave 71.5 and 46 mV (y_twinA), but every Newton iteration still carried the whole slice and the
+  copy. Ten samples took 150.3 s of CPU against 150.2 s for the old bench run beside it (runs
+  ycmp_new_slow and ycmp_old_slow). Running every trial in one transient, with the precharge
+  restoring the copy's bit lines between trials, took about 220 time points a trial (y_twin).
+
+The trials now run on a netlist of their own. The deck selects it with ``.if (trial < 0.5)``, and
+after the reads ``alterparam trial = 1`` and ``reset`` load it. It holds the latch with its XOR load,
+the line loads, the two cells with both word lines off, precharge and the bit-line load, and the two
+buffers. The latch and its XOR come first in the deck, so both netlists draw the same mismatch for
+them. That order changes every other draw, so the samples are new ones and the sign-off's figure moves
+with them. Each trial starts from the operating point, lets go of the bit lines at 0.1 ns and fires
+the latch at 0.4 ns. A latch node that has fallen to 5% of VDD ends a trial before the decision at
+1.6 ns after SAE. reference=1 keeps the old trials, each a read cycle of the whole slice at address
+2, at the reads' settings.
+
+On ten samples the new trials, searched to 0.0625 mV with the trials' own settings, agreed with the
+old trials of the same samples at the reference settings within 0.59 mV at ss, 0.9 V, -40 C with
+slow timing (runs yfine_new_slow and yref_if_slow), and within 0.97 mV at ss, 1.08 V, -40 C with
+fast timing (yfine_new_fast and yref_new_fast). Five of the ten at 1.08 V differed by 0.84 to 0.97
+mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near its offset
+the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the decision
+there rests on a small difference either way.
+
+The reads themselves start 0.9 ns sooner (the clock's first edge at 0.1 ns), skip Newton from zero
+for the operating point and take gmin steps of 3, which cut it from about 240 to 140 iterations,
+and stop at 60% of SAE in place of 70%. On the old bench these changes left both splits of two
+samples unchanged to the last printed digit (449.145 and 572.252 mV, runs y_old_e01 and
+y_old_opts2). A sample now takes 6.3 s of CPU in the mean (ten samples at ss, 0.9 V, -40 C with six
+trials each, run ycmp_if_slow), of which the two reads take 5.4 s and the netlist's reload and six
+trials 0.9 s (sample 2 of run y_if). The old bench took 15.0 s a sample on its own ten samples, two
+of them with fourteen trials (ycmp_old_slow). The reads at the reference settings are now nearly all of a sample,
+and they still miss the 3 s budget of DR-10.
+
 func still over its CPU budget
 ------------------------------
 
