@@ -182,7 +182,7 @@ destroy all
 * The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
 * 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
 * it 6 mV high and the default 20 mV high (probe run yield_trialtol).
-let ttrial = 2.5n
+let ttrial = 3n
 if reference < 0.5
   alterparam trial = 1
   reset
@@ -225,6 +225,10 @@ while searching > 0.5
   if time[last] lt tdecide
     let vt = v(xsa.lt)[last]
     let vc = v(xsa.lc)[last]
+    if vt gt rail and vc gt rail
+      echo offset trial ended before the decision
+      quit 1
+    end
   else
     meas tran vt find v(xsa.lt) at=$&tdecide
     meas tran vc find v(xsa.lc) at=$&tdecide
