@@ -624,6 +624,31 @@ much of that drop is load. ``make dr3-fault`` still fails the committed deck, wi
 at tt with fast timing. The remaining cost is the macro's own switching at about 4.7 iterations a
 time point, and func stays over its budget.
 
+Fewer hold-off stages and looser step control did not cut func
+---------------------------------------------------------------
+
+We measured further levers on a proxy of 13 cycles (the idle cycle, six writes and six reads of the
+checkerboard, typed out by func_deck) at ss, 0.9 V, -40 C with slow timing, the costliest corner
+of the sign-off. The deck of commit a673246 took 11,077 Newton iterations over 2,040 time points,
+378 of them rejected, and 204 s of analysis (probe run px_base_ss).
+
+- Three inverters of 0.80 um gates in place of the nine 0.30 um stages of the precharge hold-off
+  gave at least the old delay from ckb to ckdb at each of the ten corners, supplies and
+  temperatures tried on the chain alone (1.44 against 1.39 ns at ss, 0.9 V, -40 C, and 1.35
+  against 1.05 ns at ss, 1.08 V, 105 C). The proxy then took 11,074 iterations over 2,029 time points
+  (px_s3_ss), so the chain was not kept. Its stages switch while the bit lines are restored and the
+  capture latches reopen, and those set the step.
+- The points spread over the whole cycle (px_w_ss). A write took about 106 and a read 132, of which
+  about 18 fell in the 0.5 ns after the rising edge, 12 after the falling edge and 10 after the
+  setup edge, and 2 to 8 in every other 0.5 ns. The TSEL flip 2 ns into each read adds about 8.
+- trtol = 10 cut the points by 16% but the iterations by only 3.3% (px_tr10_ss), since each step
+  then takes more iterations. vntol = 1e-4 saved 2.0% (px_vn4_ss) and both together 6.2%
+  (px_vn4tr10_ss). Neither was taken, since reltol = 2e-3 had stopped runs at ss and a gain this
+  small does not pay for rechecking every corner.
+
+The cost follows the macro's own switching, in iterations rather than time points, so neither the
+hold-off chain nor the step control of the deck brings func near 20 minutes a run.
+
 Read energy above its 1.7 pJ target
 -----------------------------------
 
