@@ -38,18 +38,6 @@ VBENCH vbench 0 {vdd}
 XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
 XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
 
-* LOADS OF THE OTHER FIFTEEN COLUMNS
-* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
-* (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
-* rf16x16 estimates it. Run loads again when the gates of those blocks change.
-XCPCH pch_b 0 cparasitic c=41.9f
-XCSAE sae 0 cparasitic c=58.9f
-XCWDEN wden 0 cparasitic c=49.9f
-XCCAP cap 0 cparasitic c=28.9f
-XCCAPD capd 0 cparasitic c=55.7f
-XCWL0 wl0 0 cparasitic c=22.4f
-XCWL1 wl1 0 cparasitic c=22.4f
-
 * MEASUREMENT SOURCES
 * Both are 0 V through the reads. The offset trials lower one input of the same latch.
 VOS0 sa_bl bl 0
@@ -78,6 +66,22 @@ XBTSEL tsel_l tsel_src vbench 0 sg13g2_buf_2
 XTIMING clk vdd 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
 XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
+
+.endif
+
+* LOADS OF THE OTHER FIFTEEN COLUMNS
+* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
+* (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
+* rf16x16 estimates it. Run loads again when the gates of those blocks change.
+XCPCH pch_b 0 cparasitic c=41.9f
+XCSAE sae 0 cparasitic c=58.9f
+XCWDEN wden 0 cparasitic c=49.9f
+XCCAP cap 0 cparasitic c=28.9f
+XCCAPD capd 0 cparasitic c=55.7f
+XCWL0 wl0 0 cparasitic c=22.4f
+XCWL1 wl1 0 cparasitic c=22.4f
+
+.if (trial < 0.5)
 
 * COLUMN SLICE
 * Word 0 holds 0 and word 1 holds 1. The flip rails rest low while the latch decides, as in the
