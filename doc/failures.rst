@@ -645,6 +645,8 @@ of the sign-off. The deck of commit a673246 took 11,077 Newton iterations over 2
   then takes more iterations. vntol = 1e-4 saved 2.0% (px_vn4_ss) and both together 6.2%
   (px_vn4tr10_ss). Neither was taken, since reltol = 2e-3 had stopped runs at ss and a gain this
   small does not pay for rechecking every corner.
+- With each input moving once at hold in place of the window's two moves, the proxy took 10,428
+  iterations, 5.9% fewer (px_nowin_ss). The window carries the stimulus checks, so it stays.
 
 The cost follows the macro's own switching, in iterations rather than time points, so neither the
 hold-off chain nor the step control of the deck brings func near 20 minutes a run.
