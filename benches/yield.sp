@@ -176,11 +176,9 @@ destroy all
 
 * OFFSET SEARCH
 * A trial fires the latch once with the offset source at x, and the sign of lt - lc 1.6 ns after SAE
-* tells on which side of the offset x lies. A latch node that has fallen to 5% of VDD ends a trial
-* sooner, since a latch that far on never turns back. The bisection starts on -64 to 64 mV, where
-* most samples lie. An end of that interval is tried only once the bracket has shrunk onto it, and
-* if the offset lies beyond, the bracket reaches out to 256 mV. A bracket still at -256 or 256 mV
-* fails the sample.
+* tells on which side of the offset x lies. The bisection starts on -64 to 64 mV, where most samples
+* lie. An end of that interval is tried only once the bracket has shrunk onto it, and if the offset
+* lies beyond, the bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
 * Each trial is a transient of its own from the operating point. On the trial netlist a trial costs
 * about a tenth of one on the whole slice, where it read address 2, whose word line reaches no cell.
 * The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
@@ -198,7 +196,6 @@ else
   alter va1 dc = $vfull
   let ttrial = $tsae0 + 1.8n
 end
-let rail = 0.05*vfull
 let inner = 0.064
 let outer = 0.256
 let xlo = -inner
@@ -216,27 +213,14 @@ while searching > 0.5
     alter vos0 dc = 0
     alter vos1 dc = $&x
   end
-  stop when v(xsa.lt) < $&rail
-  stop when v(xsa.lc) < $&rail
   tran 20p $&ttrial 0 $&tmax
-  delete all
   let tfire = -1
   let vt = -1
   let vc = -1
   meas tran tfire when v(sae)=$half rise=1
   let tdecide = tfire + 1.6n
-  let last = length(time) - 1
-  if time[last] lt tdecide
-    let vt = v(xsa.lt)[last]
-    let vc = v(xsa.lc)[last]
-    if vt gt rail and vc gt rail
-      echo offset trial ended before the decision
-      quit 1
-    end
-  else
-    meas tran vt find v(xsa.lt) at=$&tdecide
-    meas tran vc find v(xsa.lc) at=$&tdecide
-  end
+  meas tran vt find v(xsa.lt) at=$&tdecide
+  meas tran vc find v(xsa.lc) at=$&tdecide
   if tfire lt 0 or vt lt -0.5 or vc lt -0.5
     echo latch decision not found in an offset trial
     quit 1

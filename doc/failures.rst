@@ -560,8 +560,7 @@ the line loads, the two cells with both word lines off, precharge and the bit-li
 buffers. The latch and its XOR come first in the deck, so both netlists draw the same mismatch for
 them. That order changes every other draw, so the samples are new ones and the sign-off's figure moves
 with them. Each trial starts from the operating point, lets go of the bit lines at 0.1 ns and fires
-the latch at 0.4 ns. A latch node that has fallen to 5% of VDD ends a trial before the decision at
-1.6 ns after SAE. reference=1 keeps the old trials, each a read cycle of the whole slice at address
+the latch at 0.4 ns, and it runs to 3 ns, past the decision 1.6 ns after SAE. reference=1 keeps the old trials, each a read cycle of the whole slice at address
 2, at the reads' settings.
 
 On ten samples the new trials, searched to 0.0625 mV with the trials' own settings, agreed with the
@@ -571,6 +570,11 @@ fast timing (yfine_new_fast and yref_new_fast). Five of the ten at 1.08 V differ
 mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near its offset
 the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the decision
 there rests on a small difference either way.
+
+A first version ended each trial as soon as a latch node fell to 5% of VDD (``stop when``). In a
+run of 400 samples 12 of the first 209 failed, because a transient that followed a trial ended that
+way sometimes paused at its first time point, before SAE rose (run yield_if_200, with "pause
+requested" and no condition met in the log). The trials now run their full 3 ns.
 
 The reads themselves start 0.9 ns sooner (the clock's first edge at 0.1 ns), skip Newton from zero
 for the operating point and take gmin steps of 3, which cut it from about 240 to 140 iterations,
