@@ -564,12 +564,13 @@ the latch at 0.4 ns, and it runs to 3 ns, past the decision 1.6 ns after SAE. re
 2, at the reads' settings.
 
 On ten samples the new trials, searched to 0.0625 mV with the trials' own settings, agreed with the
-old trials of the same samples at the reference settings within 0.59 mV at ss, 0.9 V, -40 C with
-slow timing (runs yfine_new_slow and yref_if_slow), and within 0.97 mV at ss, 1.08 V, -40 C with
-fast timing (yfine_new_fast and yref_new_fast). Five of the ten at 1.08 V differed by 0.84 to 0.97
-mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near its offset
-the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the decision
-there rests on a small difference either way.
+old trials of the same samples at the reference settings, both taken at the middle of the bracket,
+within 0.63 mV at ss, 0.9 V, -40 C with slow timing (runs yfine2_new_slow and yref_if_slow), within
+0.75 mV on five samples at 105 C (yfine2_new_hot and yref_if_hot), and within 0.94 mV at ss, 1.08 V,
+-40 C with fast timing (yfine2_new_fast and yref_new_fast). Five of the ten at 1.08 V differed by
+0.81 to 0.94 mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near
+its offset the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the
+decision there rests on a small difference either way.
 
 A first version ended each trial as soon as a latch node fell to 5% of VDD (``stop when``). In a
 run of 400 samples 12 of the first 209 failed, because a transient that followed a trial ended that
