@@ -15,24 +15,39 @@ rf16x16 read yield: bit-line split at sense enable less the sense amplifier's of
 * reltol = 2e-4 and chgtol = 1e-16 the split came out up to 8 mV high in ten samples. In sample 17
 * at -40 C, 2e-4 and 1e-17 still read 3.6 mV high, while 5e-5, 3e-18 and 10 ps moved the split by
 * 0.4 mV (probe run yield_acc). The offset trials set their own (OFFSET SEARCH). The shunt keeps
-* the solver off floating stack nodes.
-.option reltol=1e-4 chgtol=1e-17 rshunt=1e9
+* the solver off floating stack nodes. Newton from zero never finds the slice's operating point, so
+* gmin stepping starts at once and in steps of 3, which takes about 140 in place of 240 iterations.
+.option reltol=1e-4 chgtol=1e-17 rshunt=1e9 noopiter gminfactor=3
 
 .param period={tsel > 0.5 ? 8n : 12n}
-.param edge=1n
+.param edge=0.1n
 .csparam period={period}
 .csparam edge={edge}
 .csparam vfull={vdd}
 .param reference=0
 .csparam reference={reference}
+.param trial=0
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 
+* SENSE AMPLIFIER
+* The offset trials run on a netlist of their own (trial = 1), which holds the amplifier and its bit
+* lines alone. The amplifier and its load come first in both, so both draw the same mismatch for them.
+XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
+XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
+
+* MEASUREMENT SOURCES
+* Both are 0 V through the reads. The offset trials lower one input of the same latch.
+VOS0 sa_bl bl 0
+VOS1 sa_blb blb 0
+
+.if (trial < 0.5)
+
 * CLOCK
-* Each read and each offset trial is a transient of its own from the operating point with the clock
-* low, and ends once the latch has decided.
+* Each read is a transient of its own from the operating point with the clock low, and ends once SAE
+* is high.
 VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
@@ -52,6 +67,8 @@ XTIMING clk vdd 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 r
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
 XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 
+.endif
+
 * LOADS OF THE OTHER FIFTEEN COLUMNS
 * The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
 * (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
@@ -64,6 +81,8 @@ XCCAPD capd 0 cparasitic c=55.7f
 XCWL0 wl0 0 cparasitic c=22.4f
 XCWL1 wl1 0 cparasitic c=22.4f
 
+.if (trial < 0.5)
+
 * COLUMN SLICE
 * Word 0 holds 0 and word 1 holds 1. The flip rails rest low while the latch decides, as in the
 * macro, so the latch outputs see equal loads. The fourteen idle cells and the write driver load each bit line
@@ -74,26 +93,40 @@ XCELL1 bl blb wl1 vdd 0 rf_cell
 XCBL bl 0 cparasitic c=12.1f
 XCBLB blb 0 cparasitic c=12.1f
 XPRE bl blb pch_b vdd rf_pre
-XSA sa_bl sa_blb sae d1 d0 vdd 0 rf_sa
-XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
-
-* MEASUREMENT SOURCES
-* Both are 0 V through the reads. The offset trials lower one input of the same latch.
-VOS0 sa_bl bl 0
-VOS1 sa_blb blb 0
 
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
+
+.else
+
+* TRIAL COLUMN
+* The same cells, precharge and bit-line load, with both word lines off. Kit buffers into the PCH_B
+* and SAE lines' loads let go of the bit lines and then fire the latch, 0.3 ns apart. PCH_B lifts the
+* bit lines above VDD as in a read. The SAE buffer rises in 300 ps (10 to 90%) at ss, 0.9 V, -40 C,
+* where the macro's SAE takes 360 ps.
+XCELL0 bl blb 0 vdd 0 rf_cell
+XCELL1 bl blb 0 vdd 0 rf_cell
+XCBL bl 0 cparasitic c=12.1f
+XCBLB blb 0 cparasitic c=12.1f
+XPRE bl blb pch_b vdd rf_pre
+VPCH pch_src 0 PULSE(0 {vdd} 0.1n 100p 100p 5n 10n)
+XBPCH pch_b pch_src vbench 0 sg13g2_buf_4
+VSAE sae_src 0 PULSE(0 {vdd} 0.4n 100p 100p 5n 10n)
+XBSAE sae sae_src vbench 0 sg13g2_buf_4
+
+.ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)={vdd} v(xcell1.qb)=0 v(bl)={vdd} v(blb)={vdd}
+
+.endif
 
 .control
 save v(clk) v(sae) v(bl) v(blb) v(xsa.lt) v(xsa.lc)
 let half = vfull/2
-let sae_high = 0.7*vfull
+let sae_high = 0.6*vfull
 set vfull = "$&vfull"
 set half = "$&half"
 let tmax = 20p
 let resolution = 2e-3
-* reference=1 keeps the reads' settings through the trials, searches to 0.0625 mV and takes the
-* middle of the bracket.
+* reference=1 runs each trial as a read cycle of the whole slice at the reads' settings, searches
+* to 0.0625 mV and takes the middle of the bracket.
 if reference > 0.5
   let resolution = 0.0625e-3
 end
@@ -142,22 +175,27 @@ set split1 = "$&split1"
 destroy all
 
 * OFFSET SEARCH
-* Each trial reads address 2, whose word line reaches no cell, so the latch sees the precharged bit
-* lines and the offset source alone. A trial starts from the same operating point as a read, so the
-* chain fires as in a read, and the sign of lt - lc 1.6 ns after SAE tells on which side of the
-* offset x lies. The bisection starts on -64 to 64 mV, where most samples lie. An end of that
-* interval is tried only once the bracket has shrunk onto it, and if the offset lies beyond, the
-* bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
+* A trial fires the latch once with the offset source at x, and the sign of lt - lc 1.6 ns after SAE
+* tells on which side of the offset x lies. The bisection starts on -64 to 64 mV, where most samples
+* lie. An end of that interval is tried only once the bracket has shrunk onto it, and if the offset
+* lies beyond, the bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
+* Each trial is a transient of its own from the operating point. On the trial netlist a trial costs
+* about a tenth of one on the whole slice, where it read address 2, whose word line reaches no cell.
 * The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
 * 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
 * it 6 mV high and the default 20 mV high (probe run yield_trialtol).
+let ttrial = 3n
 if reference < 0.5
+  alterparam trial = 1
+  reset
+  save v(sae) v(xsa.lt) v(xsa.lc)
   option reltol=1e-3 chgtol=1e-16
   let tmax = 0.5n
+else
+  alter va0 dc = 0
+  alter va1 dc = $vfull
+  let ttrial = $tsae0 + 1.8n
 end
-alter va0 dc = 0
-alter va1 dc = $vfull
-let ttrial = $tsae0 + 1.8n
 let inner = 0.064
 let outer = 0.256
 let xlo = -inner

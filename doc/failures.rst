@@ -534,6 +534,59 @@ reads saved under 10% of their time and read sample 17's split 3.0 and 4.4 mV hi
 build/runs/yield_readtol), so a slice that times its reads through rf_timing, rf_sedly and rf_dec
 cannot meet 3 s at this accuracy.
 
+Offset trials on a netlist of their own
+---------------------------------------
+
+An offset trial needs only the latch to fire, so we gave the measured latch an enable of its own, a
+kit buffer (sg13g2_buf_4) into the SAE line's load, whose 10 to 90% rise of 300 ps at ss, 0.9 V,
+-40 C is close to the macro's 360 ps. Three ways of keeping its bit lines failed first (two samples
+at ss, 0.9 V, -40 C against the old bench's 71.5 and 46 mV):
+
+- With the clock held low, precharge holds the bit lines, and the offsets came out 140.5 and 56 mV
+  (probe run y_new2). On floating bit lines the latch's kickback pulls its own inputs down as it
+  fires, and the held lines take that away.
+- With the clock held high the bit lines float from VDD, and the offsets came out 62 and 42 mV
+  (y_newA). In a read PCH_B lifts them about 37 mV above VDD before SAE, and with both inputs raised
+  by that level the trials gave 73 and 46 mV (y_newA3).
+- A copy of the column in the same netlist, with its own precharge released 0.3 ns before the
+  enable, gave 71.5 and 46 mV (y_twinA), but every Newton iteration still carried the whole slice and the
+  copy. Ten samples took 150.3 s of CPU against 150.2 s for the old bench run beside it (runs
+  ycmp_new_slow and ycmp_old_slow). Running every trial in one transient, with the precharge
+  restoring the copy's bit lines between trials, took about 220 time points a trial (y_twin).
+
+The trials now run on a netlist of their own. The deck selects it with ``.if (trial < 0.5)``, and
+after the reads ``alterparam trial = 1`` and ``reset`` load it. It holds the latch with its XOR load,
+the line loads, the two cells with both word lines off, precharge and the bit-line load, and the two
+buffers. The latch and its XOR come first in the deck, so both netlists draw the same mismatch for
+them. That order changes every other draw, so the samples are new ones and the sign-off's figure moves
+with them. Each trial starts from the operating point, lets go of the bit lines at 0.1 ns and fires
+the latch at 0.4 ns, and it runs to 3 ns, past the decision 1.6 ns after SAE. reference=1 keeps the old trials, each a read cycle of the whole slice at address
+2, at the reads' settings.
+
+On ten samples the new trials, searched to 0.0625 mV with the trials' own settings, agreed with the
+old trials of the same samples at the reference settings, both taken at the middle of the bracket,
+within 0.63 mV at ss, 0.9 V, -40 C with slow timing (runs yfine2_new_slow and yref_if_slow), within
+0.75 mV on five samples at 105 C (yfine2_new_hot and yref_if_hot), and within 0.94 mV at ss, 1.08 V,
+-40 C with fast timing (yfine2_new_fast and yref_new_fast). Five of the ten at 1.08 V differed by
+0.81 to 0.94 mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near
+its offset the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the
+decision there rests on a small difference either way.
+
+A first version ended each trial as soon as a latch node fell to 5% of VDD (``stop when``). In a
+run of 400 samples 12 of the first 209 failed, because a transient that followed a trial ended that
+way sometimes paused at its first time point, before SAE rose (run yield_if_200, with "pause
+requested" and no condition met in the log). The trials now run their full 3 ns.
+
+The reads themselves start 0.9 ns sooner (the clock's first edge at 0.1 ns), skip Newton from zero
+for the operating point and take gmin steps of 3, which cut it from about 240 to 140 iterations,
+and stop at 60% of SAE in place of 70%. On the old bench these changes left both splits of two
+samples unchanged to the last printed digit (449.145 and 572.252 mV, runs y_old_e01 and
+y_old_opts2). A sample now takes 6.3 s of CPU in the mean (ten samples at ss, 0.9 V, -40 C with six
+trials each, run ycmp_if_slow), of which the two reads take 5.4 s and the netlist's reload and six
+trials 0.9 s (sample 2 of run y_if). The old bench took 15.0 s a sample on its own ten samples, two
+of them with fourteen trials (ycmp_old_slow). The reads at the reference settings are now nearly all of a sample,
+and they still miss the 3 s budget of DR-10.
+
 func still over its CPU budget
 ------------------------------
 
@@ -575,6 +628,33 @@ full_ss2, 84,748 and 82,312 iterations, about 17 s a cycle), on a machine shared
 much of that drop is load. ``make dr3-fault`` still fails the committed deck, with 3,192 failed bits
 at tt with fast timing. The remaining cost is the macro's own switching at about 4.7 iterations a
 time point, and func stays over its budget.
+
+Fewer hold-off stages and looser step control did not cut func
+---------------------------------------------------------------
+
+We measured further levers on a proxy of 13 cycles (the idle cycle, six writes and six reads of the
+checkerboard, typed out by func_deck) at ss, 0.9 V, -40 C with slow timing, the costliest corner
+of the sign-off. The deck of commit a673246 took 11,077 Newton iterations over 2,040 time points,
+378 of them rejected, and 204 s of analysis (probe run px_base_ss).
+
+- Three inverters of 0.80 um gates in place of the nine 0.30 um stages of the precharge hold-off
+  gave at least the old delay from ckb to ckdb at each of the ten corners, supplies and
+  temperatures tried on the chain alone (1.44 against 1.39 ns at ss, 0.9 V, -40 C, and 1.35
+  against 1.05 ns at ss, 1.08 V, 105 C). The proxy then took 11,074 iterations over 2,029 time points
+  (px_s3_ss), so the chain was not kept. Its stages switch while the bit lines are restored and the
+  capture latches reopen, and those set the step.
+- The points spread over the whole cycle (px_w_ss). A write took about 106 and a read 132, of which
+  about 18 fell in the 0.5 ns after the rising edge, 12 after the falling edge and 10 after the
+  setup edge, and 2 to 8 in every other 0.5 ns. The TSEL flip 2 ns into each read adds about 8.
+- trtol = 10 cut the points by 16% but the iterations by only 3.3% (px_tr10_ss), since each step
+  then takes more iterations. vntol = 1e-4 saved 2.0% (px_vn4_ss) and both together 6.2%
+  (px_vn4tr10_ss). Neither was taken, since reltol = 2e-3 had stopped runs at ss and a gain this
+  small does not pay for rechecking every corner.
+- With each input moving once at hold in place of the window's two moves, the proxy took 10,428
+  iterations, 5.9% fewer (px_nowin_ss). The window carries the stimulus checks, so it stays.
+
+The cost follows the macro's own switching, in iterations rather than time points, so neither the
+hold-off chain nor the step control of the deck brings func near 20 minutes a run.
 
 Read energy above its 1.7 pJ target
 -----------------------------------
