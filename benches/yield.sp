@@ -125,8 +125,8 @@ set vfull = "$&vfull"
 set half = "$&half"
 let tmax = 20p
 let resolution = 2e-3
-* reference=1 runs each trial as a read cycle of the whole slice at the reads' settings, searches
-* to 0.0625 mV and takes the middle of the bracket.
+* reference=1 runs each trial as a read cycle of the whole slice, searches to 0.0625 mV and takes the
+* middle of the bracket.
 if reference > 0.5
   let resolution = 0.0625e-3
 end
@@ -180,17 +180,14 @@ destroy all
 * lie. An end of that interval is tried only once the bracket has shrunk onto it, and if the offset
 * lies beyond, the bracket reaches out to 256 mV. A bracket still at -256 or 256 mV fails the sample.
 * Each trial is a transient of its own from the operating point. On the trial netlist a trial costs
-* about a tenth of one on the whole slice, where it read address 2, whose word line reaches no cell.
-* The trials need chgtol = 1e-16 but not the reads' reltol: at reltol = 1e-3 the offset stayed within
-* 0.94 mV of the reference settings in ten samples (probe run yield_acc), while chgtol = 1e-15 read
-* it 6 mV high and the default 20 mV high (probe run yield_trialtol).
+* about a tenth of one on the whole slice, where it read address 2, whose word line reaches no cell,
+* so the trials keep the reads' settings. At reltol = 1e-3 and chgtol = 1e-16 one sample in 400
+* stopped on a time step too small as its latch regenerated from near balance (run yield_if_400).
 let ttrial = 3n
 if reference < 0.5
   alterparam trial = 1
   reset
   save v(sae) v(xsa.lt) v(xsa.lc)
-  option reltol=1e-3 chgtol=1e-16
-  let tmax = 0.5n
 else
   alter va0 dc = 0
   alter va1 dc = $vfull

@@ -560,32 +560,52 @@ the line loads, the two cells with both word lines off, precharge and the bit-li
 buffers. The latch and its XOR come first in the deck, so both netlists draw the same mismatch for
 them. That order changes every other draw, so the samples are new ones and the sign-off's figure moves
 with them. Each trial starts from the operating point, lets go of the bit lines at 0.1 ns and fires
-the latch at 0.4 ns, and it runs to 3 ns, past the decision 1.6 ns after SAE. reference=1 keeps the old trials, each a read cycle of the whole slice at address
-2, at the reads' settings.
-
-On ten samples the new trials, searched to 0.0625 mV with the trials' own settings, agreed with the
-old trials of the same samples at the reference settings, both taken at the middle of the bracket,
-within 0.63 mV at ss, 0.9 V, -40 C with slow timing (runs yfine2_new_slow and yref_if_slow), within
-0.75 mV on five samples at 105 C (yfine2_new_hot and yref_if_hot), and within 0.94 mV at ss, 1.08 V,
--40 C with fast timing (yfine2_new_fast and yref_new_fast). Five of the ten at 1.08 V differed by
-0.81 to 0.94 mV, about what the trials' reltol of 1e-3 allowed before (0.94 mV, yield_acc). Near
-its offset the latch at 1.08 V still sat with both nodes near half of VDD 1.6 ns after SAE, so the
-decision there rests on a small difference either way.
+the latch at 0.4 ns, and it runs to 3 ns, past the decision 1.6 ns after SAE. reference=1 keeps
+the old trials, each a read cycle of the whole slice at address 2, at the reads' settings.
 
 A first version ended each trial as soon as a latch node fell to 5% of VDD (``stop when``). In a
 run of 400 samples 12 of the first 209 failed, because a transient that followed a trial ended that
 way sometimes paused at its first time point, before SAE rose (run yield_if_200, with "pause
 requested" and no condition met in the log). The trials now run their full 3 ns.
 
+With the trials' old settings (reltol = 1e-3, chgtol = 1e-16) the new trials, searched to 0.0625 mV
+on ten samples, agreed with the old trials of the same samples at the reference settings, both taken
+at the middle of the bracket, within 0.63 mV at ss, 0.9 V, -40 C with slow timing (runs
+yfine2_new_slow and yref_if_slow), within 0.75 mV on five samples at 105 C (yfine2_new_hot and
+yref_if_hot), and within 0.94 mV at ss, 1.08 V, -40 C with fast timing (yfine2_new_fast and
+yref_new_fast). Five of the ten at 1.08 V differed by 0.81 to 0.94 mV, about what the trials' reltol
+of 1e-3 allowed before (0.94 mV, yield_acc). Near its offset the latch at 1.08 V still sat with both
+nodes near half of VDD 1.6 ns after SAE, so the decision there rests on a small difference either
+way.
+
+In a run of 400 samples at those settings, sample 184 at -40 C stopped on a time step too small in
+a trial, 2.3 ns into it, as its latch regenerated from near balance (run yield_if_400). reltol =
+2e-4, abstol = 1e-14 or the reads' settings each ran it through. On their small netlist the trials
+cost little more at the reads' settings (0.75 s for that sample), so they now keep them, and the
+reference differs from them only in the circuit.
+
+At the reads' settings the new trials agreed with the old ones within 0.69 mV at ss, 0.9 V, -40 C
+(runs yfine3_new_slow and yref_if_slow), within 0.63 mV at 105 C (yfine3_new_hot) and within 1.13 mV
+at ss, 1.08 V, -40 C with fast timing (yfine3_new_fast), in either direction. What remains is the
+trial circuit itself, whose enable rises in 300 ps against the macro's 360 ps and whose bit lines
+start from the trial's own PCH_B edge.
+
+A run of 400 samples at these settings ran every sample through (run yield_ref400). At -40 C 178
+samples needed six trials, 2 seven and 20 fourteen, and at 105 C 176, 4 and 20. The mean less 3
+sigma of the margin was 190.5 mV at -40 C and 235.7 mV at 105 C. These are new samples, and at
+-40 C their split spread with a sigma of 85.8 mV about a mean of 466.0 mV. The reads are the old
+bench's, which gave 222.4 mV on its own samples.
+
 The reads themselves start 0.9 ns sooner (the clock's first edge at 0.1 ns), skip Newton from zero
 for the operating point and take gmin steps of 3, which cut it from about 240 to 140 iterations,
 and stop at 60% of SAE in place of 70%. On the old bench these changes left both splits of two
 samples unchanged to the last printed digit (449.145 and 572.252 mV, runs y_old_e01 and
-y_old_opts2). A sample now takes 6.3 s of CPU in the mean (ten samples at ss, 0.9 V, -40 C with six
-trials each, run ycmp_if_slow), of which the two reads take 5.4 s and the netlist's reload and six
-trials 0.9 s (sample 2 of run y_if). The old bench took 15.0 s a sample on its own ten samples, two
-of them with fourteen trials (ycmp_old_slow). The reads at the reference settings are now nearly all of a sample,
-and they still miss the 3 s budget of DR-10.
+y_old_opts2). The run of 400 samples took 3,043 s of CPU, 7.6 s a sample, three samples at a time
+beside other work (yield_ref400). In sample 2 the two reads took 5.7 s and the netlist's reload and
+six trials 2.5 s, where the trials at reltol = 1e-3 had taken 0.9 s (runs yield_ref400 and
+yield_if_400). The old bench took 15.0 s a sample in the sign-off run of commit d2d2572 and on ten
+samples here (ycmp_old_slow). The reads at the reference settings are now most of a sample, and the
+slice still misses the 3 s budget of DR-10 and its 30 CPU minutes.
 
 func still over its CPU budget
 ------------------------------
