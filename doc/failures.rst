@@ -594,7 +594,11 @@ A run of 400 samples at these settings ran every sample through (run yield_ref40
 samples needed six trials, 2 seven and 20 fourteen, and at 105 C 176, 4 and 20. The mean less 3
 sigma of the margin was 190.5 mV at -40 C and 235.7 mV at 105 C. These are new samples, and at
 -40 C their split spread with a sigma of 85.8 mV about a mean of 466.0 mV. The reads are the old
-bench's, which gave 222.4 mV on its own samples.
+bench's, which gave 222.4 mV on its own samples. A second draw of 200 samples at -40 C (``--seed
+2``, run yield_seed2) gave 180.7 mV. Read 0 split by 476 and 468 mV in the mean with a sigma of 82
+mV in the two new draws, and by 482 mV with a sigma of 78 mV over 100 samples of the old draw order
+(reads alone, run y_old_reads100), so the reads did not move. The old bench was not run on a second
+draw, so whether its 222.4 mV came from a favourable set of samples is open.
 
 The reads themselves start 0.9 ns sooner (the clock's first edge at 0.1 ns), skip Newton from zero
 for the operating point and take gmin steps of 3, which cut it from about 240 to 140 iterations,
