@@ -12,7 +12,7 @@ rf16x16 sense amplifier offset: the split at its inputs where the latch changes 
 .param edge=0.1n
 .param t_release={edge + 0.1n}
 .param t_fire={t_release + 0.15n}
-.param window=1.0n
+.param window=0.8n
 .csparam vfull={vdd}
 .csparam t_fire={t_fire}
 .csparam window={window}
@@ -37,10 +37,10 @@ XCBLB blb 0 cparasitic c=12.2f
 
 * SENSE ENABLE
 * The kit buffer matches the SAE driver of rf_timing. The line carries the other fifteen latch
-* tails (3.02 fF each, loads bench at ss) and its wire.
+* tails (4.32 fF each, loads bench at ss) and its wire.
 VSAE sae_src 0 PWL(0 0 {t_fire} 0 {t_fire + edge} {vdd} {t_fire + window} {vdd} {t_fire + window + edge} 0)
 XBSAE sae sae_src vbench 0 sg13g2_buf_4
-XCSAE sae 0 cparasitic c=58.9f
+XCSAE sae 0 cparasitic c=78.4f
 
 * AMPLIFIER AND ITS LOADS
 * The split sources sit between the bit lines and the inputs, so the kickback still acts on the
@@ -48,6 +48,7 @@ XCSAE sae 0 cparasitic c=58.9f
 VSPL sa_bl bl 0
 VSPLB sa_blb blb 0
 XSA sa_bl sa_blb sae d1 d0 vsa 0 rf_sa
+* D1 and D0 carry the drawn D lines of rf_col (6 to 8 fF).
 XCD1 d1 0 cparasitic c=7.0f
 XCD0 d0 0 cparasitic c=7.0f
 XXOR d1 d0 0 0 s_b r_b vdd 0 rf_xor
@@ -58,15 +59,16 @@ let half = vfull/2
 set half = "$&half"
 let tdecide = t_fire + 0.8n
 let tstop = tdecide + 20p
-let tmax = 20p
+let tmax = 50p
 
 * OFFSET SEARCH
 * A positive split holds BL above BLB, and D1 wins when lt ends below lc. Bisection over -64 to
-* 64 mV down to a 1 mV bracket, which takes seven trials. An end of the interval is tried only once
-* the bracket has shrunk onto it, and a sample whose offset lies beyond fails. Deciding 1.6 ns after
-* SAE in place of 0.8 ns moved the offset by at most 1 mV in twelve samples at ss, 1.08 V, -40 C.
+* 64 mV down to a 2 mV bracket, which takes six trials. An end of the interval is tried only once
+* the bracket has shrunk onto it, and a sample whose offset lies beyond fails. Against trials that
+* decide 1.6 ns after SAE with 5 ps steps, the offset moved by at most 0.5 mV in twelve samples at
+* ss, 1.08 V, -40 C.
 let outer = 0.064
-let resolution = 1e-3
+let resolution = 2e-3
 let xlo = -outer
 let xhi = outer
 let x = 0
@@ -136,7 +138,8 @@ let offset_mv = 1000*offset
 
 * READ 30 MV PAST THE OFFSET
 * A whole cycle of SAE at a split 30 mV above the sample's offset gives the resolution time, the
-* droop of each bit line under the kickback and the amplifier's energy, reset included.
+* droop of each bit line under the kickback and the amplifier's energy, reset included. The run goes
+* on 1.5 ns past SAE's fall, because the reset devices take about 1 ns to recharge pt and pc at ss.
 let x = offset + 0.03
 if x gt 0
   alter vsplb dc = -$&x
@@ -145,13 +148,12 @@ else
   alter vsplb dc = 0
   alter vspl dc = $&x
 end
-let tend = t_fire + window + 1n
+let tend = t_fire + window + 1.5n
 tran 5p $&tend 0 $&tmax
 let tsae = -1
 let td1 = -1
 let bl_fire = -1
 let blb_fire = -1
-let d0_end = -1
 meas tran tsae when v(sae)=$half rise=1
 meas tran td1 when v(d1)=$half rise=1
 meas tran bl_fire find v(bl) at=$&tsae
@@ -163,13 +165,14 @@ end
 let tfall = t_fire + window
 let bl_low = -1
 let blb_low = -1
-let q_sa = 0
+let d0_high = -1
+let q_sa = 1
 meas tran bl_low min v(bl) from=$&tsae to=$&tfall
 meas tran blb_low min v(blb) from=$&tsae to=$&tfall
 meas tran d0_high max v(d0) from=$&tsae to=$&tfall
 meas tran q_sa integ i(vsa) from=$&t_fire to=$&tend
-if bl_low lt 0 or blb_low lt 0
-  echo bit-line droop not found
+if bl_low lt 0 or blb_low lt 0 or d0_high lt -0.5 or q_sa ge 0
+  echo droop, losing rail or supply charge not found
   quit 1
 end
 let resolve_ns = 1e9*(td1 - tsae)

@@ -57,7 +57,7 @@ XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 * (1.89, 3.02, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
 * rf16x16 estimates it. Run loads again when the gates of those blocks change.
 XCPCH pch_b 0 cparasitic c=41.9f
-XCSAE sae 0 cparasitic c=58.9f
+XCSAE sae 0 cparasitic c=78.4f
 XCWDEN wden 0 cparasitic c=49.9f
 XCCAP cap 0 cparasitic c=28.9f
 XCCAPD capd 0 cparasitic c=55.7f
