@@ -119,6 +119,7 @@ amplifier's own offset sigma from about 33 mV to 9 to 12 mV, but read energy ros
 over the specification's 2 pJ. The same timing with the short-gate latch gave 1.78 pJ on the
 schematic. We kept the short-gate latch (the input pair is now two 0.5/0.25 um devices a side, drawn
 as a common-centroid quad) and left the 12 mV budget open. The read-yield rows carry the offset.
+The budget is met since by capacitors on pt and pc (Sense amplifier sized for its offset budget).
 
 Word line left on after SAE
 ---------------------------
@@ -594,3 +595,217 @@ timing and 1.89 pJ with fast timing on the unchanged cells (run build/runs/e_bas
 
 The target stays open. The swing can only shrink once the latch needs less split, so the next cut
 waits on a sense amplifier with less offset.
+
+Sense amplifier offset set by the latch nmos
+--------------------------------------------
+
+benches/sa_offset.sp holds rf_sa alone with its XOR and 7 fF of D line on each output, bit lines
+precharged through rf_pre and then left floating on 12.2 fF (sixteen idle cells, the write driver and
+the wire), and SAE from sg13g2_buf_4, which matches the 4 um pull-up in rf_timing, into the other
+fifteen tails and the line's wire. A source between each bit line and its input sets the split, so
+the kickback still acts on the bit lines. The offset is bisected over -64 to 64 mV in six trials,
+each decided by the sign of lt - lc 0.8 ns after SAE, and a sample beyond the interval fails. On the
+amplifier as it stood (0.5/0.25 um input fingers, 0.6/0.13 um latch nmos) the bench gave an offset
+sigma of 28.5 mV over 30 samples at ss, 1.08 V, -40 C and 30.6 mV at tt, 1.2 V, 25 C (runs
+build/runs/off_base and off_base_tt, on the first version of the deck).
+
+To find the devices behind a sample, a probe script reads each rf_sa device's threshold shift,
+mobility factor, width and length after the operating point (``show``), and reruns the bench without
+mismatch with those draws put back into chosen devices only (probe runs under build/runs/probe/att).
+With every rf_sa device's draws and nothing else, each sample came back within 1 mV of its sampled
+offset, so the precharge, the XOR and the buffers do not take part. Note that ``mm_ok = 0`` on the
+devices to leave out does not serve, because it changes the random draws of every device after them.
+
+The three worst of the 30 samples at ss (offsets in mV, the nominal amplifier reads 0.5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - All devices
+     - Latch nmos alone
+     - Input fingers alone
+     - Output inverters alone
+     - Threshold of XNT less XNC
+   * - 15
+     - 55.5
+     - 46.5
+     - 11.5
+     - 0.5
+     - 26.9 mV
+   * - 14
+     - 48.5
+     - 35.5
+     - 16.5
+     - -5.5
+     - 20.1 mV
+   * - 3
+     - -43.5
+     - -42.5
+     - 2.5
+     - -4.5
+     - -21.6 mV
+
+The latch pmos, the reset devices and the tail each moved these samples by under 2 mV. On the
+nominal amplifier a threshold step on one latch nmos moved the offset by 1.9 to 2.0 times the step,
+on one input finger by 0.4 to 0.5 times, and on any other device by 0.1 times or less (probe runs
+build/runs/probe/sens). The offset therefore comes from the latch nmos, counted about twice.
+
+The waveforms show why (probe run build/runs/probe/wave). Once the tail conducts, pt and pc fall from
+1.14 V to about 0.37 V in 50 ps while lt and lc are still at 1.03 V. The input pair is then in triode,
+the difference it had built on pt and pc collapses with them, and lt and lc separate under the latch
+nmos alone, against which the input acts only through two small triode resistances. We checked this
+four ways:
+
+- A weaker tail (0.3/0.25, 0.3/0.6 or 0.15/0.5 um) left the weight of a latch nmos step at 1.9 to
+  1.95.
+- With precharge held on, so the bit lines did not float, samples 15 and 3 read 51.5 and -38.5 mV.
+  The kickback on the floating lines adds only about 4 mV.
+- Reset devices of 1.2 and 2.4 um on lt and lc lowered the weight to 1.4 and 1.2, because they hold
+  the latch nodes up while the pair works on pt and pc. This is why the 1.2 um reset devices of run
+  off_or helped.
+- 5 fF added to pt and pc lowered the weight from 1.45 to 0.95 on a resized amplifier at tt, and 5 fF
+  added to lt and lc raised it to 1.6.
+
+The earlier reading that the offset comes from outside the input pair and the latch devices came from
+wider input and latch devices. Widening a 0.13 um latch nmos lowers its threshold sigma only by the
+root of the width, while its weight stays at 2.0 (1.2/0.13 um, probe runs build/runs/probe/sens).
+
+On the resized amplifier (next section) the worst samples of 200 at each corner combine an input
+finger draw and a latch nmos draw of the same sign, and no other group moves them by more than
+2.5 mV (runs build/runs/off_n2_ss and off_n2_tt, the final sizes with the earlier SAE load, probe runs
+build/runs/probe/att):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - All devices
+     - Input fingers alone
+     - Latch nmos alone
+     - Other groups
+   * - ss, 81
+     - 28.5
+     - 14.5
+     - 14.5 (XNT less XNC 24.3 mV)
+     - capacitors -1.5
+   * - ss, 175
+     - -20.5
+     - -12.5
+     - -6.5
+     - widths -1.5, mobility -1.5
+   * - ss, 39
+     - 19.5
+     - 10.5
+     - 9.5
+     - under 1
+   * - tt, 81
+     - 32.5
+     - 15.5
+     - 18.5
+     - capacitors -2.5
+   * - tt, 167
+     - -25.5
+     - -5.5
+     - -16.5 (XNT less XNC -21.6 mV)
+     - latch pmos -2.5, mobility -2.5
+   * - tt, 14
+     - 23.5
+     - 14.5
+     - 7.5
+     - mobility 5.5
+
+Sense amplifier sized for its offset budget
+-------------------------------------------
+
+The offset needs gain ahead of the latch, and the probes above put it in the ratio of the charge on
+pt and pc to that on lt and lc: the more pt and pc hold, the longer the pair stays in saturation
+while the latch nodes move. Two pmos of 1.5/0.5 um with their gates on VSS now sit on pt and pc. Each
+holds about 10 fF while its node is above the pmos threshold and little below it, so they slow the
+start of the read and not its end. The latch nmos are 1.4/0.3 um and the input fingers 0.7/0.5 um.
+We measured each sizing on sa_offset (sigma of the offset, energy of the amplifier's own supply over a
+read and its reset, droop of the high bit line) and on saglitch (ss and sf, 0.9 V, -40 C, limit 10%).
+Sizes are W/L in um; the runs are under build/runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma, ss and tt
+     - saglitch, ss and sf
+     - Energy at tt
+     - Droop at tt
+     - Runs
+   * - as before: fingers 0.5/0.25, latch nmos 0.6/0.13, latch pmos 0.4/0.13, tail 1.0/0.13
+     - 28.5 and 30.6 mV (30 samples)
+     - 1.7%, 6.5%
+     - 34.5 fJ
+     - 190 mV
+     - off_base, off_base_tt, sa3_saglitch, probe/mc/v0_final_tt
+   * - fingers 0.7/0.5, latch nmos 2.0/0.5, latch pmos 0.8/0.25, lt and lc reset 0.6
+     - 11.7 mV at ss (200 samples)
+     - 11.0%, 50.9%
+     - 47.5 fJ at ss
+     - 266 mV at ss
+     - off_d2_ss, d2_saglitch
+   * - as above, output pull-up 0.3, pull-down 0.9/0.13 (commit 3b8e787)
+     - not run
+     - 3.4%, 28.5%
+     - not run
+     - not run
+     - f2_saglitch
+   * - as above, pull-down 1.0/0.5
+     - 9.9 and 12.4 mV (40 samples)
+     - 1.5%, 3.9%
+     - 81 fJ
+     - 348 mV
+     - probe/mc/o1_ss, o1_tt
+   * - kept: fingers 0.7/0.5, latch nmos 1.4/0.3, latch pmos 0.5/0.2, capacitors 1.5/0.5, resets 0.3, tail 1.2/0.13, pull-up 0.5, pull-down 0.9/0.3
+     - 8.98 and 10.7 mV (200 samples)
+     - 1.0%, 5.1%
+     - 78.5 fJ
+     - 355 mV
+     - sa_off_ss2, sa_off_tt2, n2_saglitch, final_nominal_tt
+   * - kept sizes with a 2.0/0.13 tail
+     - 11.2 mV at tt (200 samples)
+     - not run
+     - 80.3 fJ
+     - 358 mV
+     - off_q1_tt, probe/mc/Q1c_final_tt
+
+The first cut failed saglitch at sf. Near the offset lt and lc rest where the latch nmos and pmos
+balance, and the long-gate latch nmos have a lower threshold than the 0.13 um ones, so at sf, 0.9 V
+both nodes hung at 0.39 to 0.40 V where the old ones hung at 0.48 V (probe runs under
+build/runs/probe/hang). A stronger latch pmos moved that level by 20 to 30 mV. The output pull-down
+now takes the latch nmos length, so its threshold follows theirs, and both rails stay low.
+
+The same sizing without capacitors met the budget at ss but not at tt (12.4 mV), where a latch nmos
+threshold step counts 1.65 times against 1.3 at ss. The capacitors bring it to 0.7 to 0.75 at tt and
+0.6 at ss. More area on the latch nmos alone would reach the same sigma at a higher energy (81 fJ for
+12.4 mV against 78.5 fJ for 10.7 mV).
+
+The price is energy, speed and droop:
+
+- The amplifier draws 78.5 fJ a read at tt, 1.2 V, against 34.5 fJ before (final_nominal_tt,
+  probe/mc/v0_final_tt), which is 0.70 pJ more over sixteen amplifiers. The capacitors take about
+  half of the increase by their size, the latch nmos, pull-downs and fingers the rest. Its gate load on SAE is
+  4.32 fF against 3.02 fF (loads bench at ss, run n2_loads), and the line loads in the yield, saglitch,
+  capture and model benches now use it.
+- At a split of 200 mV, SAE to D1 at 50% takes 0.49 ns against 0.36 ns at ss, 1.08 V, -40 C (probe
+  runs probe/mc/N2c_200 and v0_200). The column's open row, word line to D1 or D0 at ss, 1.08 V, went
+  from 1.11 and 1.12 ns to 1.28 and 1.39 ns (-40 and 105 C, run final_signoff_col). A 2.0 um tail
+  gives 1.21 and 1.33 ns (col_Q1c.log) but 11.2 mV at tt, and 0.6/0.4 um fingers with it gave 1.19 and 1.29 ns
+  (col_Q3.log) at a threshold-only estimate of 9.7 mV at tt, which sampled runs read 1.1 to 1.3 times
+  higher.
+- The larger fingers pull the floating bit lines down by 355 mV at tt and 260 mV at ss after SAE,
+  against 190 and 143 mV, the low line by about the same as the high one. A read that closes its
+  word line at SAE still restores that droop on both lines.
+
+A sample of sa_offset takes 0.91 s of CPU in the mean at ss and 0.89 s at tt (runs sa_off_ss2 and
+sa_off_tt2, 200 samples each, user and system time of the whole run). The read-yield slice's own
+offset trial agrees with the bench: with each of ten slice samples' rf_sa draws put into sa_offset
+(fast timing, ss, 1.08 V, -40 C, run n2_yield_fast, probe script build/runs/probe/cmp_yield.py), nine
+offsets fell inside the slice's 2 mV bracket and one 1 mV below it. The same seed does not give the
+same amplifier in both, because the decks hold different device lists. In that run the slice's margin
+with fast timing was 162.7 mV (mean less 3 sigma of 10 samples, split 208 to 323 mV), against 27.2 mV
+over 20 samples before.
