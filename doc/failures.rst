@@ -787,8 +787,11 @@ threshold step counts 1.65 times against 1.3 at ss. The capacitors bring it to 0
 The price is energy, speed and droop:
 
 - The amplifier draws 78.5 fJ a read at tt, 1.2 V, against 34.5 fJ before (final_nominal_tt,
-  probe/mc/v0_final_tt), which is 0.70 pJ more over sixteen amplifiers. The capacitors take about
-  half of the increase by their size, the latch nmos, pull-downs and fingers the rest. Its gate load on SAE is
+  probe/mc/v0_final_tt). The capacitors take about half of the increase by their size, the latch
+  nmos, pull-downs and fingers the rest. The macro's read energy at tt rose from 1.885 and 1.898 pJ
+  to 2.442 and 2.464 pJ with fast and slow timing (runs sa3_energy, n2_energy and n2_energy_slow),
+  so read_energy now misses the specification's 2 pJ. Leaner sizings saved 5 to 9 fJ an amplifier
+  but left the tt sigma at an estimated 11.6 to 12.7 mV (probe runs under build/runs/probe/q). Its gate load on SAE is
   4.32 fF against 3.02 fF (loads bench at ss, run n2_loads), and the line loads in the yield, saglitch,
   capture and model benches now use it.
 - At a split of 200 mV, SAE to D1 at 50% takes 0.49 ns against 0.36 ns at ss, 1.08 V, -40 C (probe
