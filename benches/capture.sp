@@ -60,7 +60,7 @@ XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 
 * Line loads of the sixteen columns and the word lines as in the yield bench, the wires of rf16x16,
 * and the gates that the latched data reach in each column (write driver inputs, 1.4 fF each).
 XCPCH pch_b 0 cparasitic c=43.8f
-XCSAE sae 0 cparasitic c=82.7f
+XCSAE sae 0 cparasitic c=59.7f
 XCWDEN wden 0 cparasitic c=49.9f
 XCCAP cap 0 cparasitic c=8f
 XCCAPD capd 0 cparasitic c=8f

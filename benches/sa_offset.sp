@@ -37,10 +37,10 @@ XCBLB blb 0 cparasitic c=12.2f
 
 * SENSE ENABLE
 * The kit buffer matches the SAE driver of rf_timing. The line carries the other fifteen latch
-* tails (4.32 fF each, loads bench at ss) and its wire.
+* tails (2.88 fF each, loads bench at ss) and its wire.
 VSAE sae_src 0 PWL(0 0 {t_fire} 0 {t_fire + edge} {vdd} {t_fire + window} {vdd} {t_fire + window + edge} 0)
 XBSAE sae sae_src vbench 0 sg13g2_buf_4
-XCSAE sae 0 cparasitic c=78.4f
+XCSAE sae 0 cparasitic c=56.8f
 
 * AMPLIFIER AND ITS LOADS
 * The split sources sit between the bit lines and the inputs, so the kickback still acts on the

@@ -21,7 +21,7 @@ XCBLB blb 0 cparasitic c=20f
 * The line carries sixteen latch tails and its wire, as in the macro.
 VSAE sae_src 0 PWL(0 0 1n 0 1.1n {vdd})
 XBSAE sae sae_src vbench 0 sg13g2_buf_8
-XCSAE sae 0 cparasitic c=78.4f
+XCSAE sae 0 cparasitic c=56.8f
 
 XSA bl blb sae d1 d0 vdd 0 rf_sa
 XXOR d1 d0 0 vdd s_b r_b vdd 0 rf_xor

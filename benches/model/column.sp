@@ -64,11 +64,11 @@ XDATA wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b sae wden d_l0 d_l2 f1 f0 s_b0 r_
 XFLIP wl0 wl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pch_b sae wden d_l2 f1 f0 s_b2 r_b2 vflip 0 rf_colf
 
 * LOADS
-* The other thirteen columns' gate charge on the lines (1.89, 4.32, 2.27 and 0.85 fF a column from
+* The other thirteen columns' gate charge on the lines (1.89, 2.88, 2.27 and 0.85 fF a column from
 * the loads bench at ss) with the line wire, and their XORs on the rails. Those XORs' latch inputs
 * rest low.
 XCPCH pch_b 0 cparasitic c=38.2f
-XCSAE sae 0 cparasitic c=69.7f
+XCSAE sae 0 cparasitic c=51.1f
 XCWDEN wden 0 cparasitic c=43.1f
 XCWL0 wl0 0 cparasitic c=20.7f
 XCWL1 wl1 0 cparasitic c=20.7f

@@ -45,7 +45,7 @@ XFLIP wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_
 
 * OTHER COLUMNS
 * Their XORs load the rails, with the latch inputs resting low. Their gates on the lines are the
-* loads bench's charge at ss (1.89, 4.32, 2.27 and 0.85 fF a column for PCH_B, SAE, WDEN and a word
+* loads bench's charge at ss (1.89, 2.88, 2.27 and 0.85 fF a column for PCH_B, SAE, WDEN and a word
 * line) with each line's wire, and the capture latches' gates (2.98 fF each) on CAP and CAPD.
 XX0 0 0 f1 f0 s_bx0 r_bx0 vdd 0 rf_xor
 XX1 0 0 f1 f0 s_bx1 r_bx1 vdd 0 rf_xor
@@ -64,7 +64,7 @@ XX14 0 0 f1 f0 s_bx14 r_bx14 vdd 0 rf_xor
 XCF1 f1 0 cparasitic c=9.6f
 XCF0 f0 0 cparasitic c=9.6f
 XCPCH pch_b 0 cparasitic c=40.1f
-XCSAE sae 0 cparasitic c=74.0f
+XCSAE sae 0 cparasitic c=54.0f
 XCWDEN wden 0 cparasitic c=45.4f
 XCCAP cap 0 cparasitic c=28.9f
 XCCAPD capd 0 cparasitic c=55.7f

@@ -48,10 +48,10 @@ XSEDLY wlstart tsel_l se_out se_early vtim 0 rf_sedly
 XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 rf_dec
 
 * LINE LOADS
-* Sixteen columns' gate charge from the loads bench at ss (1.89 fF a precharge, 4.32 fF a latch tail,
+* Sixteen columns' gate charge from the loads bench at ss (1.89 fF a precharge, 2.88 fF a latch tail,
 * 2.27 fF a write driver, 0.85 fF a cell) and each line's wire as rf16x16 estimates it.
 XCPCH pch_b 0 cparasitic c=43.8f
-XCSAE sae 0 cparasitic c=82.7f
+XCSAE sae 0 cparasitic c=59.7f
 XCWDEN wden 0 cparasitic c=49.9f
 XCCAP cap 0 cparasitic c=8.0f
 XCCAPD capd 0 cparasitic c=8.0f
