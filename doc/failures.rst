@@ -117,9 +117,10 @@ Offset budget against read energy
 An input pair of two 1.5/0.5 um devices a side and latch devices of 0.5 um length brought the
 amplifier's own offset sigma from about 33 mV to 9 to 12 mV, but read energy rose to 2.04 pJ at tt,
 over the specification's 2 pJ. The same timing with the short-gate latch gave 1.78 pJ on the
-schematic. We kept the short-gate latch (the input pair is now two 0.5/0.25 um devices a side, drawn
+schematic. We kept the short-gate latch (the input pair was then two 0.5/0.25 um devices a side, drawn
 as a common-centroid quad) and left the 12 mV budget open. The read-yield rows carry the offset.
-The budget is met since by capacitors on pt and pc (Sense amplifier sized for its offset budget).
+Capacitors on pt and pc later met the budget at 2.44 pJ, and the amplifier was then sized back for
+read energy (Sense amplifier sized for read energy).
 
 Word line left on after SAE
 ---------------------------
@@ -720,9 +721,10 @@ Sense amplifier sized for its offset budget
 
 The offset needs gain ahead of the latch, and the probes above put it in the ratio of the charge on
 pt and pc to that on lt and lc: the more pt and pc hold, the longer the pair stays in saturation
-while the latch nodes move. Two pmos of 1.5/0.5 um with their gates on VSS now sit on pt and pc. Each
-holds about 10 fF while its node is above the pmos threshold and little below it, so they slow the
-start of the read and not its end. The latch nmos are 1.4/0.3 um and the input fingers 0.7/0.5 um.
+while the latch nodes move. This sizing put two pmos of 1.5/0.5 um with their gates on VSS on pt and
+pc. Each holds about 10 fF while its node is above the pmos threshold and little below it, so they
+slow the start of the read and not its end. The latch nmos were 1.4/0.3 um and the input fingers
+0.7/0.5 um.
 We measured each sizing on sa_offset (sigma of the offset, energy of the amplifier's own supply over a
 read and its reset, droop of the high bit line) and on saglitch (ss and sf, 0.9 V, -40 C, limit 10%).
 Sizes are W/L in um; the runs are under build/runs.
@@ -760,13 +762,13 @@ Sizes are W/L in um; the runs are under build/runs.
      - 81 fJ
      - 348 mV
      - probe/mc/o1_ss, o1_tt
-   * - kept: fingers 0.7/0.5, latch nmos 1.4/0.3, latch pmos 0.5/0.2, capacitors 1.5/0.5, resets 0.3, tail 1.2/0.13, pull-up 0.5, pull-down 0.9/0.3
+   * - commit f79df5c: fingers 0.7/0.5, latch nmos 1.4/0.3, latch pmos 0.5/0.2, capacitors 1.5/0.5, resets 0.3, tail 1.2/0.13, pull-up 0.5, pull-down 0.9/0.3
      - 8.98 and 10.7 mV (200 samples)
      - 1.0%, 5.1%
      - 78.5 fJ
      - 355 mV
      - sa_off_ss2, sa_off_tt2, n2_saglitch, final_nominal_tt
-   * - kept sizes with a 2.0/0.13 tail
+   * - the same with a 2.0/0.13 tail
      - 11.2 mV at tt (200 samples)
      - not run
      - 80.3 fJ
@@ -784,16 +786,15 @@ threshold step counts 1.65 times against 1.3 at ss. The capacitors bring it to 0
 0.6 at ss. More area on the latch nmos alone would reach the same sigma at a higher energy (81 fJ for
 12.4 mV against 78.5 fJ for 10.7 mV).
 
-The price is energy, speed and droop:
+The price was energy, speed and droop:
 
 - The amplifier draws 78.5 fJ a read at tt, 1.2 V, against 34.5 fJ before (final_nominal_tt,
   probe/mc/v0_final_tt). The capacitors take about half of the increase by their size, the latch
   nmos, pull-downs and fingers the rest. The macro's read energy at tt rose from 1.885 and 1.898 pJ
   to 2.442 and 2.464 pJ with fast and slow timing (runs sa3_energy, n2_energy and n2_energy_slow),
-  so read_energy now misses the specification's 2 pJ. Leaner sizings saved 5 to 9 fJ an amplifier
+  so read_energy missed the specification's 2 pJ. Leaner sizings saved 5 to 9 fJ an amplifier
   but left the tt sigma at an estimated 11.6 to 12.7 mV (probe runs under build/runs/probe/q). Its gate load on SAE is
-  4.32 fF against 3.02 fF (loads bench at ss, run n2_loads), and the line loads in the yield, saglitch,
-  capture and model benches now use it.
+  4.32 fF against 3.02 fF (loads bench at ss, run n2_loads).
 - At a split of 200 mV, SAE to D1 at 50% takes 0.49 ns against 0.36 ns at ss, 1.08 V, -40 C (probe
   runs probe/mc/N2c_200 and v0_200). The column's open row, word line to D1 or D0 at ss, 1.08 V, went
   from 1.11 and 1.12 ns to 1.28 and 1.39 ns (-40 and 105 C, run final_signoff_col). A 2.0 um tail
@@ -812,3 +813,107 @@ offsets fell inside the slice's 2 mV bracket and one 1 mV below it. The same see
 same amplifier in both, because the decks hold different device lists. In that run the slice's margin
 with fast timing was 162.7 mV (mean less 3 sigma of 10 samples, split 208 to 323 mV), against 27.2 mV
 over 20 samples before.
+
+Sense amplifier sized for read energy
+-------------------------------------
+
+The offset sizing above broke the locked 2 pJ read energy, so rf_sa was sized again with the macro's
+read energy on the energy bench at tt as the bound. An amplifier's own energy on sa_offset moves the
+macro by 6 to 13 times as much, because the bench leaves out the SAE line, whose load follows the
+tail and the reset gates, and the restore of the kickback on both lines of every column. Against
+the amplifier before the offset work (1.885 and 1.898 pJ with fast and slow timing) the 1.90 pJ
+target leaves almost nothing, so we took the lowest sigma that keeps both timings under 1.95 pJ.
+
+The amplifier's supply splits as follows at tt, 1.2 V, on the amplifier before the offset work (34.6
+fJ in all, probe diag runs under build/runs/probe/v): the output inverters and their D lines 14.4 fJ,
+the reset of pt and pc 11.2 fJ, the reset of lt and lc 5.1 fJ and the latch pmos 4.0 fJ. The output
+share is fixed by the D line, and the input fingers' area adds to the pt and pc share through their
+channel charge, which also sets the kickback.
+
+We screened each sizing for the weight of a 20 mV step on one latch nmos, energy, droop and
+resolution without mismatch at ss and tt (script build/runs/probe/h.py, grids under
+build/runs/probe/grid*.log), then sampled the promising ones at ss, 1.08 V, -40 C. The screens ran
+before the SAE line load was updated to the new tail (78.4 fF on the bench's SAE line). Sizes are
+W/L in um; output is pull-up and pull-down; runs are under build/runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma at ss
+     - Energy and droop at tt
+     - Macro read energy, fast and slow
+     - Runs
+   * - c1: tail 0.5/0.13, fingers 0.8/0.3, latch nmos 1.0/0.25, latch pmos 0.4/0.13, capacitors 0.7/0.3, output 0.5 and 0.6/0.25
+     - 10.3 mV (seeds 1 to 40)
+     - 50.4 fJ, 297 mV
+     - 2.065, 2.083 pJ
+     - probe/v/c1, c1_energy
+   * - s1: tail 0.5/0.13, fingers 0.6/0.2, latch nmos 0.8/0.25, latch pmos 0.3/0.13, capacitors 0.4/0.3, output 0.3 and 0.4/0.25
+     - 13.3 mV (seeds 1 to 40), 15.8 mV (41 to 100)
+     - 38.8 fJ, 191 mV
+     - 1.909, 1.923 pJ
+     - probe/v/s1, s1_energy
+   * - t1: s1 with fingers 0.8/0.2 and capacitors 0.5/0.3
+     - 14.2 mV (200 samples)
+     - 41.6 fJ, 238 mV
+     - 1.945, 1.961 pJ
+     - probe/v/t1, t1_off_ss, t1_energy
+   * - p1: p3 with a 0.35/0.13 tail
+     - 13.9 mV (seeds 41 to 100)
+     - 41.1 fJ, 191 mV
+     - not run
+     - probe/v/p1
+   * - p3, kept: s1 with capacitors 0.7/0.3
+     - 14.8 mV, and 17.1 mV at tt (200 samples each)
+     - 41.4 fJ, 192 mV
+     - 1.936, 1.948 pJ
+     - p3_off_ss2, p3_off_tt, p3_energy
+
+The levers compared on the way, with the weight of a latch nmos step at ss unless said otherwise:
+
+- A latch nmos of 0.25 um has a lower threshold than one of 0.13 um and turns on while the pair still
+  holds its split. At 0.6 um width it took the weight from 1.90 to 1.50 for 4 fJ (``probe/v/k_`` and
+  ``k_ln0.6x0.25``).
+- Small capacitors on pt and pc remain the cheapest gain. On s1, 0.4/0.3 um gave 0.82 and 0.7/0.3
+  um 0.70, for 2.7 fJ more (grid7.log, grid8.log).
+- A 0.5/0.13 um tail lowered the weight by 0.05 to 0.1 against 1.0/0.13 um, and the energy by 1.3 to
+  1.6 fJ, but slowed resolution by about 0.08 ns at ss (grid3.log). At 0.35/0.13 um (p1) the weight
+  fell to 0.62, while SAE to D1 at a 200 mV split took 0.63 ns against 0.55 ns with 0.5 um (probe
+  r200 runs in probe/v/p1 and probe/v/p3).
+- Wider and shorter input fingers at the same area lowered the weight a little, but the kickback and
+  the pt and pc charge grow with the fingers' area. Fingers of 0.8/0.2 um in place of 0.6/0.2 um cost
+  47 mV of droop and 9 to 13 fJ on the macro for 0.5 mV less sigma (t1 against p3, both with the
+  earlier SAE load).
+- A slower SAE edge did little. A kit buf_2 in place of buf_4 on the bench (394 ps against 214 ps
+  from 10 to 90% at ss) moved the weight of s1 from 0.82 to 0.78 at ss and not at all at tt, and that
+  of the amplifier before the offset work from 1.90 to 1.98 (probe/v/S1_b2, probe/v/old_b2). The
+  SAE driver in rf_timing is unchanged.
+- Coupling an nmos gate between pt and lt raised the weight to 1.8 and 2.2 (probe/v/x_cc1, x_cc2), and
+  nmos capacitors from pt to the tail lowered it by 0.03 to 0.21 for 1 to 6 fJ (``probe/v/y_nt_*``).
+
+Sigma over the first 40 seeds read low in every candidate: t1 gave 11.8 mV over seeds 1 to 40 and
+14.2 mV over 200 samples, with blocks of 40 rising from 11.8 to 16.2 mV. Screens compare candidates on
+the same seeds only.
+
+We kept p3. Its figures, beside those of the offset sizing (commit f79df5c):
+
+- Offset sigma 14.8 mV at ss, 1.08 V, -40 C and 17.1 mV at tt, 1.2 V, 25 C over 200 samples each
+  (runs p3_off_ss2 and p3_off_tt), so both sa_offset rows miss their 12 mV. The same run at tt, 1.08
+  V, -40 C gave 15.6 mV.
+- The amplifier draws 41.4 fJ a read at tt and 31.6 fJ at ss, and the high bit line droops by 192 mV
+  at tt and 141 mV at ss (runs p3_nominal_tt and p3_nominal_ss). The macro reads at 1.936 and 1.948
+  pJ at tt with fast and slow timing (run p3_energy), inside the 2 pJ limit but not the 1.90 pJ target.
+- saglitch holds the lower rail at 1.4% of VDD at ss and 3.1% at sf (run p3_saglitch2).
+- At a 200 mV split, SAE to D1 at 50% takes 0.55 ns at ss, 1.08 V, -40 C against 0.51 ns for the
+  offset sizing (probe r200 runs in probe/v/p3 and probe/v/base). Access at ss, 1.08 V, -40 C with
+  fast timing is 2.895 ns against 2.774 ns (runs p3_access and n2_access), and SAE to the flip rail
+  0.685 ns against 0.698 ns, both over the stage table's 0.55 ns. The energy and access runs took the
+  column as make all extracts it, with these sizes in the earlier drawing's placement.
+- The gate load on SAE is 2.88 fF a column against 4.32 fF (loads bench at ss, run p3_loads). The
+  SAE line loads in the sa_offset, saglitch, capture and model benches use it. The read-yield slice
+  still carries 78.4 fF, which should become 56.8 fF.
+- SAE rises from 10 to 90% in 224 to 235 ps in the macro at ss, 1.08 V, -40 C and in 396 ps at 0.9 V
+  (probe runs probe/edge/macro_1.08 and macro_0.9, on the access deck), against 162 ps on sa_offset
+  at ss and 105 ps at tt. The bench's edge is faster than the macro's, which by the buf_2 trial
+  above makes its sigma a little pessimistic.
