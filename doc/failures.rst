@@ -117,8 +117,10 @@ Offset budget against read energy
 An input pair of two 1.5/0.5 um devices a side and latch devices of 0.5 um length brought the
 amplifier's own offset sigma from about 33 mV to 9 to 12 mV, but read energy rose to 2.04 pJ at tt,
 over the specification's 2 pJ. The same timing with the short-gate latch gave 1.78 pJ on the
-schematic. We kept the short-gate latch (the input pair is now two 0.5/0.25 um devices a side, drawn
+schematic. We kept the short-gate latch (the input pair was then two 0.5/0.25 um devices a side, drawn
 as a common-centroid quad) and left the 12 mV budget open. The read-yield rows carry the offset.
+Capacitors on pt and pc later met the budget at 2.44 pJ, and the amplifier was then sized back for
+read energy (Sense amplifier sized for read energy).
 
 Word line left on after SAE
 ---------------------------
@@ -870,3 +872,324 @@ by 0.02 pJ with either timing, while the chain lost the early tap's 0.01 pJ.
 
 The first two columns are run build/runs/energy_split_before, the third run
 build/runs/energy_split_sae_close and the fourth run build/runs/energy_split_sae_close_slow.
+
+Sense amplifier offset set by the latch nmos
+--------------------------------------------
+
+benches/sa_offset.sp holds rf_sa alone with its XOR and 7 fF of D line on each output, bit lines
+precharged through rf_pre and then left floating on 12.2 fF (sixteen idle cells, the write driver and
+the wire), and SAE from sg13g2_buf_4, which matches the 4 um pull-up in rf_timing, into the other
+fifteen tails and the line's wire. A source between each bit line and its input sets the split, so
+the kickback still acts on the bit lines. The offset is bisected over -64 to 64 mV in six trials,
+each decided by the sign of lt - lc 0.8 ns after SAE, and a sample beyond the interval fails. On the
+amplifier as it stood (0.5/0.25 um input fingers, 0.6/0.13 um latch nmos) the bench gave an offset
+sigma of 28.5 mV over 30 samples at ss, 1.08 V, -40 C and 30.6 mV at tt, 1.2 V, 25 C (runs
+build/runs/off_base and off_base_tt, on the first version of the deck).
+
+To find the devices behind a sample, a probe script reads each rf_sa device's threshold shift,
+mobility factor, width and length after the operating point (``show``), and reruns the bench without
+mismatch with those draws put back into chosen devices only (probe runs under build/runs/probe/att).
+With every rf_sa device's draws and nothing else, each sample came back within 1 mV of its sampled
+offset, so the precharge, the XOR and the buffers do not take part. Note that ``mm_ok = 0`` on the
+devices to leave out does not serve, because it changes the random draws of every device after them.
+
+The three worst of the 30 samples at ss (offsets in mV, the nominal amplifier reads 0.5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - All devices
+     - Latch nmos alone
+     - Input fingers alone
+     - Output inverters alone
+     - Threshold of XNT less XNC
+   * - 15
+     - 55.5
+     - 46.5
+     - 11.5
+     - 0.5
+     - 26.9 mV
+   * - 14
+     - 48.5
+     - 35.5
+     - 16.5
+     - -5.5
+     - 20.1 mV
+   * - 3
+     - -43.5
+     - -42.5
+     - 2.5
+     - -4.5
+     - -21.6 mV
+
+The latch pmos, the reset devices and the tail each moved these samples by under 2 mV. On the
+nominal amplifier a threshold step on one latch nmos moved the offset by 1.9 to 2.0 times the step,
+on one input finger by 0.4 to 0.5 times, and on any other device by 0.1 times or less (probe runs
+build/runs/probe/sens). The offset therefore comes from the latch nmos, counted about twice.
+
+The waveforms show why (probe run build/runs/probe/wave). Once the tail conducts, pt and pc fall from
+1.14 V to about 0.37 V in 50 ps while lt and lc are still at 1.03 V. The input pair is then in triode,
+the difference it had built on pt and pc collapses with them, and lt and lc separate under the latch
+nmos alone, against which the input acts only through two small triode resistances. We checked this
+four ways:
+
+- A weaker tail (0.3/0.25, 0.3/0.6 or 0.15/0.5 um) left the weight of a latch nmos step at 1.9 to
+  1.95.
+- With precharge held on, so the bit lines did not float, samples 15 and 3 read 51.5 and -38.5 mV.
+  The kickback on the floating lines adds only about 4 mV.
+- Reset devices of 1.2 and 2.4 um on lt and lc lowered the weight to 1.4 and 1.2, because they hold
+  the latch nodes up while the pair works on pt and pc. This is why the 1.2 um reset devices of run
+  off_or helped.
+- 5 fF added to pt and pc lowered the weight from 1.45 to 0.95 on a resized amplifier at tt, and 5 fF
+  added to lt and lc raised it to 1.6.
+
+The earlier reading that the offset comes from outside the input pair and the latch devices came from
+wider input and latch devices. Widening a 0.13 um latch nmos lowers its threshold sigma only by the
+root of the width, while its weight stays at 2.0 (1.2/0.13 um, probe runs build/runs/probe/sens).
+
+On the resized amplifier (next section) the worst samples of 200 at each corner combine an input
+finger draw and a latch nmos draw of the same sign, and no other group moves them by more than
+2.5 mV (runs build/runs/off_n2_ss and off_n2_tt, the final sizes with the earlier SAE load, probe runs
+build/runs/probe/att):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - All devices
+     - Input fingers alone
+     - Latch nmos alone
+     - Other groups
+   * - ss, 81
+     - 28.5
+     - 14.5
+     - 14.5 (XNT less XNC 24.3 mV)
+     - capacitors -1.5
+   * - ss, 175
+     - -20.5
+     - -12.5
+     - -6.5
+     - widths -1.5, mobility -1.5
+   * - ss, 39
+     - 19.5
+     - 10.5
+     - 9.5
+     - under 1
+   * - tt, 81
+     - 32.5
+     - 15.5
+     - 18.5
+     - capacitors -2.5
+   * - tt, 167
+     - -25.5
+     - -5.5
+     - -16.5 (XNT less XNC -21.6 mV)
+     - latch pmos -2.5, mobility -2.5
+   * - tt, 14
+     - 23.5
+     - 14.5
+     - 7.5
+     - mobility 5.5
+
+Sense amplifier sized for its offset budget
+-------------------------------------------
+
+The offset needs gain ahead of the latch, and the probes above put it in the ratio of the charge on
+pt and pc to that on lt and lc: the more pt and pc hold, the longer the pair stays in saturation
+while the latch nodes move. This sizing put two pmos of 1.5/0.5 um with their gates on VSS on pt and
+pc. Each holds about 10 fF while its node is above the pmos threshold and little below it, so they
+slow the start of the read and not its end. The latch nmos were 1.4/0.3 um and the input fingers
+0.7/0.5 um.
+We measured each sizing on sa_offset (sigma of the offset, energy of the amplifier's own supply over a
+read and its reset, droop of the high bit line) and on saglitch (ss and sf, 0.9 V, -40 C, limit 10%).
+Sizes are W/L in um; the runs are under build/runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma, ss and tt
+     - saglitch, ss and sf
+     - Energy at tt
+     - Droop at tt
+     - Runs
+   * - as before: fingers 0.5/0.25, latch nmos 0.6/0.13, latch pmos 0.4/0.13, tail 1.0/0.13
+     - 28.5 and 30.6 mV (30 samples)
+     - 1.7%, 6.5%
+     - 34.5 fJ
+     - 190 mV
+     - off_base, off_base_tt, sa3_saglitch, probe/mc/v0_final_tt
+   * - fingers 0.7/0.5, latch nmos 2.0/0.5, latch pmos 0.8/0.25, lt and lc reset 0.6
+     - 11.7 mV at ss (200 samples)
+     - 11.0%, 50.9%
+     - 47.5 fJ at ss
+     - 266 mV at ss
+     - off_d2_ss, d2_saglitch
+   * - as above, output pull-up 0.3, pull-down 0.9/0.13 (commit 3b8e787)
+     - not run
+     - 3.4%, 28.5%
+     - not run
+     - not run
+     - f2_saglitch
+   * - as above, pull-down 1.0/0.5
+     - 9.9 and 12.4 mV (40 samples)
+     - 1.5%, 3.9%
+     - 81 fJ
+     - 348 mV
+     - probe/mc/o1_ss, o1_tt
+   * - commit f79df5c: fingers 0.7/0.5, latch nmos 1.4/0.3, latch pmos 0.5/0.2, capacitors 1.5/0.5, resets 0.3, tail 1.2/0.13, pull-up 0.5, pull-down 0.9/0.3
+     - 8.98 and 10.7 mV (200 samples)
+     - 1.0%, 5.1%
+     - 78.5 fJ
+     - 355 mV
+     - sa_off_ss2, sa_off_tt2, n2_saglitch, final_nominal_tt
+   * - the same with a 2.0/0.13 tail
+     - 11.2 mV at tt (200 samples)
+     - not run
+     - 80.3 fJ
+     - 358 mV
+     - off_q1_tt, probe/mc/Q1c_final_tt
+
+The first cut failed saglitch at sf. Near the offset lt and lc rest where the latch nmos and pmos
+balance, and the long-gate latch nmos have a lower threshold than the 0.13 um ones, so at sf, 0.9 V
+both nodes hung at 0.39 to 0.40 V where the old ones hung at 0.48 V (probe runs under
+build/runs/probe/hang). A stronger latch pmos moved that level by 20 to 30 mV. The output pull-down
+now takes the latch nmos length, so its threshold follows theirs, and both rails stay low.
+
+The same sizing without capacitors met the budget at ss but not at tt (12.4 mV), where a latch nmos
+threshold step counts 1.65 times against 1.3 at ss. The capacitors bring it to 0.7 to 0.75 at tt and
+0.6 at ss. More area on the latch nmos alone would reach the same sigma at a higher energy (81 fJ for
+12.4 mV against 78.5 fJ for 10.7 mV).
+
+The price was energy, speed and droop:
+
+- The amplifier draws 78.5 fJ a read at tt, 1.2 V, against 34.5 fJ before (final_nominal_tt,
+  probe/mc/v0_final_tt). The capacitors take about half of the increase by their size, the latch
+  nmos, pull-downs and fingers the rest. The macro's read energy at tt rose from 1.885 and 1.898 pJ
+  to 2.442 and 2.464 pJ with fast and slow timing (runs sa3_energy, n2_energy and n2_energy_slow),
+  so read_energy missed the specification's 2 pJ. Leaner sizings saved 5 to 9 fJ an amplifier
+  but left the tt sigma at an estimated 11.6 to 12.7 mV (probe runs under build/runs/probe/q). Its gate load on SAE is
+  4.32 fF against 3.02 fF (loads bench at ss, run n2_loads).
+- At a split of 200 mV, SAE to D1 at 50% takes 0.49 ns against 0.36 ns at ss, 1.08 V, -40 C (probe
+  runs probe/mc/N2c_200 and v0_200). The column's open row, word line to D1 or D0 at ss, 1.08 V, went
+  from 1.11 and 1.12 ns to 1.28 and 1.39 ns (-40 and 105 C, run final_signoff_col). A 2.0 um tail
+  gives 1.21 and 1.33 ns (col_Q1c.log) but 11.2 mV at tt, and 0.6/0.4 um fingers with it gave 1.19 and 1.29 ns
+  (col_Q3.log) at a threshold-only estimate of 9.7 mV at tt, which sampled runs read 1.1 to 1.3 times
+  higher.
+- The larger fingers pull the floating bit lines down by 355 mV at tt and 260 mV at ss after SAE,
+  against 190 and 143 mV, the low line by about the same as the high one. A read that closes its
+  word line at SAE still restores that droop on both lines.
+
+A sample of sa_offset takes 0.91 s of CPU in the mean at ss and 0.89 s at tt (runs sa_off_ss2 and
+sa_off_tt2, 200 samples each, user and system time of the whole run). The read-yield slice's own
+offset trial agrees with the bench: with each of ten slice samples' rf_sa draws put into sa_offset
+(fast timing, ss, 1.08 V, -40 C, run n2_yield_fast, probe script build/runs/probe/cmp_yield.py), nine
+offsets fell inside the slice's 2 mV bracket and one 1 mV below it. The same seed does not give the
+same amplifier in both, because the decks hold different device lists. In that run the slice's margin
+with fast timing was 162.7 mV (mean less 3 sigma of 10 samples, split 208 to 323 mV), against 27.2 mV
+over 20 samples before.
+
+Sense amplifier sized for read energy
+-------------------------------------
+
+The offset sizing above broke the locked 2 pJ read energy, so rf_sa was sized again with the macro's
+read energy on the energy bench at tt as the bound. An amplifier's own energy on sa_offset moves the
+macro by 6 to 13 times as much, because the bench leaves out the SAE line, whose load follows the
+tail and the reset gates, and the restore of the kickback on both lines of every column. Against
+the amplifier before the offset work (1.885 and 1.898 pJ with fast and slow timing) the 1.90 pJ
+target leaves almost nothing, so we took the lowest sigma that keeps both timings under 1.95 pJ.
+
+The amplifier's supply splits as follows at tt, 1.2 V, on the amplifier before the offset work (34.6
+fJ in all, probe diag runs under build/runs/probe/v): the output inverters and their D lines 14.4 fJ,
+the reset of pt and pc 11.2 fJ, the reset of lt and lc 5.1 fJ and the latch pmos 4.0 fJ. The output
+share is fixed by the D line, and the input fingers' area adds to the pt and pc share through their
+channel charge, which also sets the kickback.
+
+We screened each sizing for the weight of a 20 mV step on one latch nmos, energy, droop and
+resolution without mismatch at ss and tt (script build/runs/probe/h.py, grids under
+build/runs/probe/grid*.log), then sampled the promising ones at ss, 1.08 V, -40 C. The screens ran
+before the SAE line load was updated to the new tail (78.4 fF on the bench's SAE line). Sizes are
+W/L in um; output is pull-up and pull-down; runs are under build/runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Offset sigma at ss
+     - Energy and droop at tt
+     - Macro read energy, fast and slow
+     - Runs
+   * - c1: tail 0.5/0.13, fingers 0.8/0.3, latch nmos 1.0/0.25, latch pmos 0.4/0.13, capacitors 0.7/0.3, output 0.5 and 0.6/0.25
+     - 10.3 mV (seeds 1 to 40)
+     - 50.4 fJ, 297 mV
+     - 2.065, 2.083 pJ
+     - probe/v/c1, c1_energy
+   * - s1: tail 0.5/0.13, fingers 0.6/0.2, latch nmos 0.8/0.25, latch pmos 0.3/0.13, capacitors 0.4/0.3, output 0.3 and 0.4/0.25
+     - 13.3 mV (seeds 1 to 40), 15.8 mV (41 to 100)
+     - 38.8 fJ, 191 mV
+     - 1.909, 1.923 pJ
+     - probe/v/s1, s1_energy
+   * - t1: s1 with fingers 0.8/0.2 and capacitors 0.5/0.3
+     - 14.2 mV (200 samples)
+     - 41.6 fJ, 238 mV
+     - 1.945, 1.961 pJ
+     - probe/v/t1, t1_off_ss, t1_energy
+   * - p1: p3 with a 0.35/0.13 tail
+     - 13.9 mV (seeds 41 to 100)
+     - 41.1 fJ, 191 mV
+     - not run
+     - probe/v/p1
+   * - p3, kept: s1 with capacitors 0.7/0.3
+     - 14.8 mV, and 17.1 mV at tt (200 samples each)
+     - 41.4 fJ, 192 mV
+     - 1.936, 1.948 pJ
+     - p3_off_ss2, p3_off_tt, p3_energy
+
+The levers compared on the way, with the weight of a latch nmos step at ss unless said otherwise:
+
+- A latch nmos of 0.25 um has a lower threshold than one of 0.13 um and turns on while the pair still
+  holds its split. At 0.6 um width it took the weight from 1.90 to 1.50 for 4 fJ (``probe/v/k_`` and
+  ``k_ln0.6x0.25``).
+- Small capacitors on pt and pc remain the cheapest gain. On s1, 0.4/0.3 um gave 0.82 and 0.7/0.3
+  um 0.70, for 2.7 fJ more (grid7.log, grid8.log).
+- A 0.5/0.13 um tail lowered the weight by 0.05 to 0.1 against 1.0/0.13 um, and the energy by 1.3 to
+  1.6 fJ, but slowed resolution by about 0.08 ns at ss (grid3.log). At 0.35/0.13 um (p1) the weight
+  fell to 0.62, while SAE to D1 at a 200 mV split took 0.63 ns against 0.55 ns with 0.5 um (probe
+  r200 runs in probe/v/p1 and probe/v/p3).
+- Wider and shorter input fingers at the same area lowered the weight a little, but the kickback and
+  the pt and pc charge grow with the fingers' area. Fingers of 0.8/0.2 um in place of 0.6/0.2 um cost
+  47 mV of droop and 9 to 13 fJ on the macro for 0.5 mV less sigma (t1 against p3, both with the
+  earlier SAE load).
+- A slower SAE edge did little. A kit buf_2 in place of buf_4 on the bench (394 ps against 214 ps
+  from 10 to 90% at ss) moved the weight of s1 from 0.82 to 0.78 at ss and not at all at tt, and that
+  of the amplifier before the offset work from 1.90 to 1.98 (probe/v/S1_b2, probe/v/old_b2). The
+  SAE driver in rf_timing is unchanged.
+- Coupling an nmos gate between pt and lt raised the weight to 1.8 and 2.2 (probe/v/x_cc1, x_cc2), and
+  nmos capacitors from pt to the tail lowered it by 0.03 to 0.21 for 1 to 6 fJ (``probe/v/y_nt_*``).
+
+Sigma over the first 40 seeds read low in every candidate: t1 gave 11.8 mV over seeds 1 to 40 and
+14.2 mV over 200 samples, with blocks of 40 rising from 11.8 to 16.2 mV. Screens compare candidates on
+the same seeds only.
+
+We kept p3. Its figures, beside those of the offset sizing (commit f79df5c):
+
+- Offset sigma 14.8 mV at ss, 1.08 V, -40 C and 17.1 mV at tt, 1.2 V, 25 C over 200 samples each
+  (runs p3_off_ss2 and p3_off_tt), so both sa_offset rows miss their 12 mV. The same run at tt, 1.08
+  V, -40 C gave 15.6 mV.
+- The amplifier draws 41.4 fJ a read at tt and 31.6 fJ at ss, and the high bit line droops by 192 mV
+  at tt and 141 mV at ss (runs p3_nominal_tt and p3_nominal_ss). The macro reads at 1.936 and 1.948
+  pJ at tt with fast and slow timing (run p3_energy), inside the 2 pJ limit but not the 1.90 pJ target.
+- saglitch holds the lower rail at 1.4% of VDD at ss and 3.1% at sf (run p3_saglitch2).
+- At a 200 mV split, SAE to D1 at 50% takes 0.55 ns at ss, 1.08 V, -40 C against 0.51 ns for the
+  offset sizing (probe r200 runs in probe/v/p3 and probe/v/base). Access at ss, 1.08 V, -40 C with
+  fast timing is 2.895 ns against 2.774 ns (runs p3_access and n2_access), and SAE to the flip rail
+  0.685 ns against 0.698 ns, both over the stage table's 0.55 ns. The energy and access runs took the
+  column as make all extracts it, with these sizes in the earlier drawing's placement.
+- The gate load on SAE is 2.88 fF a column against 4.32 fF (loads bench at ss, run p3_loads). The
+  SAE line loads in the sa_offset, saglitch, capture and model benches use it. The read-yield slice
+  still carries 78.4 fF, which should become 56.8 fF.
+- SAE rises from 10 to 90% in 224 to 235 ps in the macro at ss, 1.08 V, -40 C and in 396 ps at 0.9 V
+  (probe runs probe/edge/macro_1.08 and macro_0.9, on the access deck), against 162 ps on sa_offset
+  at ss and 105 ps at tt. The bench's edge is faster than the macro's, which by the buf_2 trial
+  above makes its sigma a little pessimistic.
