@@ -1187,8 +1187,8 @@ We kept p3. Its figures, beside those of the offset sizing (commit f79df5c):
   0.685 ns against 0.698 ns, both over the stage table's 0.55 ns. The energy and access runs took the
   column as make all extracts it, with these sizes in the earlier drawing's placement.
 - The gate load on SAE is 2.88 fF a column against 4.32 fF (loads bench at ss, run p3_loads). The
-  SAE line loads in the sa_offset, saglitch, capture and model benches use it. The read-yield slice
-  still carries 78.4 fF, which should become 56.8 fF.
+  SAE line loads in the sa_offset, saglitch, capture, model and read-yield benches use it (56.8 fF
+  for fifteen tails and the wire in the slice).
 - SAE rises from 10 to 90% in 224 to 235 ps in the macro at ss, 1.08 V, -40 C and in 396 ps at 0.9 V
   (probe runs probe/edge/macro_1.08 and macro_0.9, on the access deck), against 162 ps on sa_offset
   at ss and 105 ps at tt. The bench's edge is faster than the macro's, which by the buf_2 trial
