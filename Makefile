@@ -14,7 +14,7 @@ FUNC_AT ?=
 
 export TMPDIR = /tmp
 
-.PHONY: all clean netlists benches test rules plot check saglitch energy-split func-ss-fast dr3-fault yield-fast capture crossings
+.PHONY: all clean netlists benches test rules plot check saglitch energy-split func-ss-fast dr3-fault yield-1v08 capture crossings
 
 all: $(BUILD)/rf_ctrl.spice $(BUILD)/gds/rf_col.gds
 
@@ -90,11 +90,14 @@ saglitch:
 energy-split: all
 	$(SIGNOFF) sim $(CONFIG) energy_groups --corner tt --at tsel=0,1 --out $(BUILD)/energy_split
 
-# The read-yield slice with fast timing at the corners that bound it. YIELD_SAMPLES=50 gives a quicker look.
+# The read-yield slice at 1.08 V: ss with either timing, and sf and fs with fast timing.
 YIELD_SAMPLES ?= 200
-yield-fast:
-	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner ss,sf,fs --at vdd=1.08 --at tsel=1 --at temp=-40,105 \
-		--samples $(YIELD_SAMPLES) --out $(BUILD)/yield_fast
+YIELD_SKEW_SAMPLES ?= 50
+yield-1v08:
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner ss --at vdd=1.08 --at tsel=0,1 --at temp=-40,105 \
+		--samples $(YIELD_SAMPLES) -j $(JOBS) --out $(BUILD)/yield_1v08/ss
+	$(SIGNOFF) sim $(SIMFLAGS) $(CONFIG) yield --corner sf,fs --at vdd=1.08 --at tsel=1 --at temp=-40,105 \
+		--samples $(YIELD_SKEW_SAMPLES) -j $(JOBS) --out $(BUILD)/yield_1v08/skew
 
 # Hold and setup of the capture latches at every corner and where the hold is worst.
 capture: all

@@ -207,8 +207,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stand
 `signoff/pending`.
 
 Other targets run outside the sign-off: `make saglitch` (DR-5), `make energy-split` (read energy by
-block group), `make capture` (hold, setup and the latches' reopening at every corner), `make yield-fast`
-(the read-yield slice with fast timing at ss, sf and fs, 1.08 V), `make crossings` (doc/crossings.rst),
+block group), `make capture` (hold, setup and the latches' reopening at every corner), `make yield-1v08`
+(the read-yield slice at 1.08 V, ss with either timing, sf and fs with fast timing), `make crossings` (doc/crossings.rst),
 `make rules` (the own measure of LU.b and the wide-metal spaces on the column), `make plot` (the
 column's picture) and `make dr3-fault` (a copy whose schematic data columns cannot write 0 must fail
 func). `make model-smoke`, `make logic`, `make flow`, `make logic-fault` and `make sedly-fault` run
