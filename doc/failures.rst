@@ -1064,3 +1064,127 @@ offsets fell inside the slice's 2 mV bracket and one 1 mV below it. The same see
 same amplifier in both, because the decks hold different device lists. In that run the slice's margin
 with fast timing was 162.7 mV (mean less 3 sigma of 10 samples, split 208 to 323 mV), against 27.2 mV
 over 20 samples before.
+
+Sense-enable taps with the offset-sized amplifier
+-------------------------------------------------
+
+With the offset sigma at about 9 mV the read needs far less split than the 170 to 320 mV that the
+taps give, so we tried to fire SAE sooner and close the word line sooner, to cut the bit-line swing
+and the restore energy. None of the shorter splits saved energy, and the early close cannot move much
+sooner without losing the word line. We kept an early tap of one inverter on the chain's third stage
+in place of two inverters on its second. It saves 0.031 pJ a read at tt with either timing, and it
+lengthens the split rather than shortening it.
+
+The reference is the offset-sized amplifier with the taps as they stood (runs under build/runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Taps as they stood
+     - Kept early tap
+   * - read energy, tt, 1.2 V, fast and slow timing
+     - 2.442 and 2.464 pJ (b_energy_fast, b_energy_slow)
+     - 2.411 and 2.433 pJ (q4_energy_fast, q4_energy_slow)
+   * - access, ss, 1.08 V, -40 C, fast timing: access, word line after SAE, swing, split at SAE
+     - 2.774 ns, 0.269 ns, 0.690 V, 171 mV (b_acc_ss108_fast)
+     - 2.809 ns, 0.266 ns, 0.730 V, 222 mV (q4_acc_ss108_fast)
+   * - access, ss, 0.9 V, -40 C, slow timing: the same figures
+     - 5.798 ns, 0.227 ns, 0.619 V, 397 mV (b_acc_ss09_slow)
+     - 5.758 ns, 0.257 ns, 0.623 V, 389 mV (q4_acc_ss09_slow)
+   * - read-yield slice, ss, 1.08 V, -40 C, fast timing, mean - 3 sigma of the margin
+     - 145.4 mV over 30 samples, split 198 to 318 mV (b_y108_ss_fast)
+     - 161.5 mV over 200 samples, split 187 to 382 mV (build/yield_1v08/ss)
+   * - the same with slow timing
+     - 418.7 mV over 30 samples, split 493 to 674 mV (b_y108_ss_slow)
+     - 456.9 mV over 200 samples, split 465 to 714 mV (build/yield_1v08/ss)
+   * - the same at sf with fast timing
+     - 166.0 mV over 30 samples (b_y108_sf_fast)
+     - 198.7 mV over 50 samples, split 233 to 403 mV (build/yield_1v08/skew)
+   * - read-yield slice, ss, 0.9 V, slow timing, -40 and 105 C (read_yield, 50 samples)
+     - not run
+     - 327.7 and 343.3 mV (q4_y09_cold, q4_y09_hot)
+
+Every candidate was screened on the energy bench at tt, 1.2 V with fast timing and on 8 samples of
+the read-yield slice at ss, 1.08 V, -40 C with fast timing (runs NAME_energy_fast and NAME_y8). The
+8-sample figure of the taps as they stood is 127.6 mV, from the first 8 samples of b_y108_ss_fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Read energy
+     - Split at SAE
+     - Margin, mean - 3 sigma
+   * - k2
+     - early tap from the chain's input through its two inverters, two stages sooner
+     - no value, reads wrong
+     - under 1 mV in all 30 samples
+     - -21.8 mV
+   * - q1
+     - close NAND's pull-downs 0.9 um, both early-tap inverters doubled
+     - 2.499 pJ
+     - 168 to 352 mV
+     - 32.8 mV
+   * - q2
+     - close NAND's pull-downs 1.35 um, early-tap inverters four times, close pull-up 2.4 um
+     - 2.487 pJ
+     - under 7 mV in 7 of 8 samples
+     - -281.0 mV
+   * - r2a
+     - fast tap on the fourth stage, two stages sooner, early tap as it stood
+     - 2.447 pJ
+     - 19 to 102 mV
+     - -58.4 mV
+   * - r2b
+     - r2a with the close of q1
+     - 2.487 pJ
+     - 31 to 134 mV
+     - -63.7 mV
+   * - r2c
+     - r2a with both early-tap inverters doubled
+     - 2.411 pJ
+     - 28 to 120 mV
+     - -57.3 mV
+   * - q3
+     - early tap as one 0.6/0.3 um inverter of 0.4 um gate on the chain's first stage
+     - 2.397 pJ
+     - 263 to 451 mV
+     - 160.8 mV
+   * - q4, kept
+     - early tap as one 0.6/0.3 um inverter on the chain's third stage
+     - 2.411 pJ
+     - 211 to 375 mV
+     - 111.0 mV
+
+- The close has little room. Two stages sooner (k2) the word line never opened in 30 samples, and
+  the energy bench read wrong words. A quicker close NAND (q1, q2) cut the split of three samples of
+  eight by 50 to 70 mV, and with the stronger sizes the word line stayed shut in seven of eight. The
+  wider close NAND alone cost 0.076 pJ a read (r2b against r2c). The run folders of k2 were removed
+  by mistake before these notes were written, so its figures are from its log as printed during the
+  run (30 samples of the slice, and the energy bench at tt with fast timing).
+- SAE two stages sooner (r2a) came about 0.1 ns earlier and cut the split from 221 to 316 mV to
+  19 to 102 mV on the same samples, far below what the slice needs, and read energy rose by
+  0.005 pJ. Near SAE the bit lines split at about 2 V/ns at ss, 1.08 V, -40 C, so a single stage of
+  the chain is worth about 100 mV there, and the chain's taps only move in pairs of stages.
+- Read energy did not follow the swing. Doubling the early-tap inverters saved 0.036 pJ (r2c
+  against r2a), and a single inverter in place of the two (q4) saved 0.031 pJ while the split and
+  the swing grew. The energy split puts q4's saving in the sense amplifiers (the groups bench of
+  ``make energy-split``, tt, 1.2 V, fast timing, schematic column, runs b_groups_fast and
+  q4_groups_fast). They drew 0.795 pJ against 0.827 pJ, while bit-line restore rose from 0.265 to
+  0.274 pJ, of 2.289 and 2.322 pJ in all. We did not probe the amplifier's current. A latch that
+  draws more the longer it takes to decide would fit q4, but not r2a, whose much smaller split cost
+  only 0.005 pJ, so what sets the amplifier's energy here is still open.
+- q3 saved the most, but its long gate loads the chain's first stage, so SAE came 38 ps later, and
+  a long-gate stage drifts against the word-line path over corners (Long-gate delay chain drifted
+  against the word-line path). Its access runs were stopped unfinished.
+
+The kept tap loads the chain's third stage, so SAE comes about 30 ps later. Access at ss, 1.08 V,
+-40 C with fast timing rose from 2.774 to 2.809 ns, over the stage table's 2.7 ns as before (limit
+4 ns), and at ss, 0.9 V, -40 C with slow timing it fell from 5.798 to 5.758 ns. Every read in both
+runs was right, with one word-line and one SAE pulse.
+
+Slow timing at 1.08 V already splits 493 to 674 mV against 198 to 318 mV with fast timing
+(b_y108_ss_slow, b_y108_ss_fast), because the slow section's two small gates add about 0.12 ns
+before SAE. We left the slow tap as it is (DR-17).
