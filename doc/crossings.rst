@@ -63,11 +63,59 @@ so their passes stand.
      - ``build/crossings/yield``
    * - read-yield slice with fast timing at ss, sf and fs, 1.08 V, -40 and 105 C, 20 samples
        each, on the reworked slice and the 0.5 um sense pull-ups of commit 58758d4
-     - ``yield-fast`` with ``YIELD_SAMPLES=20``
+     - ``yield-fast`` with ``YIELD_SAMPLES=20``, since replaced by ``yield-1v08``
      - mean - 3 sigma of the margin 27.2 and 44.8 mV at ss, 51.6 and 68.3 mV
        at sf, 73.7 and 99.4 mV at fs (-40 and 105 C); least single sample 49.5 mV (ss, -40 C).
        Misses the 60 mV target for fast timing at ss and at sf, -40 C: open in ``signoff/pending``
      - ``build/yield_fast``
+   * - read-yield slice at ss, 1.08 V, -40 C, slow timing, 200 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 456.9 mV (target 60 mV), split 465 to 714 mV, offset
+       sigma 8.5 mV; every sample ran
+     - ``build/yield_1v08/ss``
+   * - read-yield slice at ss, 1.08 V, 105 C, slow timing, 200 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 438.5 mV (target 60 mV), split 443 to 645 mV, offset
+       sigma 9.0 mV; every sample ran
+     - ``build/yield_1v08/ss``
+   * - read-yield slice at ss, 1.08 V, -40 C, fast timing, 200 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 161.5 mV (target 60 mV), split 187 to 382 mV, offset
+       sigma 8.4 mV; every sample ran
+     - ``build/yield_1v08/ss``
+   * - read-yield slice at ss, 1.08 V, 105 C, fast timing, 200 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 181.5 mV (target 60 mV), split 197 to 363 mV, offset
+       sigma 8.7 mV; every sample ran
+     - ``build/yield_1v08/ss``
+   * - read-yield slice at sf, 1.08 V, -40 C, fast timing, 50 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 198.7 mV (target 60 mV), split 233 to 403 mV, offset
+       sigma 9.5 mV; every sample ran
+     - ``build/yield_1v08/skew``
+   * - read-yield slice at sf, 1.08 V, 105 C, fast timing, 50 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 212.0 mV (target 60 mV), split 240 to 372 mV, offset
+       sigma 9.7 mV; every sample ran
+     - ``build/yield_1v08/skew``
+   * - read-yield slice at fs, 1.08 V, -40 C, fast timing, 50 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 233.5 mV (target 60 mV), split 269 to 448 mV, offset
+       sigma 9.7 mV; every sample ran
+     - ``build/yield_1v08/skew``
+   * - read-yield slice at fs, 1.08 V, 105 C, fast timing, 50 samples, with the
+       offset-sized amplifier and the early tap of commit 0ccfd81
+     - ``yield-1v08``
+     - mean - 3 sigma of the margin 257.2 mV (target 60 mV), split 284 to 425 mV, offset
+       sigma 10.6 mV; every sample ran
+     - ``build/yield_1v08/skew``
    * - write trip, sf, 0.9 V, 105 C, 200 samples
      - ``crossing-write``
      - 263 mV, mean - 3 sigma (limit 100 mV)
@@ -77,13 +125,17 @@ so their passes stand.
      - 14.7 nA a bit (limit 30 nA)
      - ``build/crossings/leak_clkhigh``
 
-The one case that misses is the read-yield slice with fast timing at ss, 1.08 V, and at sf, 1.08 V,
--40 C. At ss its split is 212 mV in the mean with a sigma of 34 to 41 mV, and the latch's offset in
-the read direction 33 mV in the mean with a sigma of 33 mV (20 samples at each temperature), so the
-mean less 3 sigma of the margin comes to 27.2 mV at -40 C and 44.8 mV at 105 C against the 60 mV
-target for each timing. No sample failed to read. The offset is near three times the 12 mV budget
-of the sense amplifier, and it stays open in ``signoff/pending`` (yield_fast). The first run of the
-same target, on the old slice with its 1e-16 charge tolerance through whole cycles and the 0.3 um
-pull-ups, gave -0.4 and 25.7 mV at ss, 25.0 and 51.8 mV at sf and 42.4 and 76.0 mV at fs; its folder
-has since been overwritten by the run above. The fast-timing
-slice is not behind a row of the specification, whose read yield is stated with slow timing.
+With the offset-sized amplifier and the early tap of commit 0ccfd81 the read-yield slice at 1.08 V
+meets its 60 mV target in every case of ``yield-1v08`` with either timing, and its least figure is
+161.5 mV at ss, -40 C with fast timing. Those runs were made on 2026-12-26.
+
+On the amplifier before commit f79df5c the one case that missed was the read-yield slice with fast
+timing at ss, 1.08 V, and at sf, 1.08 V, -40 C. At ss its split was 212 mV in the mean with a sigma
+of 34 to 41 mV, and the latch's offset in the read direction 33 mV in the mean with a sigma of 33 mV
+(20 samples at each temperature), so the mean less 3 sigma of the margin came to 27.2 mV at -40 C
+and 44.8 mV at 105 C against the 60 mV target for each timing. No sample failed to read. The offset
+was near three times the 12 mV budget of the sense amplifier. The first run of the same target, on
+the old slice with its 1e-16 charge tolerance through whole cycles and the 0.3 um pull-ups, gave
+-0.4 and 25.7 mV at ss, 25.0 and 51.8 mV at sf and 42.4 and 76.0 mV at fs. Its folder has since
+been overwritten by the run above. The fast-timing slice is not behind a row of the specification,
+whose read yield is stated with slow timing.
