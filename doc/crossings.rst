@@ -66,55 +66,40 @@ so their passes stand.
      - ``yield-fast`` with ``YIELD_SAMPLES=20``, since replaced by ``yield-1v08``
      - mean - 3 sigma of the margin 27.2 and 44.8 mV at ss, 51.6 and 68.3 mV
        at sf, 73.7 and 99.4 mV at fs (-40 and 105 C); least single sample 49.5 mV (ss, -40 C).
-       Misses the 60 mV target for fast timing at ss and at sf, -40 C: open in ``signoff/pending``
+       Missed the 60 mV target for fast timing at ss and at sf, -40 C, until the amplifier was sized
+       for its offset
      - ``build/yield_fast``
-   * - read-yield slice at ss, 1.08 V, -40 C, slow timing, 200 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at ss, 1.08 V, -40 C, slow timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 456.9 mV (target 60 mV), split 465 to 714 mV, offset
-       sigma 8.5 mV; every sample ran
+     - mean - 3 sigma of the margin 398.0 mV, split 413 to 662 mV, offset sigma 13.0 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
-   * - read-yield slice at ss, 1.08 V, 105 C, slow timing, 200 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at ss, 1.08 V, 105 C, slow timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 438.5 mV (target 60 mV), split 443 to 645 mV, offset
-       sigma 9.0 mV; every sample ran
+     - mean - 3 sigma of the margin 386.4 mV, split 397 to 601 mV, offset sigma 13.1 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
-   * - read-yield slice at ss, 1.08 V, -40 C, fast timing, 200 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at ss, 1.08 V, -40 C, fast timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 161.5 mV (target 60 mV), split 187 to 382 mV, offset
-       sigma 8.4 mV; every sample ran
+     - mean - 3 sigma of the margin 90.7 mV, split 126 to 308 mV, offset sigma 11.8 mV, least sample 88.6 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
-   * - read-yield slice at ss, 1.08 V, 105 C, fast timing, 200 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at ss, 1.08 V, 105 C, fast timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 181.5 mV (target 60 mV), split 197 to 363 mV, offset
-       sigma 8.7 mV; every sample ran
+     - mean - 3 sigma of the margin 111.9 mV, split 136 to 293 mV, offset sigma 11.9 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
-   * - read-yield slice at sf, 1.08 V, -40 C, fast timing, 50 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at sf, 1.08 V, -40 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 198.7 mV (target 60 mV), split 233 to 403 mV, offset
-       sigma 9.5 mV; every sample ran
+     - mean - 3 sigma of the margin 136.6 mV, split 193 to 353 mV, offset sigma 12.1 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
-   * - read-yield slice at sf, 1.08 V, 105 C, fast timing, 50 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at sf, 1.08 V, 105 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 212.0 mV (target 60 mV), split 240 to 372 mV, offset
-       sigma 9.7 mV; every sample ran
+     - mean - 3 sigma of the margin 151.8 mV, split 192 to 326 mV, offset sigma 11.9 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
-   * - read-yield slice at fs, 1.08 V, -40 C, fast timing, 50 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at fs, 1.08 V, -40 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 233.5 mV (target 60 mV), split 269 to 448 mV, offset
-       sigma 9.7 mV; every sample ran
+     - mean - 3 sigma of the margin 143.6 mV, split 201 to 364 mV, offset sigma 12.4 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
-   * - read-yield slice at fs, 1.08 V, 105 C, fast timing, 50 samples, with the
-       offset-sized amplifier and the early tap of commit 0ccfd81
+   * - read-yield slice at fs, 1.08 V, 105 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 257.2 mV (target 60 mV), split 284 to 425 mV, offset
-       sigma 10.6 mV; every sample ran
+     - mean - 3 sigma of the margin 172.3 mV, split 211 to 351 mV, offset sigma 13.2 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
    * - write trip, sf, 0.9 V, 105 C, 200 samples
      - ``crossing-write``
@@ -125,9 +110,14 @@ so their passes stand.
      - 14.7 nA a bit (limit 30 nA)
      - ``build/crossings/leak_clkhigh``
 
-With the offset-sized amplifier and the early tap of commit 0ccfd81 the read-yield slice at 1.08 V
-meets its 60 mV target in every case of ``yield-1v08`` with either timing, and its least figure is
-161.5 mV at ss, -40 C with fast timing. Those runs were made on 2026-12-26.
+The ``yield-1v08`` rows above ran on commit 25e91a2 on 2026-12-26, with the amplifier sized for
+read energy and the early tap on the chain's third stage, and they meet the 60 mV target in every
+case with either timing. The least figure is 90.7 mV at ss, -40 C with fast timing. The slice's
+offset sigma there (11.8 to 13.2 mV) is a little under that of the amplifier alone on sa_offset
+(14.8 mV), whose SAE edge is faster than the macro's. An earlier run of the same target on the offset
+sizing of commit f79df5c (offset sigma 7.9 to 10.6 mV) gave 161.5 mV at ss, -40 C with fast timing
+and 456.9 mV with slow timing, and at least 181.5 mV in every other case (doc/failures.rst,
+"Sense-enable taps with the offset-sized amplifier").
 
 On the amplifier before commit f79df5c the one case that missed was the read-yield slice with fast
 timing at ss, 1.08 V, and at sf, 1.08 V, -40 C. At ss its split was 212 mV in the mean with a sigma

@@ -160,16 +160,18 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        so it did not follow the timing blocks or their spread.
      - The row measured something other than the macro
      - The slice holds rf_timing, rf_sedly and the word-line path of rf_dec (rf_dec_slice) as
-       transistors with mismatch, and no delay is typed in. Each offset trial is a read of address
-       2, whose word line reaches no cell, so the same latch fires with the bit lines undisturbed.
-       The bench runs with either timing.
-     - read_yield on the new slice. ``make yield-fast`` runs the slice with fast timing at ss, sf and
-       fs, 1.08 V, both temperatures, 200 samples.
+       transistors with mismatch, and no delay is typed in. Each offset trial was first a read of
+       address 2, whose word line reaches no cell, so the same latch fired with the bit lines
+       undisturbed. The trials now run on a netlist of their own with the same latch, its bit lines
+       and kit buffers for PCH_B and SAE (DR-18). The bench runs with either timing.
+     - read_yield on the new slice. ``make yield-1v08`` (formerly ``make yield-fast``) runs the
+       slice at 1.08 V with both timings at ss and with fast timing at sf and fs, both
+       temperatures.
      - Met with slow timing: read_yield 222.4 mV at -40 C and 239.2 mV at 105 C (ss, 0.9 V, the
-       mean less 3 sigma of 200 samples, sign-off run of commit 58758d4, with the reworked slice). Open with fast timing: ``make yield-fast`` with 20
+       mean less 3 sigma of 200 samples, sign-off run of commit 58758d4, with the reworked slice). Met with fast timing since the
+       amplifier was sized for its offset (DR-16). Before that, ``make yield-fast`` with 20
        samples (run build/yield_fast) gave -0.4 mV at ss, 1.08 V, -40 C against the 60 mV target,
-       with a latch offset sigma of 31 to 35 mV against the 12 mV budget (``signoff/pending``,
-       doc/crossings.rst). The reworked slice, whose reads run at the reference settings, gave
+       with a latch offset sigma of 31 to 35 mV against the 12 mV budget (doc/crossings.rst). The reworked slice, whose reads run at the reference settings, gave
        223.4 mV at -40 C and 236.3 mV at 105 C over 50 samples with slow timing (run
        build/runs/yield_final), 222.2 and 239.6 mV over 200 samples (run build/runs/yield_200), and
        27.7 mV over 20 samples with fast timing at ss, 1.08 V, -40 C (run build/runs/yield_fast).
@@ -226,3 +228,111 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
        the energy bench at tt, the close from the chain's input read wrong bits, and a quicker close
        NAND gave 1.86 pJ but shortens the fast-timing split, so it was not kept (runs
        build/runs/e_early_in and build/runs/e_quick_close, doc/failures.rst).
+
+Review of the drawn column, the model and the logic
+---------------------------------------------------
+
+The landings that drew the critical column and added the model, the logic and the datasheet were
+reviewed the same way, with an offset bench of the sense amplifier alone and waveforms of reads at
+ss, 1.08 V and tt, 1.2 V. Its findings are below, with the same columns. Figures marked as the
+sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR-15
+     - The drawn column does not tile. Its cells are 3.92 um wide but its periphery spreads over
+       23 um, so sixteen columns would take about 26,000 um2 and the extracted column carries wiring
+       that no macro has.
+     - The drawn block is not the macro's block
+     - The column is drawn to its pitch as the tile of the array (architecture, Array floorplan).
+     - The column's width in the GDS equals its pitch, sixteen columns abut DRC clean, and every
+       macro bench simulates the extracted tile.
+     - Open, and the next part of the work (``column_pitch`` in ``signoff/pending``). The drawing
+       only took the new sense-amplifier sizes here: rf_col passed DRC, LVS and extraction and caught
+       its layout fault at 23.36 by 71.75 um (sign-off run).
+   * - DR-16
+     - The sense amplifier's offset sigma was 45 to 53 mV on an independent bench of the amplifier
+       alone (budget 12 mV), so with fast timing at ss, 1.08 V a 3-sigma amplifier against a
+       2-sigma weak cell reads wrong.
+     - Wrong reads at a legal condition; blocks every cut of swing and energy
+     - The offset comes from the latch nmos, whose threshold counted about twice because pt and pc
+       fall before lt and lc move. rf_sa now has 0.8/0.25 um latch nmos, small pmos capacitors on pt
+       and pc that hold the pair in saturation longer, 0.6/0.2 um input fingers and a 0.5 um tail,
+       and its output pull-downs take the latch length so DR-5 still holds. Capacitors of 1.5/0.5 um
+       with 1.4/0.3 um latch nmos met the budget (8.98 mV) but took read energy to 2.44 pJ, so the
+       amplifier was sized back to the lowest offset that keeps read energy under 1.95 pJ
+       (doc/failures.rst).
+     - sa_offset (benches/sa_offset.sp): rf_sa alone with its XOR and D-line loads, bit lines
+       precharged and then floating, SAE from a kit buffer into the line's load, 200 samples at ss,
+       1.08 V, -40 C and at tt, rows sa_offset and sa_offset_tt. ``make yield-1v08`` runs the
+       read-yield slice with fast timing at ss, sf and fs, 1.08 V, both temperatures.
+     - Open against the 12 mV budget: sa_offset 14.8 mV at ss, 1.08 V, -40 C and 17.1 mV at tt
+       over 200 samples each (sign-off run). The earlier amplifier read 28.5 and 30.6 mV on the same
+       bench (30 samples each). The read-yield slice at 1.08 V meets its 60 mV target in every case with either timing
+       (``make yield-1v08`` on commit 25e91a2: mean less 3 sigma of the margin 90.7 and 111.9 mV at
+       ss with fast timing, 136.6 to 172.3 mV at sf and fs, doc/crossings.rst). Read energy is 1.95 and 1.94 pJ with slow and fast timing (sign-off
+       run), inside the specification's 2 pJ but over the 1.90 pJ kept for this change. Both offset
+       rows and the energy target stand in ``signoff/pending``.
+   * - DR-17
+     - Slow timing was thought to split barely more than fast timing at 1.08 V, and nothing ran it
+       there.
+     - An untested operating point that the datasheet sells
+     - No change was needed to the slow tap. The access probes gave a split at SAE of 409 mV with
+       slow timing against 174 mV with fast timing at ss, 1.08 V, -40 C on the unchanged timing
+       (doc/failures.rst, "Word line closed from SAE").
+     - ``make yield-1v08`` runs slow timing at ss, 1.08 V, both temperatures, 200 samples.
+     - Met: ``make yield-1v08`` on commit 25e91a2 gave 398.0 and 386.4 mV (mean less 3 sigma of the
+       margin, ss, 1.08 V, slow timing, -40 and 105 C, 200 samples each), with splits of 397 to
+       662 mV against 126 to 308 mV with fast timing.
+   * - DR-18
+     - The sign-off took 46 minutes and 330 CPU minutes on 8 cores, so a 2-core machine would need
+       at least 165 minutes against CI's 120.
+     - No landing on a small machine
+     - The read-yield slice's offset trials run on a netlist of their own, with the latch, its bit
+       lines and kit buffers for PCH_B and SAE, so a trial no longer carries the timing blocks. The
+       reads start 0.9 ns sooner and take a cheaper operating point. A shorter precharge hold-off,
+       looser step control and a single input move were measured on func and not kept
+       (doc/failures.rst).
+     - The README's CPU table from the sign-off run, with the user and system time of the whole
+       ``.ci/run``, which now ends its log with them.
+     - Open: ``.ci/run`` took 268 CPU minutes and about 37 minutes on 8 cores (sign-off run),
+       against 330 CPU minutes before. The read-yield slice fell from 15.0 to 7.3 s a sample (48.5
+       CPU minutes for 400 samples against 30), and func still takes 26.0 to 28.9 minutes a run
+       against 20 (``signoff/pending``, ci_cost).
+   * - DR-19
+     - The access bench took each Q's first crossing, so a Q that glitched would give an early
+       access.
+     - An optimistic figure from a glitch
+     - The access bench takes the last crossing of each toggling Q inside the cycle, counts a
+       toggling Q that crosses other than once or a still Q that crosses at all in crossing_fails,
+       and prints access only when that count is 0.
+     - tests/test_access_measure.py runs the measure in ngspice on cases in tests/cases/crossings:
+       single crossings in both orders, a Q that crosses three times, a still Q that glitches, and
+       a Q that never crosses.
+     - Met: the three-crossing case gives its last crossing (2.5 ns against 1.0 ns for the first)
+       and is counted, and access at ss, 1.08 V, -40 C was unchanged at 2.653 ns on the design of
+       that time (run build/runs/dr19_access). In the sign-off run every access run counted 0 crossing failures.
+   * - DR-20
+     - A read's word line stayed on about 0.3 ns past SAE, so the low bit line swung 0.85 to 1.0 V
+       where the amplifier had decided on 0.29 to 0.49 V.
+     - Costs the energy that DR-16 needs
+     - A close from SAE was built in seven ways, and each took more read energy (1.94 to 2.03 pJ)
+       than the chain's early tap (1.885 pJ), because a close through SAE's own gate, WLEN and the
+       decoder reaches the word line four gates later than the early tap's close with fast timing
+       (doc/failures.rst, "Word line closed from SAE"). The early tap stays, and the early tap is now one inverter on the chain's third stage. Shorter fast taps and
+       quicker closes with the lower-offset amplifier lost the margin or read wrong (doc/failures.rst,
+       "Sense-enable taps with the offset-sized amplifier").
+     - The access bench prints the word line's fall after SAE, the deepest bit-line swing of the
+       extracted column and the split at SAE. ``make energy-split`` before and after.
+     - Open: the word line falls 0.29 ns after SAE at ss, 1.08 V and ss, 0.9 V, and the
+       extracted column's bit line swings 0.78 and 0.65 V there (access probes of the sign-off run).
+       The third-stage early tap saved 0.031 pJ a read. Read energy is 1.95 and 1.94 pJ against the
+       1.90 pJ kept for this change and the 1.7 pJ target (``signoff/pending``, energy_target).

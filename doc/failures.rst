@@ -1202,7 +1202,9 @@ taps give, so we tried to fire SAE sooner and close the word line sooner, to cut
 and the restore energy. None of the shorter splits saved energy, and the early close cannot move much
 sooner without losing the word line. We kept an early tap of one inverter on the chain's third stage
 in place of two inverters on its second. It saves 0.031 pJ a read at tt with either timing, and it
-lengthens the split rather than shortening it.
+lengthens the split rather than shortening it. These runs were made on the offset sizing of commit
+f79df5c, while the amplifier was being sized back for read energy in parallel, and the kept tap went
+into the sign-off with the amplifier of the section "Sense amplifier sized for read energy".
 
 The reference is the offset-sized amplifier with the taps as they stood (runs under build/runs):
 

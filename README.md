@@ -30,58 +30,109 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone of commit d2d2572 on 2026-12-25, on 8
-cores, which ended SIGNOFF PASS for rf16x16 and caught its three planted faults. The critical column
-(bit 15) is simulated extracted among fourteen schematic data columns and the schematic flip column,
-so every figure of a whole-macro bench comes from the extracted column. Rows not yet met stand in
-`signoff/pending`.
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit 25e91a2 on 2026-12-26, on 8
+cores. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults caught, and
+only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is simulated
+extracted among fourteen schematic data columns and the schematic flip column, so every figure of a
+whole-macro bench comes from the extracted column. Rows not yet met stand in `signoff/pending`.
 
 | Row | Limit | Value | From | Conditions of the worst value |
 |---|---|---|---|---|
 | func_tt | 0 bits | 0 bits | extracted column | tt, 1.2 V, 25 C, fast timing, 8 ns cycle |
 | func_all | 0 bits | 0 bits at every corner | extracted column | tt, ss, ff, sf, fs, slow timing, 12 ns cycle |
-| access_fast | at most 4 ns | 2.65 ns | extracted column | ss, 1.08 V, -40 C, fast timing |
-| access_slow | at most 10 ns | 5.70 ns | extracted column | ss, 0.9 V, -40 C, slow timing |
+| access_fast | at most 4 ns | 2.94 ns | extracted column | ss, 1.08 V, -40 C, fast timing (2.92 ns at 105 C) |
+| access_slow | at most 10 ns | 6.15 ns | extracted column | ss, 0.9 V, -40 C, slow timing (5.19 ns at 105 C) |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | 222.4 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (239.2 mV at 105 C) |
-| standby_leakage | at most 30 nA a bit | 17.8 nA | extracted column | ff, 1.32 V, 105 C |
-| read_energy | at most 2 pJ | 1.90 pJ | extracted column | tt, 1.2 V, slow timing (1.89 pJ with fast timing) |
+| read_yield | at least 20 mV | 291.6 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (297.3 mV at 105 C) |
+| standby_leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
+| read_energy | at most 2 pJ | 1.95 pJ | extracted column | tt, 1.2 V, slow timing (1.94 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
-| read_to_rails (rf_col) | at most 0.9 ns | 1.12 ns, open | extracted column alone | ss, 1.08 V, 105 C |
-| model_agreement | at most 15% | 2.40% | model against the read path on transistors (extracted column) | ss, 0.9 V, -40 C, slow timing |
+| model_agreement | at most 15% | 2.38% | model against the read path on transistors (extracted column) | fs, 0.9 V, 105 C, slow timing |
 | logic_bench | 0 failed checks | 0 | model and rf_ctrl in Icarus | tt parameters |
 | logic_setup_slack | at least 0 ns | 0.000 ns | routed rf_ctrl | latch inputs borrowing, slow and fast corners, 5% derate |
 | logic_hold_slack | at least 0 ns | 0.148 ns | routed rf_ctrl | fast corner, 5% derate |
 | logic_route | 0 violations | 0 | routed rf_ctrl | |
+| sa_offset (own) | at most 12 mV | 14.8 mV, open | schematic, rf_sa alone | ss, 1.08 V, -40 C, sigma of 200 samples |
+| sa_offset_tt (own) | at most 12 mV | 17.1 mV, open | schematic, rf_sa alone | tt, 1.2 V, 25 C, sigma of 200 samples |
+| read_to_rails (rf_col) | at most 0.9 ns | 1.41 ns, open | extracted column alone | ss, 1.08 V, 105 C (1.39 ns at -40 C) |
 
-The read-yield slice runs each read and each offset trial as a transient of its own from the
-operating point. The reads run at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step),
-since chgtol = 1e-16 still read the margin 2 to 8 mV high, and the trials at reltol = 1e-3 with
-chgtol = 1e-16 (doc/failures.rst). The figure above is 10.2 mV lower than the 232.6 mV of the old
-slice in the sign-off run of commit 4e146ee. With fast timing the slice misses its 60 mV target at
-ss, 1.08 V (`make yield-fast`, doc/crossings.rst), which stays open in `signoff/pending`. Access runs
-at tt with fast timing and a charge tolerance of 1e-16 read 3.5 to 4.5% faster than with the
-sign-off's (probe runs r_acc and r_acc16), so the access figures above lean to the safe side.
+The read-yield slice reads at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step),
+since chgtol = 1e-16 still read the margin 2 to 8 mV high. Its offset trials run on a netlist of
+their own that holds the latch, its bit lines, precharge and kit buffers for PCH_B and SAE, at the
+reads' settings. They agreed with the old trials, which fired the latch through the whole slice,
+within 1.13 mV on ten samples at each of three conditions (doc/failures.rst, "Offset trials on a
+netlist of their own"). The device order of the new netlist changes the mismatch draws, so the
+samples differ from those of earlier sign-off runs. On the amplifier before the offset work the new
+slice gave 190.5 mV at -40 C over 400 samples, and 180.7 mV on a second draw, where the sign-off run
+of commit d2d2572 gave 222.4 mV (runs yield_ref400 and yield_seed2 of the slice's rework). The reads'
+splits did not move, and whether the old figure came from a kind draw is still open. The figure above
+is higher again because the resized amplifier's offset is smaller. The read-yield slice at 1.08 V with either
+timing is the `make yield-1v08` target, and it meets its 60 mV target in every case
+(doc/crossings.rst). Access runs at tt with fast timing and a charge tolerance of 1e-16 read 3.5 to
+4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures above
+lean to the safe side.
 
 The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
-layout fault in the same run. Its row, word line to D1 or D0 with SAE 0.6 ns after the word line,
-is open.
+layout fault (run on the same clone after the first attempt was disturbed, see the CPU section). Its
+row, word line to D1 or D0 with SAE 0.6 ns after the word line, is open.
 
-The access probes of the same run:
+The access probes of the same run, each the worst of four reads:
 
-| Stage | ss, 1.08 V, fast timing | ss, 0.9 V, slow timing |
+| Stage | ss, 1.08 V, -40 C, fast timing | ss, 0.9 V, -40 C, slow timing |
 |---|---|---|
 | clock to CAP (capture latches close) | 0.07 ns | 0.13 ns |
-| clock to WLEN | 0.47 ns | 0.92 ns |
-| clock to word line | 0.93 ns | 1.84 ns |
-| word line to SAE | 0.17 ns | 0.62 ns |
-| SAE to flip rail | 0.58 ns | 1.21 ns |
-| clock to last Q (access) | 2.65 ns | 5.70 ns |
+| clock to WLEN | 0.48 ns | 0.92 ns |
+| clock to word line | 0.93 ns | 1.83 ns |
+| word line to SAE | 0.19 ns | 0.59 ns |
+| SAE to flip rail | 0.68 ns | 1.35 ns |
+| clock to last Q (access) | 2.94 ns | 6.15 ns |
+| SAE to the word line's fall | 0.29 ns | 0.29 ns |
+| deepest bit-line swing, extracted column | 0.78 V | 0.65 V |
+| least split at SAE, extracted column | 202 mV | 388 mV |
 
-The sense amplifier near its offset (`make saglitch`, nominal devices, 0.9 V, -40 C, split 1 mV above
-the offset) kept the lower of D1 and D0 at 1.7% of VDD at ss and 6.5% at sf, with the output pull-up
-at 0.5 um (run build/runs/sa3_saglitch).
+Both access figures miss the stage table's targets (2.7 and 6.0 ns), mostly in SAE to the flip rail,
+where the amplifier sized for its offset resolves more slowly. Both stay inside the specification's
+limits.
+
+## Sense amplifier
+
+rf_sa is a StrongARM latch with low-trip output inverters. Its offset is set by the latch nmos. When
+the tail turns on, pt and pc fall from the supply within about 50 ps, before lt and lc move, so the
+input pair loses the difference that it built, and a threshold step on one latch nmos counted about
+twice in the offset (doc/failures.rst, "Sense amplifier offset set by the latch nmos"). Two small pmos
+capacitors on pt and pc keep the pair in saturation for longer, and latch nmos with 0.25 um gates
+turn on while the pair still holds its split. Together they bring that weight to about 0.7 at ss. The
+output pull-downs take the latch's gate length, so their trip follows the level at which both latch
+nodes rest near the offset (DR-5).
+
+| Device | W/L (um) |
+|---|---|
+| input fingers, four drawn as a common-centroid quad | 0.6/0.2 |
+| latch nmos | 0.8/0.25 |
+| latch pmos | 0.3/0.13 |
+| capacitors on pt and pc | 0.7/0.3 |
+| tail | 0.5/0.13 |
+| reset devices | 0.3/0.13 |
+| output pull-up and pull-down | 0.3/0.13 and 0.4/0.25 |
+
+| Figure | Value | Conditions | Run |
+|---|---|---|---|
+| offset sigma (sa_offset) | 14.8 mV, budget 12 mV | ss, 1.08 V, -40 C, 200 samples | sign-off run above |
+| offset sigma (sa_offset_tt) | 17.1 mV, budget 12 mV | tt, 1.2 V, 25 C, 200 samples | sign-off run above |
+| energy a read, the amplifier's own supply | 41.4 fJ (34.5 fJ before the offset work) | tt, 1.2 V, nominal devices | p3_nominal_tt |
+| droop of the high bit line from kickback | 192 mV | tt, 1.2 V | p3_nominal_tt |
+| lower of D1 and D0 near the offset (`make saglitch`, DR-5) | 1.4% and 3.1% of VDD | ss and sf, 0.9 V, -40 C | p3_saglitch2 |
+| SAE to D1 at a 200 mV split | 0.55 ns (0.38 ns before the offset work) | ss, 1.08 V, -40 C | r200 probe of p3 |
+
+The runs other than the sign-off's are those of the sizing study (doc/failures.rst).
+
+The 12 mV budget of the architecture was met by larger capacitors and latch nmos (8.98 mV at ss), but
+read energy then rose to 2.44 pJ against the specification's 2 pJ. Every fJ of the amplifier's own
+energy moves the macro by 6 to 13 fJ, because the SAE line and the restore of the kickback on both
+bit lines of every column follow it. The amplifier was therefore sized back to the lowest offset that
+keeps read energy under 1.95 pJ, and both offset rows stay open in `signoff/pending`
+(doc/failures.rst, "Sense amplifier sized for read energy").
 
 ## Timing
 
@@ -122,29 +173,31 @@ bench and the long records, and `make model-smoke` runs a short self-checking be
 
 | Corner | Model | Read path on transistors | Error | Model read energy |
 |---|---|---|---|---|
-| tt | 1.583 ns | 1.611 ns | 1.72% | 1.815 pJ |
-| ss | 5.224 ns | 5.353 ns | 2.40% | 0.994 pJ |
-| ff | 1.147 ns | 1.165 ns | 1.51% | 2.319 pJ |
-| sf | 3.763 ns | 3.830 ns | 1.76% | 0.984 pJ |
-| fs | 3.169 ns | 3.236 ns | 2.06% | 1.034 pJ |
+| tt | 1.718 ns | 1.753 ns | 2.00% | 1.948 pJ |
+| ss | 5.698 ns | 5.798 ns | 1.73% | 1.024 pJ |
+| ff | 1.266 ns | 1.280 ns | 1.06% | 2.499 pJ |
+| sf | 4.056 ns | 4.112 ns | 1.36% | 1.018 pJ |
+| fs | 3.456 ns | 3.540 ns | 2.38% | 1.099 pJ |
 
-The table comes from the sign-off run of commit d2d2572, whose figures equal those of the bench's
-first runs (build/runs/model_tt and the other model_* folders). These runs use slow timing, as the
-row does. With fast timing at tt the error was 1.76%
-(build/runs/model_tt_tsel1). A corner takes 50 to 66 s of CPU. Note that the read path gives 5.35 ns
-at ss, where the whole-macro access bench gives 5.70 ns at the same conditions. The read path runs at
+The table comes from the sign-off run of commit 25e91a2. These runs use slow timing, as the row
+does. A corner takes 48 to 50 s of CPU. The committed tt parameters come from the bench's run on
+the same design (build/runs/model_tt), which gave the tt figures above. On the design of commit
+d2d2572 the error with fast timing at tt was 1.76% (build/runs/model_tt_tsel1). Note that the read
+path gave 5.35 ns at ss on that design, where the whole-macro access bench gave 5.70 ns at the same
+conditions. The read path runs at
 reltol = 1e-4 with steps of up to 200 ps. Run again at the access bench's settings (the default
 reltol, steps of up to 500 ps), it gave 5.55 and 5.60 ns, so about 0.25 ns of the gap is the access
 bench's looser tolerance, which reads slow. Most of the rest lies in the delay chain, whose WLSTART to
 SE_OUT took 1.29 ns there and 1.36 ns in the macro (probe runs under build/runs/gap, from the
-sign-off run's decks with the chain's nodes saved). Against the whole macro the model is 8.4% fast at
-ss, within the 15% of the row. In the same sign-off run the model read 1.81 pJ at tt where the
-energy bench read 1.90 pJ.
+sign-off run's decks with the chain's nodes saved). Against the whole macro the model was 8.4% fast at
+ss then, and 7.4% now (5.70 against 6.15 ns), within the 15% of the row. In the sign-off run of commit 25e91a2 the model read 1.95 pJ at tt
+with slow timing, as the energy bench did.
 
 `make sedly-fault` and the sign-off's fault run apply a slip in rf_sedly (the slow section's NAND with
 its lower NMOS on TSEL in place of its inverse), so the slow section runs with fast timing too. The
-energy bench then read 2.16 pJ with fast timing and wrong words with slow timing (run
-build/runs/fault_copy/build/runs/fault_energy, and the sign-off run of commit d2d2572), and the model
+energy bench then read 2.22 pJ with fast timing and 32 wrong bits with slow timing (sign-off run of
+commit 25e91a2; 2.16 pJ in run build/runs/fault_copy/build/runs/fault_energy on commit d2d2572), and
+on that commit the model
 bench on the same copy moved E_TIMING_FAST from 0.491 to 0.910 pJ (run
 build/runs/fault_copy/build/runs/fault_model_tsel1).
 
@@ -162,7 +215,7 @@ each control once after the edge: WR taken from WE alone, and a TSEL latch that 
 
 `make logic-fault` and the sign-off's fault run apply a reset that also clears the address latches.
 The reset in mid-write then moves the write in flight to word 0, and the bench failed 44 checks in
-the sign-off run of commit d2d2572.
+the sign-off runs of commits d2d2572 and 25e91a2.
 
 `scripts/flow.py` (`make flow`, bench `flow`) takes rf_ctrl through the kit's stock OpenROAD flow to
 a routed block, timed at the Liberty corners slow_1p08V_125C and fast_1p32V_m40C with a 5% derate,
@@ -187,7 +240,7 @@ The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um
 | WE_L | sense-enable inverter and WDEN NAND3 | 7.5 fF |
 | TSEL_L | tap inverter and tap-select gate | 6.4 fF |
 
-The flow took 39 s in the sign-off run of commit d2d2572, and 45 s on one thread alone (run
+The flow took 39 s in the sign-off run of commit d2d2572 and 43 s in that of commit 25e91a2, and 45 s on one thread alone (run
 build/runs/flow_1t). Both gave a setup slack of 0.000 ns, a hold slack of 0.148 ns at the fast
 corner and no route violation. The setup slack is that of the borrowing latch inputs, which borrow at
 most 1.20 of the 2.39 ns open to them in the report of flow_1t, where the output paths have 0.46 ns
@@ -221,7 +274,7 @@ from `scripts/gen_netlists.py` and `scripts/gen_benches.py`.
 
 The critical column as drawn by `layout/rf_col.py`: sixteen cells of 3.92 by 2.54 um (9.96 um2) under
 the ordinary logic rules, precharge at the top, and the write driver, the sense amplifier with its
-common-centroid input quad and the restoring XOR at the foot. The column is 23.05 by 71.45 um.
+common-centroid input quad and the restoring XOR at the foot. The column is 23.36 by 71.75 um.
 
 ## Sources
 
@@ -243,30 +296,38 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.0
 ## CPU time per bench
 
 Measured in the sign-off run above, on a fully loaded 8-core machine, from the times at which each
-run's deck and log were written, or from the bench's own CPU count for the model. func's own
-statistics give 26.5 minutes of analysis a run in the mean. Each
-run is one ngspice thread.
+run's deck and log were written, or from the bench's own CPU count for the model. Each run is one
+ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 27.5 min (25.3 to 28.7) | 165 |
-| access | 4 | 4.3 min (4.0 to 4.5) | 17.1 |
-| energy | 2 | 2.7 min | 5.3 |
-| yield | 400 samples | 15.0 s (11.9 to 28.9 s) | 100 |
-| snm, write and leak | 3,001 | under 1 s, and 23 s for leak | 13.4 |
-| model | 5 | 51 to 55 s | 4.5 |
-| flow | 1 | 39 s | 0.7 |
+| func | 6 | 27.8 min (26.0 to 28.9) | 166.6 |
+| yield | 400 samples | 7.3 s (6.2 to 11.5 s) | 48.5 |
+| access | 4 | 4.3 min (4.1 to 4.5) | 17.3 |
+| snm, write and leak | 3,001 | 0.2 s, 0.4 s, and 23 s for leak | 14.1 |
+| sa_offset | 400 samples | 1.0 s (0.8 to 1.8 s) | 6.5 |
+| energy | 2 | 2.5 min | 5.1 |
+| faults (leak, logic bench, energy at both timings) | 4 | 28 s, under 1 s, and 2.6 min for each energy run | 5.7 |
+| model | 5 | 48 to 50 s | 4.1 |
+| rf_col's column bench | 2 | 40 s | 1.4 |
+| flow | 1 | 43 s | 0.7 |
 | logic | 1 | under 1 s | 0 |
-| faults (leak, logic bench, energy at both timings) | 4 | 28 s, under 1 s, and 2.6 min for each energy run | 5.6 |
-| rf_col's column bench | 2 | 35 s | 1.2 |
 
-`.ci/run` took 43 minutes on 8 cores and 311 CPU minutes (user time of the whole run), against 41
-minutes and 303 CPU minutes for commit 58758d4, before the model, the logic and the flow, and 85
-minutes and 647 CPU minutes in the sign-off run of commit 4e146ee. A second run on commit 5fa7c4f, whose
-changes after d2d2572 lie outside the benches, gave the same figures in 45 minutes and 330 CPU
-minutes, with func at 27.2 to 31.0 minutes a run. This still misses the budgets of
-DR-10 (20 CPU minutes a func run, 3 s a read-yield sample, 30 minutes and 200 CPU minutes for
-`.ci/run`). func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins,
-and it runs at vntol = 1e-5 with steps of up to 2 ns. What remains is the macro's own switching, at
-about 125 time points an idle cycle and 145 a read (doc/failures.rst, "func still over its CPU
-budget"). The read-yield slice's two reads take about 5 s at the settings that its accuracy needs.
+`.ci/run` ends its log with its own user and system time and that of every process it waited for.
+In this run that came to 265.9 minutes of user and 2.4 minutes of system time, 268 CPU minutes in
+all, in about 37 minutes on 8 cores. Against the 330 CPU minutes of the run of commit 5fa7c4f, the
+read-yield slice went from 100 to 48.5 CPU minutes, because its offset trials no longer carry the
+timing blocks, and the two sense-amplifier offset rows added 6.5. The budgets of DR-10 and DR-18 are
+still missed: 20 CPU minutes a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU
+minutes and 30 minutes for `.ci/run`, so a 2-core machine would need about 134 minutes against CI's
+120. func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins, and it runs
+at vntol = 1e-5 with steps of up to 2 ns. What remains is the macro's own switching, in Newton
+iterations more than in time points. A shorter precharge hold-off left the iterations unchanged,
+and looser step control and tolerances saved at most 6% (doc/failures.rst, "Fewer hold-off stages
+and looser step control did not cut func"). The slice's two reads take about 5.5 s of its 7.3 s at
+the settings that its accuracy needs.
+
+In that run rf_col's configuration stopped with an error on files that an earlier start of
+`.ci/run`, stopped by hand in the same folder, had left in build/signoff/rf_col, so `.ci/run` exited
+with 2 after rf16x16's verdict. rf_col's configuration was run again alone on the same clone and
+ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS, extraction and its fault passed.
