@@ -303,7 +303,8 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-2
        (doc/failures.rst).
      - The README's CPU table from the sign-off run, with the user and system time of the whole
        ``.ci/run``, which now ends its log with them.
-     - Open: ``.ci/run`` took 268 CPU minutes and about 37 minutes on 8 cores (sign-off run),
+     - Open: ``.ci/run`` took 268 CPU minutes and about 37 minutes on 8 cores (sign-off run), and
+       266 CPU minutes and 36.0 minutes in the clean run of commit 3b55b90,
        against 330 CPU minutes before. The read-yield slice fell from 15.0 to 7.3 s a sample (48.5
        CPU minutes for 400 samples against 30), and func still takes 26.0 to 28.9 minutes a run
        against 20 (``signoff/pending``, ci_cost).

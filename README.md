@@ -31,7 +31,8 @@ column is needed and each cell holds one and zero about equally often.
 ## Results
 
 Figures from the sign-off run of `.ci/run` on a fresh clone of commit 25e91a2 on 2026-12-26, on 8
-cores. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults caught, and
+cores, and again to the last digit in that of commit 3b55b90, whose changes are documents only and
+whose `.ci/run` exited 0. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults caught, and
 only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is simulated
 extracted among fourteen schematic data columns and the schematic flip column, so every figure of a
 whole-macro bench comes from the extracted column. Rows not yet met stand in `signoff/pending`.
@@ -74,7 +75,8 @@ timing is the `make yield-1v08` target, and it meets its 60 mV target in every c
 lean to the safe side.
 
 The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
-layout fault (run on the same clone after the first attempt was disturbed, see the CPU section). Its
+layout fault (run again on the same clone after the first attempt was disturbed, and in the
+clean run of commit 3b55b90, see the CPU section). Its
 row, word line to D1 or D0 with SAE 0.6 ns after the word line, is open.
 
 The access probes of the same run, each the worst of four reads:
@@ -330,4 +332,7 @@ the settings that its accuracy needs.
 In that run rf_col's configuration stopped with an error on files that an earlier start of
 `.ci/run`, stopped by hand in the same folder, had left in build/signoff/rf_col, so `.ci/run` exited
 with 2 after rf16x16's verdict. rf_col's configuration was run again alone on the same clone and
-ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS, extraction and its fault passed.
+ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS, extraction and its fault passed. A second
+`.ci/run` on a fresh clone of commit 3b55b90 ran clean and exited 0, with rf_col and rf16x16 both
+SIGNOFF OPEN on their pending rows alone and every figure equal. It took 263.7 minutes of user and
+2.4 minutes of system time (266 CPU minutes) and 36.0 minutes on 8 cores.
