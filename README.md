@@ -62,7 +62,7 @@ The read-yield slice reads at the reference settings (reltol = 1e-4, chgtol = 1e
 since chgtol = 1e-16 still read the margin 2 to 8 mV high. Its offset trials run on a netlist of
 their own that holds the latch, its bit lines, precharge and kit buffers for PCH_B and SAE, at the
 reads' settings. They agreed with the old trials, which fired the latch through the whole slice,
-within 1.13 mV on ten samples at each of three conditions (doc/failures.rst, "Offset trials on a
+within 1.13 mV on ten samples at ss, 0.9 V and at ss, 1.08 V, -40 C, and on five at 105 C (doc/failures.rst, "Offset trials on a
 netlist of their own"). The device order of the new netlist changes the mismatch draws, so the
 samples differ from those of earlier sign-off runs. On the amplifier before the offset work the new
 slice gave 190.5 mV at -40 C over 400 samples, and 180.7 mV on a second draw, where the sign-off run
