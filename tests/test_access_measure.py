@@ -31,37 +31,26 @@ def measure(tmp_path, case, before, after):
     return (float(access.group(1)) if access else None, float(fails.group(1)) if fails else None, output)
 
 
-def test_single_crossings_give_the_later_q(tmp_path):
-    # q0 rises at 3.05 ns and q1 falls at 2.55 ns, both from the edge at 1.05 ns.
-    access, fails, output = measure(tmp_path, "single.cir", 0b10, 0b01)
-    assert access == pytest.approx(2.0, abs=0.01) and fails == 0, output
-
-
-def test_the_later_q_wins_in_either_order(tmp_path):
-    access, fails, output = measure(tmp_path, "swapped.cir", 0b10, 0b01)
-    assert access == pytest.approx(2.0, abs=0.01) and fails == 0, output
-
-
-def test_a_q_that_crosses_three_times_gives_its_last_crossing_and_is_counted(tmp_path):
-    # The first crossing would read 1.0 ns, the last reads 2.5 ns.
-    access, fails, output = measure(tmp_path, "three.cir", 0b10, 0b01)
-    assert access == pytest.approx(2.5, abs=0.01) and fails == 1, output
+# The clock edge is at 1.05 ns. In single.cir q0 rises at 3.05 ns and q1 falls at 2.55 ns, and
+# swapped.cir has the two the other way round. In three.cir q0's first crossing would read 1.0 ns
+# and its last reads 2.5 ns. In the still cases q1 should stay low.
+@pytest.mark.parametrize("case, before, access_ns, crossing_fails", [
+    ("single.cir", 0b10, 2.0, 0),
+    ("swapped.cir", 0b10, 2.0, 0),
+    ("three.cir", 0b10, 2.5, 1),
+    ("still_glitch.cir", 0b00, 2.0, 1),
+    ("still_bump.cir", 0b00, 2.0, 0),
+], ids=["later_q_wins", "later_q_wins_swapped", "three_crossings_give_the_last_and_count",
+        "still_q_through_half_supply_counts", "still_q_under_half_supply_does_not_count"])
+def test_output_crossings(tmp_path, case, before, access_ns, crossing_fails):
+    access, fails, output = measure(tmp_path, case, before, 0b01)
+    assert access == pytest.approx(access_ns, abs=0.01) and fails == crossing_fails, output
 
 
 def test_the_access_deck_prints_no_access_after_a_crossing_failure():
     deck = gen_benches.access_deck()
     assert "if q_fails + pulse_fails + $stimulus_fails + $crossing_fails eq 0" in deck
     assert deck.index("echo \"crossing_fails = $crossing_fails\"") < deck.index("echo \"access_ns = $access_ns\"")
-
-
-def test_a_still_q_that_glitches_through_half_the_supply_is_counted(tmp_path):
-    access, fails, output = measure(tmp_path, "still_glitch.cir", 0b00, 0b01)
-    assert access == pytest.approx(2.0, abs=0.01) and fails == 1, output
-
-
-def test_a_still_q_that_stays_under_half_the_supply_is_not_counted(tmp_path):
-    access, fails, output = measure(tmp_path, "still_bump.cir", 0b00, 0b01)
-    assert access == pytest.approx(2.0, abs=0.01) and fails == 0, output
 
 
 def test_a_toggling_q_that_never_crosses_is_counted(tmp_path):
