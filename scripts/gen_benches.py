@@ -107,9 +107,14 @@ def access_sequence():
     return cycles, [len(cycles) - 5, len(cycles) - 4, len(cycles) - 2, len(cycles) - 1]
 
 
+# Words 0 and 15 differ in every address bit, so the measured read also moves the whole address path.
+ENERGY_WORDS = (0, WORDS - 1)
+
+
 def energy_sequence():
-    cycles = [Cycle(), Cycle(), Cycle("write", 0, 0x5555), Cycle("write", 1, 0xAAAA), Cycle("read", 0),
-              Cycle("read", 1), Cycle("read", 0, clock_high=3), Cycle()]
+    first, second = ENERGY_WORDS
+    cycles = [Cycle(), Cycle(), Cycle("write", first, 0x5555), Cycle("write", second, 0xAAAA), Cycle("read", first),
+              Cycle("read", second), Cycle("read", first, clock_high=3), Cycle()]
     return cycles, len(cycles) - 3
 
 
