@@ -45,11 +45,11 @@ logic:
 flow:
 	$(PYTHON) scripts/flow.py --work $(BUILD)/flow
 
-# A copy whose reset also clears the address latches must fail the logic bench.
+# A copy whose CE latch ignores RST_N must fail the logic bench.
 logic-fault:
 	rm -rf $(BUILD)/logic_fault && mkdir -p $(BUILD)/logic_fault
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(BUILD)/logic_fault
-	cd $(BUILD)/logic_fault && patch -p1 < tests/faults/ctrl_reset_clears_address.patch
+	cd $(BUILD)/logic_fault && patch -p1 < tests/faults/ctrl_ce_ignores_reset.patch
 	cd $(BUILD)/logic_fault && $(PYTHON) scripts/logic_bench.py --work run | tee bench.log
 	grep -Eq '^failures = [0-9]+$$' $(BUILD)/logic_fault/bench.log
 	! grep -Eq '^failures = 0$$' $(BUILD)/logic_fault/bench.log

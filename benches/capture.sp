@@ -49,11 +49,11 @@ XBD15 d15 dat_src vbench 0 sg13g2_buf_2
 
 * CONTROL AND TIMING
 * Connected as in rf16x16. The chain's output is held low, since no SAE is needed here.
-XCTRL cap capd rst_n ce we tsel a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ wr ce_l we_l tsel_l a_l0 a_l1 a_l2 a_l3 d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10
+XCTRL cap capd rst_n ce we tsel d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ wr ce_l we_l tsel_l d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10
 + d_l11 d_l12 d_l13 d_l14 d_l15 vdd 0 rf_ctrl
 XTIMING clk ce_l we_l 0 0 wr pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
-XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+XDEC a0 a1 a2 a3 cap wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd 0 rf_dec
 
 * LOADS
@@ -100,7 +100,7 @@ XCWL15 wl15 0 cparasitic c=23.2f
 
 .control
 save v(wl15) v(clk) v(clk_src) v(ctl_src) v(ce) v(we) v(tsel) v(a0) v(d0) v(d2) v(cap) v(capd) v(wlen) v(wden)
-+ v(ce_l) v(we_l) v(tsel_l) v(a_l0) v(a_l1) v(a_l2) v(a_l3) v(d_l0) v(d_l1) v(d_l2) v(d_l3) v(d_l4)
++ v(ce_l) v(we_l) v(tsel_l) v(xdec.a_l0) v(xdec.a_l1) v(xdec.a_l2) v(xdec.a_l3) v(d_l0) v(d_l1) v(d_l2) v(d_l3) v(d_l4)
 + v(d_l5) v(d_l6) v(d_l7) v(d_l8) v(d_l9) v(d_l10) v(d_l11) v(d_l12) v(d_l13) v(d_l14) v(d_l15)
 let half = vfull/2
 set half = "$&half"
@@ -120,7 +120,7 @@ alter @vadr[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
 alter @vdat[pwl] = [ 0 0 2.7n 0 2.8n $vfull ]
 alter @vclk[pwl] = [ 0 0 $&tin 0 $&tin2 $vfull $&tfall $vfull $&tfall2 0 ]
 let tend = tin + 6n
-tran 10p $&tend 0 50p
+tran 2p $&tend 0 10p
 foreach name tclk tpin tdpin tce tcapd tal tdl2 tcel twlen twden
   let $name = -1
 end
@@ -129,7 +129,7 @@ meas tran tpin when v(a0)=$half rise=1
 meas tran tdpin when v(d2)=$half rise=1
 meas tran tce when v(we)=$half rise=1
 meas tran tcapd when v(capd)=$half rise=1
-meas tran tal when v(a_l0)=$half rise=1
+meas tran tal when v(xdec.a_l0)=$half rise=1
 meas tran tdl2 when v(d_l2)=$half rise=1
 meas tran tcel when v(ce_l)=$half rise=1
 meas tran twlen when v(wlen)=$half rise=1
@@ -246,7 +246,7 @@ foreach set 1 2 3
     alter @vdat[pwl] = [ 0 $&d0 $&tchange $&d0 $&tchange2 $&d1 ]
     alter @vclk[pwl] = [ 0 0 $&edge 0 $&edge2 $vfull ]
     let tend = edge + 1.5n
-    tran 10p $&tend 0 50p
+    tran 2p $&tend 0 10p
     let tclk = -1
     let tpin = -1
     meas tran tclk when v(clk)=$half rise=1
@@ -266,8 +266,8 @@ foreach set 1 2 3
     let datwant = $dat0*vfull
     let wrong = wrong + (abs(v(ce_l)[last] - ctlwant) gt half) + (abs(v(we_l)[last] - ctlwant) gt half)
     let wrong = wrong + (abs(v(tsel_l)[last] - adrwant) gt half)
-    let wrong = wrong + (abs(v(a_l0)[last] - adrwant) gt half) + (abs(v(a_l1)[last] - adrwant) gt half)
-    let wrong = wrong + (abs(v(a_l2)[last] - adrwant) gt half) + (abs(v(a_l3)[last] - adrwant) gt half)
+    let wrong = wrong + (abs(v(xdec.a_l0)[last] - adrwant) gt half) + (abs(v(xdec.a_l1)[last] - adrwant) gt half)
+    let wrong = wrong + (abs(v(xdec.a_l2)[last] - adrwant) gt half) + (abs(v(xdec.a_l3)[last] - adrwant) gt half)
     if $set ne 3
       let wrong = wrong + (abs(v(d_l0)[last] - datwant) gt half) + (abs(v(d_l1)[last] - datwant) gt half)
       let wrong = wrong + (abs(v(d_l2)[last] - datwant) gt half) + (abs(v(d_l3)[last] - datwant) gt half)

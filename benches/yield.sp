@@ -52,8 +52,8 @@ VCLK clk_src 0 PULSE(0 {vdd} {edge} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
 * CAPTURED INPUTS
-* The capture latches' outputs, driven through kit buffers. The control script sets the address
-* before each transient.
+* The outputs of the address latches and of rf_ctrl's TSEL latch, driven through kit buffers. The
+* control script sets the address before each transient.
 VA0 a0_src 0 0
 VA1 a1_src 0 0
 VTSEL tsel_src 0 {tsel*vdd}
@@ -70,13 +70,13 @@ XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 .endif
 
 * LOADS OF THE OTHER FIFTEEN COLUMNS
-* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and capture latch from the loads bench at ss
-* (1.89, 2.88, 2.27, 0.85 and 2.98 fF), times the blocks not simulated, plus each line's wire as
-* rf16x16 estimates it. Run loads again when the gates of those blocks change.
+* The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and kit capture latch and of rf_dec's CAP pin
+* from the loads bench at ss (1.89, 2.88, 2.27, 0.85, 2.98 and 2.27 fF), times the blocks not
+* simulated, plus each line's wire as rf16x16 estimates it. Run loads again when the gates of those blocks change.
 XCPCH pch_b 0 cparasitic c=41.9f
 XCSAE sae 0 cparasitic c=56.8f
 XCWDEN wden 0 cparasitic c=49.9f
-XCCAP cap 0 cparasitic c=28.9f
+XCCAP cap 0 cparasitic c=19.2f
 XCCAPD capd 0 cparasitic c=55.7f
 XCWL0 wl0 0 cparasitic c=22.4f
 XCWL1 wl1 0 cparasitic c=22.4f

@@ -41,7 +41,7 @@ XCKDP ckd ckdb VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XCKDN ckd ckdb VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XCPP1 cp1 ckd VDD VDD sg13_lv_pmos w=2.0u l=0.13u
 XCPP2 CAP CLK cp1 VDD sg13_lv_pmos w=2.0u l=0.13u
-XCPN1 CAP CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; seven latch gates and a short wire
+XCPN1 CAP CLK VSS VSS sg13_lv_nmos w=1.5u l=0.13u     ; three latch gates, the address latches and a short wire
 XCPN2 CAP ckd VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XWRP1 wrb ckdb VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XWRP2 wrb WR VDD VDD sg13_lv_pmos w=0.6u l=0.13u

@@ -1318,3 +1318,49 @@ runs was right, with one word-line and one SAE pulse.
 Slow timing at 1.08 V already splits 493 to 674 mV against 198 to 318 mV with fast timing
 (b_y108_ss_slow, b_y108_ss_fast), because the slow section's two small gates add about 0.12 ns
 before SAE. We left the slow tap as it is (DR-17).
+
+Read energy over 2 pJ when every address bit changes
+----------------------------------------------------
+
+The energy bench read words 0 and 1, so only A0 changed between its reads. Reading words 0 and 15,
+so that every address bit changes as every Q toggles, it gave 2.0645 pJ with slow timing and
+2.0569 pJ with fast timing at tt, 1.2 V against the specification's 2 pJ (run build/runs/e17_fault),
+where words 0 and 1 had given 1.95 and 1.94 pJ. The split (energy_groups, slow timing, schematic
+column) put the rise in the capture logic, 0.121 to 0.181 pJ, and in the decoder, 0.112 to 0.164 pJ
+(runs g17_base and g17_fault). The bench now reads words 0 and 15.
+
+A deck of rf_ctrl, rf_timing, rf_sedly and rf_dec with the line loads of the model's timing run
+(build/exp, not kept) gave the address path 128 fJ a read at tt, 1.2 V when all four bits changed
+and 25 fJ when A0 alone did. A kit latch (sg13g2_dlhq_1) alone took 16.2 fJ for each change of its
+data with nothing on Q, and 14.9 fJ a cycle for its own clock inverters whether its data changed or
+not. Four address latches therefore spend about 65 fJ on a change of every bit, which is the whole of
+the 64 fJ miss, so no decoder change could meet the row while kit latches captured A.
+
+- Attempt 1, the decoder alone: address inverters of 0.3/0.15 um, the WLEN NMOS of each
+  low-predecoder NAND3 next to its output with 0.6 um address NMOS below it, 0.15 um address PMOS
+  that only hold pln high, a 0.15/0.3 um high predecoder into a 0.6/0.3 um inverter, and 0.15 um
+  row PMOS on the high lines. It saved 33 fJ in the address deck, but the energy bench gave 2.0559
+  and 2.0359 pJ (run e17_a1), still over.
+- Attempt 2, kept: attempt 1 with the four address latches taken out of rf_ctrl and written as
+  transistors at the head of rf_dec. Each is a clocked inverter (0.3 um devices) into a stored node,
+  an output inverter (0.4/0.2 um) and a minimum keeper, clocked by CAP and by one inverter on CAP
+  inside rf_dec. The energy bench gave 1.8985 and 1.8821 pJ (run e17_a2). The split moved the
+  capture logic from 0.181 to 0.042 pJ, rf_timing from 0.456 to 0.435 pJ, since CAP now carries
+  three kit latches, and the decoder from 0.164 to 0.157 pJ with the latches in it (run g17_a2).
+
+Bit-line restore also fell, from 0.283 to 0.255 pJ, and the amplifiers rose from 0.379 to 0.391 pJ.
+The lighter pln nodes make the word line rise 13 ps sooner and fall 38 ps sooner at tt, 1.2 V, so its
+pulse is 229 ps where it was 256 ps (address deck, runs p_base and p_lat). It still falls after SAE,
+and the earlier rise adds to the split. The model's timing run gives WLEN to word line 0.256 ns
+where it gave 0.268 ns, and word line to SAE 0.112 and 0.184 ns where it gave 0.097 and 0.170 ns
+(run model_tt). The read-yield slice at ss, 1.08 V, -40 C with fast timing gave a mean - 3 sigma of
+138.7 mV over 100 samples with splits of 171 to 366 mV, where 200 samples on the old decoder gave
+90.7 mV (run y17_ss108_fast).
+
+The capture bench now takes steps of at most 10 ps, where it took 50 ps. It gave a hold of 0.056 ns at ss,
+0.9 V, -40 C and 0.013 and 0.019 ns at ff and sf, 1.32 V, -40 C, all for the set in which every
+input falls (runs cap10_ss09 and cap10_cold). The address setup is 0.57 ns inside that of WE, which
+still sets the bench's 0.77 ns at ss, 0.9 V. The planted logic fault cleared the address latches on
+reset, and those latches have left rf_ctrl, so the logic fault is now a CE latch that takes CE
+without RST_N. The logic bench failed it in 4 checks, the writes and reads under reset of both
+passes.

@@ -24,7 +24,7 @@ set_timing_derate -early 0.95 -cell_delay -net_delay
 set_timing_derate -late 1.05 -cell_delay -net_delay
 
 # INPUTS
-set inputs [get_ports {RST_N CE WE TSEL A[*] D[*]}]
+set inputs [get_ports {RST_N CE WE TSEL D[*]}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X $inputs
 set_input_delay -clock clk -max [expr {$clk_period - $setup}] $inputs
 set_input_delay -clock clk -min $hold $inputs
@@ -33,7 +33,7 @@ set_input_delay -clock clk -min $hold $inputs
 # Every latched output must be settled at the CLK pin's rising edge, ahead of WLEN and WDEN.
 # WR opens CAPD through two gates of rf_timing, and the data latches must pass D before that
 # edge as well, so it gets 1.0 ns less.
-set latched [get_ports {CE_L WE_L TSEL_L A_L[*] D_L[*]}]
+set latched [get_ports {CE_L WE_L TSEL_L D_L[*]}]
 set_output_delay -clock clk -max 0.0 $latched
 set_output_delay -clock clk -max 1.0 [get_ports WR]
 
@@ -43,8 +43,6 @@ set_output_delay -clock clk -max 1.0 [get_ports WR]
 set_load 0.0062 [get_ports {D_L[0] D_L[1] D_L[3] D_L[4] D_L[5] D_L[6] D_L[7] D_L[8] D_L[9]
                           D_L[10] D_L[11] D_L[12] D_L[13] D_L[14] D_L[15]}]
 set_load 0.0892 [get_ports {D_L[2]}]    ;# sixteen XOR inputs and 70 fF of wire
-set_load 0.0100 [get_ports {A_L[0] A_L[1]}]
-set_load 0.0090 [get_ports {A_L[2] A_L[3]}]
 set_load 0.0066 [get_ports {CE_L WR}]
 set_load 0.0075 [get_ports WE_L]
 set_load 0.0064 [get_ports TSEL_L]

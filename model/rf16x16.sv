@@ -13,7 +13,6 @@ module rf16x16 (
   `include "rf16x16_params.svh"
 
   logic        cap, capd, wr, ce_l, we_l, tsel_l;
-  logic [3:0]  a_l;
   logic [15:0] d_l;
   logic        pch_b, wlen, sae, wden, read, fast;
   logic [15:0] wl, d1, d0, decided;
@@ -21,14 +20,14 @@ module rf16x16 (
   int          toggles;
 
   // CONTROL
-  rf_ctrl ctrl (.CAP(cap), .CAPD(capd), .RST_N, .CE, .WE, .TSEL, .A, .D, .WR(wr), .CE_L(ce_l),
-                .WE_L(we_l), .TSEL_L(tsel_l), .A_L(a_l), .D_L(d_l));
+  rf_ctrl ctrl (.CAP(cap), .CAPD(capd), .RST_N, .CE, .WE, .TSEL, .D, .WR(wr), .CE_L(ce_l), .WE_L(we_l),
+                .TSEL_L(tsel_l), .D_L(d_l));
 
   rf_timing_model timing (.CLK, .CE_L(ce_l), .WE_L(we_l), .WR(wr), .TSEL_L(tsel_l), .CAP(cap), .CAPD(capd),
                           .PCH_B(pch_b), .WLEN(wlen), .SAE(sae), .WDEN(wden), .READ(read), .FAST(fast));
 
   // ARRAY
-  rf_dec_model decoder (.A_L(a_l), .WLEN(wlen), .WL(wl));
+  rf_dec_model decoder (.A, .CAP(cap), .WLEN(wlen), .WL(wl));
 
   rf_array_model array (.WL(wl), .PCH_B(pch_b), .SAE(sae), .WDEN(wden), .D_L(d_l), .D1(d1), .D0(d0),
                         .DECIDED(decided));

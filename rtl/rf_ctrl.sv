@@ -6,13 +6,11 @@ module rf_ctrl (
   input  logic        CE,
   input  logic        WE,
   input  logic        TSEL,
-  input  logic [3:0]  A,
   input  logic [15:0] D,
   output logic        WR,
   output logic        CE_L,
   output logic        WE_L,
   output logic        TSEL_L,
-  output logic [3:0]  A_L,
   output logic [15:0] D_L
 );
 
@@ -23,7 +21,6 @@ module rf_ctrl (
       CE_L   <= CE & RST_N;
       WE_L   <= WE & RST_N;
       TSEL_L <= TSEL;
-      A_L    <= A;
     end
   end
 

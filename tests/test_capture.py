@@ -20,6 +20,6 @@ def test_every_capture_latch_is_the_plain_high_gate_latch():
 
 def test_latch_gates_come_straight_from_cap_and_capd():
     gates = [pins[2] for _, pins in latches()]
-    assert gates.count("CAP") == 7
+    assert gates.count("CAP") == 3
     assert gates.count("CAPD") == 16
-    assert len(gates) == 23
+    assert len(gates) == 19

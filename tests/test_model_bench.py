@@ -66,7 +66,7 @@ def test_timing_deck_measures_each_stage_and_energy_on_known_edges(tmp_path):
         "cap": edges(2.05*n, 8.93*n, 14.05*n, 20.93*n, 26.05*n, 32.92*n, start=VDD),
         "pch_b": edges(2.12*n, 8.83*n, 14.12*n, 20.83*n, 26.12*n, 32.84*n),
         "wl1": edges(14.56*n, 14.75*n),
-        "wl2": edges(26.55*n, 26.75*n),
+        "wl14": edges(26.55*n, 26.75*n),
         "wl3": edges(2.6*n, 8.6*n),
         "sae": edges(14.73*n, 20.37*n, 26.64*n, 32.38*n),
     }

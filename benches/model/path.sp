@@ -22,21 +22,21 @@ VCLK clk_src 0 PULSE(0 {vdd} {c1 - 50p} 100p 100p {period/2 - 100p} {period})
 XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
 * CAPTURED INPUTS
-* The capture latches' outputs through kit buffers: a read of word 0, then of word 1. The address
-* moves 2 ns after the falling edge, once the latches have opened.
+* Through kit buffers: a read of word 0, then of word 1. CE_L and TSEL_L stand for rf_ctrl's latch
+* outputs. The address pin moves 2 ns after the falling edge, once the decoder's latches have opened.
 VCE ce_src 0 {vdd}
 VTSEL tsel_src 0 {tsel*vdd}
 VA0 a0_src 0 PWL(0 0 {c1 + period/2 + 2n} 0 {c1 + period/2 + 2.1n} {vdd})
 XBCE ce_l ce_src vbench 0 sg13g2_buf_2
 XBTSEL tsel_l tsel_src vbench 0 sg13g2_buf_2
-XBA0 a_l0 a0_src vbench 0 sg13g2_buf_2
+XBA0 a0 a0_src vbench 0 sg13g2_buf_2
 XBD2 d_l2 0 vbench 0 sg13g2_buf_2
 XBD15 d_l15 0 vbench 0 sg13g2_buf_2
 
 * TIMING AND DECODER
 XTIMING clk ce_l 0 se_out se_early 0 pch_b cap capd wlstart wlen sae wden vdd 0 rf_timing
 XSEDLY wlstart tsel_l se_out se_early vdd 0 rf_sedly
-XDEC a_l0 0 0 0 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rf_dec
+XDEC a0 0 0 0 cap wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 rf_dec
 
 * COLUMNS
 * The critical column and the flip column with their cells.
@@ -46,7 +46,7 @@ XFLIP wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_
 * OTHER COLUMNS
 * Their XORs load the rails, with the latch inputs resting low. Their gates on the lines are the
 * loads bench's charge at ss (1.89, 2.88, 2.27 and 0.85 fF a column for PCH_B, SAE, WDEN and a word
-* line) with each line's wire, and the capture latches' gates (2.98 fF each) on CAP and CAPD.
+* line) with each line's wire, and the gates of rf_ctrl's capture latches (2.98 fF each) on CAP and CAPD.
 XX0 0 0 f1 f0 s_bx0 r_bx0 vdd 0 rf_xor
 XX1 0 0 f1 f0 s_bx1 r_bx1 vdd 0 rf_xor
 XX3 0 0 f1 f0 s_bx3 r_bx3 vdd 0 rf_xor
@@ -66,7 +66,7 @@ XCF0 f0 0 cparasitic c=9.6f
 XCPCH pch_b 0 cparasitic c=40.1f
 XCSAE sae 0 cparasitic c=54.0f
 XCWDEN wden 0 cparasitic c=45.4f
-XCCAP cap 0 cparasitic c=28.9f
+XCCAP cap 0 cparasitic c=16.9f
 XCCAPD capd 0 cparasitic c=55.7f
 XCWL0 wl0 0 cparasitic c=21.5f
 XCWL1 wl1 0 cparasitic c=21.5f

@@ -1,7 +1,8 @@
 rf16x16 model block run: clock to WLEN, WLEN to word line, word line to SAE at each tap, and their energy
 
-* A write of word 3, a slow read of word 1 and a fast read of word 2, 12 ns apart. The write comes
-* first, so that no read cycle holds the opening of the data latches ahead of a write.
+* A write of word 3, a slow read of word 1 and a fast read of word 14, 12 ns apart. The write comes
+* first, so that no read cycle holds the opening of the data latches ahead of a write. Words 1 and 14
+* differ in every address bit, so the slow read's cycle holds the whole address path's charge.
 .param period=12n
 .param t1=2n
 .param t2={t1 + period}
@@ -32,20 +33,24 @@ VWE we_src 0 PWL(0 {vdd} {t1 + 0.5n} {vdd} {t1 + 0.6n} 0)
 VTSEL tsel_src 0 PWL(0 0 {t2 + 0.5n} 0 {t2 + 0.6n} {vdd})
 VA0 a0_src 0 PWL(0 {vdd} {t2 + 0.5n} {vdd} {t2 + 0.6n} 0)
 VA1 a1_src 0 PWL(0 {vdd} {t1 + 0.5n} {vdd} {t1 + 0.6n} 0 {t2 + 0.5n} 0 {t2 + 0.6n} {vdd})
+VA2 a2_src 0 PWL(0 0 {t2 + 0.5n} 0 {t2 + 0.6n} {vdd})
+VA3 a3_src 0 PWL(0 0 {t2 + 0.5n} 0 {t2 + 0.6n} {vdd})
 VD d_src 0 {vdd}
 XBCE ce ce_src vbench 0 sg13g2_buf_2
 XBWE we we_src vbench 0 sg13g2_buf_2
 XBTSEL tsel tsel_src vbench 0 sg13g2_buf_2
 XBA0 a0 a0_src vbench 0 sg13g2_buf_2
 XBA1 a1 a1_src vbench 0 sg13g2_buf_2
+XBA2 a2 a2_src vbench 0 sg13g2_buf_2
+XBA3 a3 a3_src vbench 0 sg13g2_buf_2
 XBD d d_src vbench 0 sg13g2_buf_2
 
 * CONTROL AND TIMING
-XCTRL cap capd vctrl ce we tsel a0 a1 0 0 d d d d d d d d d d d d d d d d wr ce_l we_l tsel_l a_l0 a_l1 a_l2 a_l3
+XCTRL cap capd vctrl ce we tsel d d d d d d d d d d d d d d d d wr ce_l we_l tsel_l
 + d_l0 d_l1 d_l2 d_l3 d_l4 d_l5 d_l6 d_l7 d_l8 d_l9 d_l10 d_l11 d_l12 d_l13 d_l14 d_l15 vctrl 0 rf_ctrl
 XTIMING clk ce_l we_l se_out se_early wr pch_b cap capd wlstart wlen sae wden vtim 0 rf_timing
 XSEDLY wlstart tsel_l se_out se_early vtim 0 rf_sedly
-XDEC a_l0 a_l1 a_l2 a_l3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 rf_dec
+XDEC a0 a1 a2 a3 cap wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdec 0 rf_dec
 
 * LINE LOADS
 * Sixteen columns' gate charge from the loads bench at ss (1.89 fF a precharge, 2.88 fF a latch tail,
@@ -57,14 +62,14 @@ XCCAP cap 0 cparasitic c=8.0f
 XCCAPD capd 0 cparasitic c=8.0f
 XCWL0 wl0 0 cparasitic c=23.2f
 XCWL1 wl1 0 cparasitic c=23.2f
-XCWL2 wl2 0 cparasitic c=23.2f
+XCWL14 wl14 0 cparasitic c=23.2f
 XCWL3 wl3 0 cparasitic c=23.2f
 XCD0 d_l0 0 cparasitic c=5.0f
 XCD2 d_l2 0 cparasitic c=70.0f
 XCD15 d_l15 0 cparasitic c=5.0f
 
 .control
-save v(vref) v(clk) v(cap) v(pch_b) v(wlen) v(sae) v(wden) v(wl1) v(wl2) v(wl3) i(vtim) i(vdec) i(vctrl)
+save v(vref) v(clk) v(cap) v(pch_b) v(wlen) v(sae) v(wden) v(wl1) v(wl3) v(wl14) i(vtim) i(vdec) i(vctrl)
 tran 10p $&tstop 0 200p
 let h = v(vref)[0]/2
 let vfull = v(vref)[0]
@@ -92,7 +97,7 @@ meas tran fall3 when v(clk)=$&h fall=3
 meas tran saeoff3 when v(sae)=$&h fall=1 td=$&fall3
 meas tran pchoff3 when v(pch_b)=$&h fall=1 td=$&fall3
 meas tran capon3 when v(cap)=$&h rise=1 td=$&fall3
-meas tran at_wl3 when v(wl2)=$&h rise=1 td=$&clk3
+meas tran at_wl3 when v(wl14)=$&h rise=1 td=$&clk3
 meas tran sae3 when v(sae)=$&h rise=1 td=$&clk3
 let end3 = clk3 + period
 
