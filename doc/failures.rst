@@ -1359,8 +1359,15 @@ where it gave 0.268 ns, and word line to SAE 0.112 and 0.184 ns where it gave 0.
 
 The capture bench now takes steps of at most 10 ps, where it took 50 ps. It gave a hold of 0.056 ns at ss,
 0.9 V, -40 C and 0.013 and 0.019 ns at ff and sf, 1.32 V, -40 C, all for the set in which every
-input falls (runs cap10_ss09 and cap10_cold). The address setup is 0.57 ns inside that of WE, which
-still sets the bench's 0.77 ns at ss, 0.9 V. The planted logic fault cleared the address latches on
+input falls (runs cap10_ss09 and cap10_cold). The bench's setup, 0.77 ns at ss, 0.9 V, -40 C, is
+still that of WE through the data latches. The planted logic fault cleared the address latches on
 reset, and those latches have left rf_ctrl, so the logic fault is now a CE latch that takes CE
 without RST_N. The logic bench failed it in 4 checks, the writes and reads under reset of both
 passes.
+
+A review of the change against the specification, in decks of its own that were not kept, found no
+fault in the circuit. The worst unselected word line reached 0.9 mV as WLEN rose after address
+changes (ff, 1.32 V), an unselected pln dipped by at most 92 mV (ff, 1.32 V, 105 C) while pl moved
+by 2 mV, and at ss, 0.9 V, -40 C none of 400 address latches over 100 mismatch seeds lost its level
+with an applied hold of 0.094 to 0.124 ns. It found the read path's comment on when the address
+latches open wrong at ss, 0.9 V, which is mended.

@@ -23,7 +23,8 @@ XBCLK clk clk_src vbench 0 sg13g2_buf_8
 
 * CAPTURED INPUTS
 * Through kit buffers: a read of word 0, then of word 1. CE_L and TSEL_L stand for rf_ctrl's latch
-* outputs. The address pin moves 2 ns after the falling edge, once the decoder's latches have opened.
+* outputs. The address pin moves 2 ns after the falling edge, and the decoder's latches pass it once
+* CAP rises.
 VCE ce_src 0 {vdd}
 VTSEL tsel_src 0 {tsel*vdd}
 VA0 a0_src 0 PWL(0 0 {c1 + period/2 + 2n} 0 {c1 + period/2 + 2.1n} {vdd})
