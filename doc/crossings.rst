@@ -71,35 +71,35 @@ so their passes stand.
      - ``build/yield_fast``
    * - read-yield slice at ss, 1.08 V, -40 C, slow timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 398.0 mV, split 413 to 662 mV, offset sigma 13.0 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 424.1 mV, split 452 to 699 mV, offset sigma 13.1 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
    * - read-yield slice at ss, 1.08 V, 105 C, slow timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 386.4 mV, split 397 to 601 mV, offset sigma 13.1 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 413.5 mV, split 433 to 643 mV, offset sigma 13.3 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
    * - read-yield slice at ss, 1.08 V, -40 C, fast timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 90.7 mV, split 126 to 308 mV, offset sigma 11.8 mV, least sample 88.6 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 134.9 mV, split 170 to 366 mV, offset sigma 11.8 mV, least sample 137.9 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
    * - read-yield slice at ss, 1.08 V, 105 C, fast timing, 200 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 111.9 mV, split 136 to 293 mV, offset sigma 11.9 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 165.1 mV, split 190 to 360 mV, offset sigma 12.2 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/ss``
    * - read-yield slice at sf, 1.08 V, -40 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 136.6 mV, split 193 to 353 mV, offset sigma 12.1 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 178.6 mV, split 235 to 412 mV, offset sigma 12.1 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
    * - read-yield slice at sf, 1.08 V, 105 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 151.8 mV, split 192 to 326 mV, offset sigma 11.9 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 203.0 mV, split 246 to 392 mV, offset sigma 13.2 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
    * - read-yield slice at fs, 1.08 V, -40 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 143.6 mV, split 201 to 364 mV, offset sigma 12.4 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 209.8 mV, split 266 to 450 mV, offset sigma 11.8 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
    * - read-yield slice at fs, 1.08 V, 105 C, fast timing, 50 samples
      - ``yield-1v08``
-     - mean - 3 sigma of the margin 172.3 mV, split 211 to 351 mV, offset sigma 13.2 mV (target 60 mV); every sample ran
+     - mean - 3 sigma of the margin 237.3 mV, split 280 to 434 mV, offset sigma 13.0 mV (target 60 mV); every sample ran
      - ``build/yield_1v08/skew``
    * - write trip, sf, 0.9 V, 105 C, 200 samples
      - ``crossing-write``
@@ -110,11 +110,13 @@ so their passes stand.
      - 14.7 nA a bit (limit 30 nA)
      - ``build/crossings/leak_clkhigh``
 
-The ``yield-1v08`` rows above ran on commit 25e91a2 on 2026-12-26, with the amplifier sized for
-read energy and the early tap on the chain's third stage, and they meet the 60 mV target in every
-case with either timing. The least figure is 90.7 mV at ss, -40 C with fast timing. The slice's
-offset sigma there (11.8 to 13.2 mV) is a little under that of the amplifier alone on sa_offset
-(14.8 mV), whose SAE edge is faster than the macro's. An earlier run of the same target on the offset
+The ``yield-1v08`` rows above ran on commit 9789ce8 on 2026-12-26, with the amplifier sized for
+read energy, the early tap on the chain's third stage and the address latches in rf_dec, and they
+meet the 60 mV target in every case with either timing. The least figure is 134.9 mV at ss, -40 C
+with fast timing. On commit 25e91a2, before the decoder was resized, the same target gave 90.7 and
+111.9 mV at ss with fast timing, 398.0 and 386.4 mV with slow timing and 136.6 to 172.3 mV at sf and
+fs, because the word line now rises sooner. The slice's offset sigma (11.8 to 13.3 mV) is a little
+under that of the amplifier alone on sa_offset (14.8 mV), whose SAE edge is faster than the macro's. An earlier run of the same target on the offset
 sizing of commit f79df5c (offset sigma 7.9 to 10.6 mV) gave 161.5 mV at ss, -40 C with fast timing
 and 456.9 mV with slow timing, and at least 181.5 mV in every other case (doc/failures.rst,
 "Sense-enable taps with the offset-sized amplifier").

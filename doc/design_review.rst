@@ -235,7 +235,7 @@ Review of the drawn column, the model and the logic
 The landings that drew the critical column and added the model, the logic and the datasheet were
 reviewed the same way, with an offset bench of the sense amplifier alone and waveforms of reads at
 ss, 1.08 V and tt, 1.2 V. Its findings are below, with the same columns. Figures marked as the
-sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-26).
+sign-off run come from ``.ci/run`` on a fresh clone (commit 9789ce8 on 2026-12-26).
 
 .. list-table::
    :header-rows: 1
@@ -276,11 +276,11 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-2
        read-yield slice with fast timing at ss, sf and fs, 1.08 V, both temperatures.
      - Open against the 12 mV budget: sa_offset 14.8 mV at ss, 1.08 V, -40 C and 17.1 mV at tt
        over 200 samples each (sign-off run). The earlier amplifier read 28.5 and 30.6 mV on the same
-       bench (30 samples each). The read-yield slice at 1.08 V meets its 60 mV target in every case with either timing
-       (``make yield-1v08`` on commit 25e91a2: mean less 3 sigma of the margin 90.7 and 111.9 mV at
-       ss with fast timing, 136.6 to 172.3 mV at sf and fs, doc/crossings.rst). Read energy is 1.95 and 1.94 pJ with slow and fast timing (sign-off
-       run), inside the specification's 2 pJ but over the 1.90 pJ kept for this change. Both offset
-       rows and the energy target stand in ``signoff/pending``.
+       bench (30 samples each). The read-yield slice at 1.08 V meets its 60 mV target in every case
+       with either timing (``make yield-1v08`` on commit 9789ce8: mean less 3 sigma of the margin
+       134.9 and 165.1 mV at ss with fast timing, 178.6 to 237.3 mV at sf and fs,
+       doc/crossings.rst). Read energy is 1.90 and 1.88 pJ with slow and fast timing (sign-off run),
+       inside the 1.90 pJ kept for this change. Both offset rows stand in ``signoff/pending``.
    * - DR-17
      - Slow timing was thought to split barely more than fast timing at 1.08 V, and nothing ran it
        there.
@@ -289,9 +289,9 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-2
        slow timing against 174 mV with fast timing at ss, 1.08 V, -40 C on the unchanged timing
        (doc/failures.rst, "Word line closed from SAE").
      - ``make yield-1v08`` runs slow timing at ss, 1.08 V, both temperatures, 200 samples.
-     - Met: ``make yield-1v08`` on commit 25e91a2 gave 398.0 and 386.4 mV (mean less 3 sigma of the
-       margin, ss, 1.08 V, slow timing, -40 and 105 C, 200 samples each), with splits of 397 to
-       662 mV against 126 to 308 mV with fast timing.
+     - Met: ``make yield-1v08`` on commit 9789ce8 gave 424.1 and 413.5 mV (mean less 3 sigma of the
+       margin, ss, 1.08 V, slow timing, -40 and 105 C, 200 samples each), with splits of 433 to
+       699 mV against 170 to 366 mV with fast timing.
    * - DR-18
      - The sign-off took 46 minutes and 330 CPU minutes on 8 cores, so a 2-core machine would need
        at least 165 minutes against CI's 120.
@@ -303,11 +303,10 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-2
        (doc/failures.rst).
      - The README's CPU table from the sign-off run, with the user and system time of the whole
        ``.ci/run``, which now ends its log with them.
-     - Open: ``.ci/run`` took 268 CPU minutes and about 37 minutes on 8 cores (sign-off run), and
-       266 CPU minutes and 36.0 minutes in the clean run of commit 3b55b90,
-       against 330 CPU minutes before. The read-yield slice fell from 15.0 to 7.3 s a sample (48.5
-       CPU minutes for 400 samples against 30), and func still takes 26.0 to 28.9 minutes a run
-       against 20 (``signoff/pending``, ci_cost).
+     - Open: ``.ci/run`` took 285 CPU minutes and 38.6 minutes on 8 cores (sign-off run), against
+       330 CPU minutes before. The read-yield slice fell from 15.0 to 7.3 s a sample (48.9 CPU
+       minutes for 400 samples against 30), and func still takes 28.1 to 31.0 minutes a run against
+       20 (``signoff/pending``, ci_cost).
    * - DR-19
      - The access bench took each Q's first crossing, so a Q that glitched would give an early
        access.
@@ -333,7 +332,14 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 25e91a2 on 2026-12-2
        "Sense-enable taps with the offset-sized amplifier").
      - The access bench prints the word line's fall after SAE, the deepest bit-line swing of the
        extracted column and the split at SAE. ``make energy-split`` before and after.
-     - Open: the word line falls 0.29 ns after SAE at ss, 1.08 V and ss, 0.9 V, and the
-       extracted column's bit line swings 0.78 and 0.65 V there (access probes of the sign-off run).
-       The third-stage early tap saved 0.031 pJ a read. Read energy is 1.95 and 1.94 pJ against the
-       1.90 pJ kept for this change and the 1.7 pJ target (``signoff/pending``, energy_target).
+     - Open: the word line falls 0.21 and 0.19 ns after SAE at ss, 1.08 V and ss, 0.9 V, and the
+       extracted column's bit line swings 0.65 and 0.58 V there (access probes of the sign-off run).
+       The third-stage early tap saved 0.031 pJ a read. Read energy is 1.90 and 1.88 pJ, which meets
+       the 1.90 pJ kept for this change and misses the 1.7 pJ target (``signoff/pending``,
+       energy_target).
+   * - DR-21
+     - A read changing every address bit took 2.06 pJ.
+     - Blocks read_energy
+     - Address latches moved into rf_dec as transistors.
+     - energy reads words 0 and 15.
+     - Met: 1.90 and 1.88 pJ.

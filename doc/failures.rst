@@ -1350,16 +1350,23 @@ the 64 fJ miss, so no decoder change could meet the row while kit latches captur
 
 Bit-line restore also fell, from 0.283 to 0.255 pJ, and the amplifiers rose from 0.379 to 0.391 pJ.
 The lighter pln nodes make the word line rise 13 ps sooner and fall 38 ps sooner at tt, 1.2 V, so its
-pulse is 229 ps where it was 256 ps (address deck, runs p_base and p_lat). It still falls after SAE,
+pulse is 229 ps where it was 256 ps (address deck, build/exp). At tt it still falls after SAE,
 and the earlier rise adds to the split. The model's timing run gives WLEN to word line 0.256 ns
 where it gave 0.268 ns, and word line to SAE 0.112 and 0.184 ns where it gave 0.097 and 0.170 ns
 (run model_tt). The read-yield slice at ss, 1.08 V, -40 C with fast timing gave a mean - 3 sigma of
 138.7 mV over 100 samples with splits of 171 to 366 mV, where 200 samples on the old decoder gave
-90.7 mV (run y17_ss108_fast).
+90.7 mV (run y17_ss108_fast), and ``make yield-1v08`` on commit 9789ce8 gave at least 134.9 mV in
+every case. The sooner close costs the slow read at 0.9 V instead. read_yield fell from 291.6 to
+265.9 mV at ss, 0.9 V, -40 C in the sign-off run of commit 9789ce8, because in sample 6 the word
+line fell 72 ps before SAE and peaked at 0.73 V, so the split there is 143 mV where the earlier
+decoder gave 295 mV on the same draw (run y_base_ss09 on commit 2ebf0b5, which repeats 291.6 mV, and
+a rerun of that sample with the word line saved, not kept). The row's limit is 20 mV.
 
-The capture bench now takes steps of at most 10 ps, where it took 50 ps. It gave a hold of 0.056 ns at ss,
-0.9 V, -40 C and 0.013 and 0.019 ns at ff and sf, 1.32 V, -40 C, all for the set in which every
-input falls (runs cap10_ss09 and cap10_cold). The bench's setup, 0.77 ns at ss, 0.9 V, -40 C, is
+The capture bench now takes steps of at most 10 ps, where it took 50 ps. It gave a hold of
+0.056 ns at ss, 0.9 V, -40 C and 0.013 and 0.019 ns at ff and sf, 1.32 V, -40 C, all for the set in
+which every input falls (runs cap10_ss09 and cap10_cold), and 0.019 to 0.05 ns at the other corners
+of ``make capture``, where every latch opened at least 0.31 ns after the word line and WDEN were off
+(runs capture17 and capture17_ss). The bench's setup, 0.77 ns at ss, 0.9 V, -40 C, is
 still that of WE through the data latches. The planted logic fault cleared the address latches on
 reset, and those latches have left rf_ctrl, so the logic fault is now a CE latch that takes CE
 without RST_N. The logic bench failed it in 4 checks, the writes and reads under reset of both

@@ -8,18 +8,19 @@ bits are stored inverted whenever it is one. On a read the stored flip bit resto
 column is needed and each cell holds one and zero about equally often.
 
 ```
- CE WE TSEL A D RST_N                     CLK
+ CE WE TSEL D RST_N                       CLK
       |                                    |
 +-----v------------+  CAP_B, CAPD_B  +-----v--------------------+     +-----------+
 | rf_ctrl          |<----------------| rf_timing                |<----| rf_sedly  |
 | capture latches  |  CE_L, WE_L --->| clock, PCH_B, WLSTART,   |---->| chain and |
-+--+-------+-------+                 | WLEN, SAE, WDEN          |     | TSEL tap  |
-   | A_L   | D_L                     +--+---------+-------------+     +-----------+
-+--v-----+ |                     WLEN  |         | PCH_B, SAE, WDEN
-| rf_dec |<---------------------------+         |
-+--+-----+ |                                     |
-   | WL[15:0]                                    |
-+--v-------v-------------------------------------v---------------------------------+
++----------+-------+                 | WLEN, SAE, WDEN          |     | TSEL tap  |
+  A        | D_L                     +--+---------+-------------+     +-----------+
++-v-----------+ |            CAP_B, WLEN  |         | PCH_B, SAE, WDEN
+| rf_dec      |<------------------------+         |
+| A latches   | |                                  |
++--+----------+ |                                  |
+   | WL[15:0]   |                                  |
++--v------------v----------------------------------v-------------------------------+
 | 16 columns: 16 x rf_cell, rf_pre, rf_wdrv (D XOR D[2]), rf_sa, rf_xor            |
 |   rf_colf (bit 2) adds rf_flipbuf, which drives the flip rails F1, F0 to the XORs |
 |   rf_col (bit 15) is the critical column, rf_cold the other fourteen              |
@@ -30,68 +31,72 @@ column is needed and each cell holds one and zero about equally often.
 
 ## Results
 
-Figures from the sign-off run of `.ci/run` on a fresh clone of commit 25e91a2 on 2026-12-26, on 8
-cores, and again to the last digit in that of commit 3b55b90, whose changes are documents only and
-whose `.ci/run` exited 0. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults caught, and
-only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is simulated
-extracted among fourteen schematic data columns and the schematic flip column, so every figure of a
-whole-macro bench comes from the extracted column. Rows not yet met stand in `signoff/pending`.
+Figures from the sign-off run of `.ci/run` on a fresh clone of commit 9789ce8 on 2026-12-26, on 8
+cores, which exited 0. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults
+caught, and only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is
+simulated extracted among fourteen schematic data columns and the schematic flip column, so every
+figure of a whole-macro bench comes from the extracted column. Rows not yet met stand in
+`signoff/pending`.
 
 | Row | Limit | Value | From | Conditions of the worst value |
 |---|---|---|---|---|
 | func_tt | 0 bits | 0 bits | extracted column | tt, 1.2 V, 25 C, fast timing, 8 ns cycle |
 | func_all | 0 bits | 0 bits at every corner | extracted column | tt, ss, ff, sf, fs, slow timing, 12 ns cycle |
-| access_fast | at most 4 ns | 2.94 ns | extracted column | ss, 1.08 V, -40 C, fast timing (2.92 ns at 105 C) |
-| access_slow | at most 10 ns | 6.15 ns | extracted column | ss, 0.9 V, -40 C, slow timing (5.19 ns at 105 C) |
+| access_fast | at most 4 ns | 2.96 ns | extracted column | ss, 1.08 V, 105 C, fast timing (2.92 ns at -40 C) |
+| access_slow | at most 10 ns | 6.10 ns | extracted column | ss, 0.9 V, -40 C, slow timing (5.20 ns at 105 C) |
 | read_snm | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, mean - 3 sigma of 200 samples |
 | write_margin | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, mean - 3 sigma of 200 samples |
-| read_yield | at least 20 mV | 291.6 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (297.3 mV at 105 C) |
-| standby_leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
-| read_energy | at most 2 pJ | 1.95 pJ | extracted column | tt, 1.2 V, slow timing (1.94 pJ with fast timing) |
+| read_yield | at least 20 mV | 265.9 mV | schematic | ss, 0.9 V, -40 C, slow timing, mean - 3 sigma of 200 samples (303.7 mV at 105 C) |
+| standby_leakage | at most 30 nA a bit | 17.1 nA | extracted column | ff, 1.32 V, 105 C |
+| read_energy | at most 2 pJ | 1.90 pJ | extracted column | tt, 1.2 V, slow timing, every Q and every address bit changing (1.88 pJ with fast timing) |
 | read_snm_0v8 (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, mean - 3 sigma of 200 samples |
-| model_agreement | at most 15% | 2.38% | model against the read path on transistors (extracted column) | fs, 0.9 V, 105 C, slow timing |
+| model_agreement | at most 15% | 2.64% | model against the read path on transistors (extracted column) | fs, 0.9 V, 105 C, slow timing |
 | logic_bench | 0 failed checks | 0 | model and rf_ctrl in Icarus | tt parameters |
 | logic_setup_slack | at least 0 ns | 0.000 ns | routed rf_ctrl | latch inputs borrowing, slow and fast corners, 5% derate |
-| logic_hold_slack | at least 0 ns | 0.148 ns | routed rf_ctrl | fast corner, 5% derate |
+| logic_hold_slack | at least 0 ns | 0.149 ns | routed rf_ctrl | fast corner, 5% derate |
 | logic_route | 0 violations | 0 | routed rf_ctrl | |
 | sa_offset (own) | at most 12 mV | 14.8 mV, open | schematic, rf_sa alone | ss, 1.08 V, -40 C, sigma of 200 samples |
 | sa_offset_tt (own) | at most 12 mV | 17.1 mV, open | schematic, rf_sa alone | tt, 1.2 V, 25 C, sigma of 200 samples |
 | read_to_rails (rf_col) | at most 0.9 ns | 1.41 ns, open | extracted column alone | ss, 1.08 V, 105 C (1.39 ns at -40 C) |
 
 The read-yield slice reads at the reference settings (reltol = 1e-4, chgtol = 1e-17, 20 ps step),
-since chgtol = 1e-16 still read the margin 2 to 8 mV high. Its offset trials run on a netlist of
-their own that holds the latch, its bit lines, precharge and kit buffers for PCH_B and SAE, at the
-reads' settings. They agreed with the old trials, which fired the latch through the whole slice,
-within 1.13 mV on ten samples at ss, 0.9 V and at ss, 1.08 V, -40 C, and on five at 105 C (doc/failures.rst, "Offset trials on a
-netlist of their own"). The device order of the new netlist changes the mismatch draws, so the
-samples differ from those of earlier sign-off runs. On the amplifier before the offset work the new
-slice gave 190.5 mV at -40 C over 400 samples, and 180.7 mV on a second draw, where the sign-off run
-of commit d2d2572 gave 222.4 mV (runs yield_ref400 and yield_seed2 of the slice's rework). The reads'
-splits did not move, and whether the old figure came from a kind draw is still open. The figure above
-is higher again because the resized amplifier's offset is smaller. The read-yield slice at 1.08 V with either
-timing is the `make yield-1v08` target, and it meets its 60 mV target in every case
-(doc/crossings.rst). Access runs at tt with fast timing and a charge tolerance of 1e-16 read 3.5 to
-4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures above
-lean to the safe side.
+since chgtol = 1e-16 still read the margin 2 to 8 mV high. Its offset trials run on a netlist of their
+own that holds the latch, its bit lines, precharge and kit buffers for PCH_B and SAE, at the reads'
+settings. They agreed with the old trials, which fired the latch through the whole slice, within 1.13
+mV on ten samples at ss, 0.9 V and at ss, 1.08 V, -40 C, and on five at 105 C (doc/failures.rst,
+"Offset trials on a netlist of their own"). The device order of the new netlist changes the mismatch
+draws, so the samples differ from those of earlier sign-off runs. On the amplifier before the offset
+work the new slice gave 190.5 mV at -40 C over 400 samples, and 180.7 mV on a second draw, where the
+sign-off run of commit d2d2572 gave 222.4 mV (runs yield_ref400 and yield_seed2 of the slice's
+rework). The reads' splits did not move, and whether the old figure came from a kind draw is still
+open. The resized amplifier's smaller offset raised the figure to 291.6 mV (sign-off run of commit
+25e91a2). The address-path change lowered it to the 265.9 mV above. Its lighter predecoder nodes close
+the word line sooner (0.19 ns after SAE at ss, 0.9 V, -40 C in the access probes, where it was 0.29
+ns), and in sample 6 at -40 C the word line fell 72 ps before SAE, so its split is 143 mV where the
+earlier decoder gave 295 mV on the same draw (run y_base_ss09, which repeats 291.6 mV on commit
+2ebf0b5). The read-yield slice at 1.08 V with either timing is the `make yield-1v08` target. On commit
+9789ce8 it meets its 60 mV target in every case, with 134.9 mV at ss, 1.08 V, -40 C with fast timing
+as the least (doc/crossings.rst). Access runs at tt with fast timing and a charge tolerance of 1e-16
+read 3.5 to 4.5% faster than with the sign-off's (probe runs r_acc and r_acc16), so the access figures
+above lean to the safe side.
 
 The column's own configuration (signoff/rf_col.toml) passed DRC, LVS and extraction and caught its
-layout fault (run again on the same clone after the first attempt was disturbed, and in the
-clean run of commit 3b55b90, see the CPU section). Its
-row, word line to D1 or D0 with SAE 0.6 ns after the word line, is open.
+layout fault in the same run. Its row, word line to D1 or D0 with SAE 0.6 ns after the word line,
+is open at 1.41 ns.
 
 The access probes of the same run, each the worst of four reads:
 
 | Stage | ss, 1.08 V, -40 C, fast timing | ss, 0.9 V, -40 C, slow timing |
 |---|---|---|
-| clock to CAP (capture latches close) | 0.07 ns | 0.13 ns |
-| clock to WLEN | 0.48 ns | 0.92 ns |
-| clock to word line | 0.93 ns | 1.83 ns |
-| word line to SAE | 0.19 ns | 0.59 ns |
-| SAE to flip rail | 0.68 ns | 1.35 ns |
-| clock to last Q (access) | 2.94 ns | 6.15 ns |
-| SAE to the word line's fall | 0.29 ns | 0.29 ns |
-| deepest bit-line swing, extracted column | 0.78 V | 0.65 V |
-| least split at SAE, extracted column | 202 mV | 388 mV |
+| clock to CAP (capture latches close) | 0.06 ns | 0.12 ns |
+| clock to WLEN | 0.48 ns | 0.94 ns |
+| clock to word line | 0.91 ns | 1.79 ns |
+| word line to SAE | 0.20 ns | 0.61 ns |
+| SAE to flip rail | 0.69 ns | 1.37 ns |
+| clock to last Q (access) | 2.92 ns | 6.10 ns |
+| SAE to the word line's fall | 0.21 ns | 0.19 ns |
+| deepest bit-line swing, extracted column | 0.65 V | 0.58 V |
+| least split at SAE, extracted column | 220 mV | 389 mV |
 
 Both access figures miss the stage table's targets (2.7 and 6.0 ns), mostly in SAE to the flip rail,
 where the amplifier sized for its offset resolves more slowly. Both stay inside the specification's
@@ -148,9 +153,10 @@ time than that fails.
 
 model/rf16x16.sv is a real-number SystemVerilog model of the macro. It instantiates rtl/rf_ctrl.sv as
 it is and holds one short module for each analog block: rf_timing_model (rf_timing and rf_sedly),
-rf_dec_model, rf_array_model (cells, precharge, write drivers and sense amplifiers), rf_rails_model
-(rf_flipbuf) and rf_olat_model (XORs, output latches and Q). Each stage has one delay and each block
-one read energy, from `rf16x16_params.svh` on the include path. A read takes
+rf_dec_model (the address latches and the decoder), rf_array_model (cells, precharge, write drivers
+and sense amplifiers), rf_rails_model (rf_flipbuf) and rf_olat_model (XORs, output latches and Q).
+Each stage has one delay and each block one read energy, from `rf16x16_params.svh` on the include
+path. A read takes
 
 ```
 access = T_CLK_WLEN + T_WLEN_WL + T_WL_SAE (slow or fast tap) + max(T_SAE_D, T_SAE_RAIL) + T_RAIL_Q
@@ -162,7 +168,8 @@ The model bench (`model`, a command bench) runs three decks at each corner throu
 header and netlist:
 
 - The timing run holds rf_timing, rf_sedly, rf_dec and rf_ctrl, with the other columns' line loads
-  as capacitors.
+  as capacitors. Its slow read follows a write and precedes a read whose address differs in every
+  bit, so E_CTRL and E_DEC hold a change of the whole address.
 - The column run holds the extracted rf_col, one schematic rf_cold and the flip column, with their
   output latches and Q loads, their lines driven through kit buffers at the timing run's edges.
 - The read path holds rf_timing, rf_sedly, the whole rf_dec, the extracted rf_col and the flip column
@@ -175,14 +182,14 @@ bench and the long records, and `make model-smoke` runs a short self-checking be
 
 | Corner | Model | Read path on transistors | Error | Model read energy |
 |---|---|---|---|---|
-| tt | 1.718 ns | 1.753 ns | 2.00% | 1.948 pJ |
-| ss | 5.698 ns | 5.798 ns | 1.73% | 1.024 pJ |
-| ff | 1.266 ns | 1.280 ns | 1.06% | 2.499 pJ |
-| sf | 4.056 ns | 4.112 ns | 1.36% | 1.018 pJ |
-| fs | 3.456 ns | 3.540 ns | 2.38% | 1.099 pJ |
+| tt | 1.719 ns | 1.758 ns | 2.21% | 1.869 pJ |
+| ss | 5.699 ns | 5.789 ns | 1.56% | 0.984 pJ |
+| ff | 1.267 ns | 1.284 ns | 1.34% | 2.395 pJ |
+| sf | 4.056 ns | 4.114 ns | 1.40% | 0.974 pJ |
+| fs | 3.457 ns | 3.551 ns | 2.64% | 1.058 pJ |
 
-The table comes from the sign-off run of commit 25e91a2. These runs use slow timing, as the row
-does. A corner takes 48 to 50 s of CPU. The committed tt parameters come from the bench's run on
+The table comes from the sign-off run of commit 9789ce8. These runs use slow timing, as the row
+does. A corner takes 48 to 53 s of CPU. The committed tt parameters come from the bench's run on
 the same design (build/runs/model_tt), which gave the tt figures above. On the design of commit
 d2d2572 the error with fast timing at tt was 1.76% (build/runs/model_tt_tsel1). Note that the read
 path gave 5.35 ns at ss on that design, where the whole-macro access bench gave 5.70 ns at the same
@@ -192,21 +199,23 @@ reltol, steps of up to 500 ps), it gave 5.55 and 5.60 ns, so about 0.25 ns of th
 bench's looser tolerance, which reads slow. Most of the rest lies in the delay chain, whose WLSTART to
 SE_OUT took 1.29 ns there and 1.36 ns in the macro (probe runs under build/runs/gap, from the
 sign-off run's decks with the chain's nodes saved). Against the whole macro the model was 8.4% fast at
-ss then, and 7.4% now (5.70 against 6.15 ns), within the 15% of the row. In the sign-off run of commit 25e91a2 the model read 1.95 pJ at tt
-with slow timing, as the energy bench did.
+ss then, and 6.6% now (5.70 against 6.10 ns), within the 15% of the row. In the sign-off run of
+commit 9789ce8 the model read 1.87 pJ at tt with slow timing, where the energy bench read 1.90 pJ.
 
 `make sedly-fault` and the sign-off's fault run apply a slip in rf_sedly (the slow section's NAND with
 its lower NMOS on TSEL in place of its inverse), so the slow section runs with fast timing too. The
-energy bench then read 2.22 pJ with fast timing and 32 wrong bits with slow timing (sign-off run of
-commit 25e91a2; 2.16 pJ in run build/runs/fault_copy/build/runs/fault_energy on commit d2d2572), and
+energy bench then read 2.16 pJ with fast timing and 32 wrong bits with slow timing (sign-off run of
+commit 9789ce8; 2.22 pJ in that of commit 25e91a2, before the address latches moved), and
 on that commit the model
 bench on the same copy moved E_TIMING_FAST from 0.491 to 0.910 pJ (run
 build/runs/fault_copy/build/runs/fault_model_tsel1).
 
 ## Logic
 
-rf_ctrl holds the capture latches. Its testbench (tb/rf16x16_tb.sv, `make logic`, bench `logic`) runs
-around the model in Icarus with the committed tt parameters. It covers power-up under reset, the
+rf_ctrl holds the capture latches of CE, WE, TSEL and D. The address latches are transistors at the
+head of rf_dec, open on the same phase, and the model holds them in rf_dec_model. The testbench
+(tb/rf16x16_tb.sv, `make logic`, bench `logic`) runs around the model in Icarus with the committed
+tt parameters. It covers power-up under reset, the
 checkerboard and its inverse into every word and back with slow timing at 12 ns and fast timing at
 8 ns, the complement image with a reset 1.5 ns into a write and into a read and the ignored accesses
 after each, TSEL taken afresh at every edge, and CE low with WE, A and D live. Every input but RST_N is
@@ -215,9 +224,9 @@ expected word and the stored image with the word inverted exactly when bit 2 is 
 release of RST_N, Q must never be X or Z. Two slips of rf_ctrl would pass it, because the model samples
 each control once after the edge: WR taken from WE alone, and a TSEL latch that is always open.
 
-`make logic-fault` and the sign-off's fault run apply a reset that also clears the address latches.
-The reset in mid-write then moves the write in flight to word 0, and the bench failed 44 checks in
-the sign-off runs of commits d2d2572 and 25e91a2.
+`make logic-fault` and the sign-off's fault run apply a CE latch that takes CE without RST_N. A write
+or read captured under reset then runs, and the bench failed 4 checks, the accesses under reset of
+both passes (sign-off run of commit 9789ce8).
 
 `scripts/flow.py` (`make flow`, bench `flow`) takes rf_ctrl through the kit's stock OpenROAD flow to
 a routed block, timed at the Liberty corners slow_1p08V_125C and fast_1p32V_m40C with a 5% derate,
@@ -236,17 +245,15 @@ The output loads are the gates that each output drives in rf16x16, at 1.13 fF/um
 |---|---|---|
 | D_L[c], c other than 2 | write XOR data input | 6.2 fF |
 | D_L[2] | 15 XOR flip inputs and the flip column's data input | 89.2 fF |
-| A_L[0], A_L[1] | address inverter and two low-predecoder NAND3 | 10.0 fF |
-| A_L[2], A_L[3] | address inverter and two high-predecoder NAND2 | 9.0 fF |
 | CE_L, WR | one NAND input | 6.6 fF |
 | WE_L | sense-enable inverter and WDEN NAND3 | 7.5 fF |
 | TSEL_L | tap inverter and tap-select gate | 6.4 fF |
 
-The flow took 39 s in the sign-off run of commit d2d2572 and 43 s in that of commit 25e91a2, and 45 s on one thread alone (run
-build/runs/flow_1t). Both gave a setup slack of 0.000 ns, a hold slack of 0.148 ns at the fast
-corner and no route violation. The setup slack is that of the borrowing latch inputs, which borrow at
-most 1.20 of the 2.39 ns open to them in the report of flow_1t, where the output paths have 0.46 ns
-(D_L[2] at the slow corner).
+The flow took 70 s of wall time and 95 s of CPU on 2 threads in the sign-off run of commit 9789ce8,
+and gave a setup slack of 0.000 ns, a hold slack of 0.149 ns at the fast corner and no route
+violation. The setup slack is that of the borrowing latch inputs. In the report of run
+build/runs/flow_1t, made while rf_ctrl still held the address latches, they borrowed at most 1.20 of
+the 2.39 ns open to them, and the output paths had 0.46 ns (D_L[2] at the slow corner).
 
 ## Build and test
 
@@ -283,7 +290,7 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.3
 | path | contents |
 |---|---|
 | cells/ | one block a file; rf_half, rf_cell, rf_pre, rf_wdrv, rf_sa, rf_xor, rf_olat, rf_flipbuf, rf_sedly and rf_timing are written by hand; rf_dec, rf_col, rf_cold, rf_colf, rf16x16, the diagnostic rf16x16_groups and the read-yield slice's rf_dec_slice are typed out by scripts/gen_netlists.py |
-| rtl/rf_ctrl.sv | capture latches, mapped by scripts/rf_ctrl.tcl |
+| rtl/rf_ctrl.sv | capture latches of CE, WE, TSEL and D, mapped by scripts/rf_ctrl.tcl |
 | model/ | the real-number model, one module a block, its tt parameters and its smoke bench |
 | tb/ | the logic's self-checking testbench around the model |
 | flow/ | the configuration, SDC and Tcl hooks of rf_ctrl's stock OpenROAD flow, run by scripts/flow.py |
@@ -303,36 +310,33 @@ ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 27.8 min (26.0 to 28.9) | 166.6 |
-| yield | 400 samples | 7.3 s (6.2 to 11.5 s) | 48.5 |
-| access | 4 | 4.3 min (4.1 to 4.5) | 17.3 |
-| snm, write and leak | 3,001 | 0.2 s, 0.4 s, and 23 s for leak | 14.1 |
-| sa_offset | 400 samples | 1.0 s (0.8 to 1.8 s) | 6.5 |
-| energy | 2 | 2.5 min | 5.1 |
-| faults (leak, logic bench, energy at both timings) | 4 | 28 s, under 1 s, and 2.6 min for each energy run | 5.7 |
-| model | 5 | 48 to 50 s | 4.1 |
-| rf_col's column bench | 2 | 40 s | 1.4 |
-| flow | 1 | 43 s | 0.7 |
+| func | 6 | 29.7 min (28.1 to 31.0) | 178.1 |
+| yield | 400 samples | 7.3 s (6.2 to 11.2 s) | 48.9 |
+| access | 4 | 4.8 min (4.4 to 5.1) | 19.3 |
+| snm, write and leak | 3,001 | 0.2 s, 0.4 s, and 23 s for leak | 14.5 |
+| sa_offset | 400 samples | 1.0 s (0.8 to 1.5 s) | 6.4 |
+| energy | 2 | 2.6 min | 5.2 |
+| faults (leak, logic bench, energy at both timings) | 4 | 26 s, under 1 s, and 2.5 min for each energy run | 5.4 |
+| model | 5 | 48 to 53 s | 4.1 |
+| rf_col's column bench | 2 | 43 s | 1.4 |
+| flow | 1 | 70 s on 2 threads | 1.6 |
 | logic | 1 | under 1 s | 0 |
 
-`.ci/run` ends its log with its own user and system time and that of every process it waited for.
-In this run that came to 265.9 minutes of user and 2.4 minutes of system time, 268 CPU minutes in
-all, in about 37 minutes on 8 cores. Against the 330 CPU minutes of the run of commit 5fa7c4f, the
-read-yield slice went from 100 to 48.5 CPU minutes, because its offset trials no longer carry the
-timing blocks, and the two sense-amplifier offset rows added 6.5. The budgets of DR-10 and DR-18 are
-still missed: 20 CPU minutes a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU
-minutes and 30 minutes for `.ci/run`, so a 2-core machine would need about 134 minutes against CI's
-120. func sets most of the total. Its Q pins carry capacitors for the flip-flops' D pins, and it runs
-at vntol = 1e-5 with steps of up to 2 ns. What remains is the macro's own switching, in Newton
-iterations more than in time points. A shorter precharge hold-off left the iterations unchanged,
-and looser step control and tolerances saved at most 6% (doc/failures.rst, "Fewer hold-off stages
-and looser step control did not cut func"). The slice's two reads take about 5.5 s of its 7.3 s at
-the settings that its accuracy needs.
+`.ci/run` ends its log with its own user and system time and that of every process it waited for. In
+this run that came to 282.6 minutes of user and 2.5 minutes of system time, 285 CPU minutes in all, in
+38.6 minutes on 8 cores. The sign-off run of commit 25e91a2, before the address latches moved, took
+268 CPU minutes, with func at 166.6 of them. Why func takes 11.5 CPU minutes more with them has not
+been measured. Against the 330 CPU minutes of the run of commit 5fa7c4f, the read-yield slice went
+from 100 to 48.9 CPU minutes, because its offset trials no longer carry the timing blocks, and the two
+sense-amplifier offset rows added 6.4. The budgets of DR-10 and DR-18 are still missed: 20 CPU minutes
+a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU minutes and 30 minutes for
+`.ci/run`, so a 2-core machine would need about 143 minutes against CI's 120. func sets most of the
+total. Its Q pins carry capacitors for the flip-flops' D pins, and it runs at vntol = 1e-5 with steps
+of up to 2 ns. What remains is the macro's own switching, in Newton iterations more than in time
+points. A shorter precharge hold-off left the iterations unchanged, and looser step control and
+tolerances saved at most 6% (doc/failures.rst, "Fewer hold-off stages and looser step control did not
+cut func"). The slice's two reads take about 5.5 s of its 7.3 s at the settings that its accuracy
+needs.
 
-In that run rf_col's configuration stopped with an error on files that an earlier start of
-`.ci/run`, stopped by hand in the same folder, had left in build/signoff/rf_col, so `.ci/run` exited
-with 2 after rf16x16's verdict. rf_col's configuration was run again alone on the same clone and
-ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS, extraction and its fault passed. A second
-`.ci/run` on a fresh clone of commit 3b55b90 ran clean and exited 0, with rf_col and rf16x16 both
-SIGNOFF OPEN on their pending rows alone and every figure equal. It took 263.7 minutes of user and
-2.4 minutes of system time (266 CPU minutes) and 36.0 minutes on 8 cores.
+In the same run rf_col's configuration ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS,
+extraction and its fault passed.

@@ -13,7 +13,7 @@ A static pin selects one of two read timings. Fast timing (TSEL high) serves 1.0
 Every figure below names its source and the run that made it. "Extracted column" means a whole-macro
 simulation on transistors in which the critical column (bit 15) is the netlist extracted from its
 layout, among fourteen schematic data columns and the schematic flip column. "Schematic" means the
-block's schematic alone. The Results table comes from the sign-off run of commit 25e91a2. The plots
+block's schematic alone. The Results table comes from the sign-off run of commit 9789ce8. The plots
 were made on the design of commit 58758d4 or d2d2572, before the sense amplifier was sized for its
 offset, and they have not been run again (Plots). Figures of the sign-off run of commit 58758d4 are
 kept in build/runs/signoff_58758d4.
@@ -64,7 +64,7 @@ cycle only, so each phase is half the cycle time.
 | Setup of every input, RST_N included | 2.0 ns | 2.0 ns |
 | Hold of every input after the rising edge | 0.1 ns | 0.1 ns |
 | RST_N recovery, RST_N rising to the rising edge of CLK | 2.0 ns | 2.0 ns |
-| Access, CLK at the pin to the last Q at 50%, ss | 6.15 ns at 0.9 V | 2.94 ns at 1.08 V |
+| Access, CLK at the pin to the last Q at 50%, ss | 6.10 ns at 0.9 V | 2.96 ns at 1.08 V |
 
 Fast timing must not be used below 1.08 V. Its sense-enable tap was set from the read-yield slice at
 ss, 1.08 V, and no bench runs it at a lower supply. At 1.08 V the read-yield slice meets its 60 mV
@@ -108,27 +108,27 @@ row stated at other conditions names them.
 
 ## Results
 
-The figures come from the sign-off run of commit 25e91a2 on 2026-12-26. The limits are the
+The figures come from the sign-off run of commit 9789ce8 on 2026-12-26. The limits are the
 specification's, except the sense amplifier's offset, whose 12 mV budget is the design's own.
 
 | Row | Limit | Figure | Source | Worst conditions |
 |---|---|---|---|---|
 | Function at tt, fast timing | 0 failed bits | 0 bits | extracted column | tt, 1.2 V, 25 C, 8 ns cycle |
 | Function at every corner, slow timing | 0 failed bits | 0 bits at tt, ss, ff, sf and fs | extracted column | 12 ns cycle |
-| Read access, fast timing | at most 4 ns | 2.94 ns | extracted column | ss, 1.08 V, -40 C (2.92 ns at 105 C) |
-| Read access, slow timing | at most 10 ns | 6.15 ns | extracted column | ss, 0.9 V, -40 C (5.19 ns at 105 C) |
+| Read access, fast timing | at most 4 ns | 2.96 ns | extracted column | ss, 1.08 V, 105 C (2.92 ns at -40 C) |
+| Read access, slow timing | at most 10 ns | 6.10 ns | extracted column | ss, 0.9 V, -40 C (5.20 ns at 105 C) |
 | Read SNM, mean - 3 sigma of 200 samples | at least 50 mV | 91.7 mV | schematic | ff, 0.9 V, 105 C |
 | Write trip margin, mean - 3 sigma of 200 samples | at least 100 mV | 194.2 mV | schematic | sf, 0.9 V, -40 C |
-| Read yield, split at SAE less offset, mean - 3 sigma of 200 samples | at least 20 mV | 291.6 mV | schematic | ss, 0.9 V, -40 C, slow timing (297.3 mV at 105 C) |
-| Standby leakage | at most 30 nA a bit | 17.6 nA | extracted column | ff, 1.32 V, 105 C |
-| Read energy, every Q toggling | at most 2 pJ | 1.95 pJ slow timing, 1.94 pJ fast timing | extracted column | tt, 1.2 V, 25 C |
+| Read yield, split at SAE less offset, mean - 3 sigma of 200 samples | at least 20 mV | 265.9 mV | schematic | ss, 0.9 V, -40 C, slow timing (303.7 mV at 105 C) |
+| Standby leakage | at most 30 nA a bit | 17.1 nA | extracted column | ff, 1.32 V, 105 C |
+| Read energy, every Q and every address bit changing | at most 2 pJ | 1.90 pJ slow timing, 1.88 pJ fast timing | extracted column | tt, 1.2 V, 25 C |
 | Read SNM at 0.8 V (stretch) | at least 50 mV | 85.7 mV | schematic | ff, 0.8 V, 105 C |
 | Sense-amplifier offset, sigma of 200 samples | at most 12 mV | 14.8 mV, open | schematic, rf_sa alone | ss, 1.08 V, -40 C (17.1 mV at tt, 1.2 V, 25 C) |
 | Word line to D1 or D0 of the column | at most 0.9 ns | 1.41 ns, open | extracted column alone | ss, 1.08 V, 105 C |
-| Model access against transistors | at most 15% | 2.38% | model against the read path on transistors | fs, 0.9 V, 105 C, slow timing |
+| Model access against transistors | at most 15% | 2.64% | model against the read path on transistors | fs, 0.9 V, 105 C, slow timing |
 | Logic bench failures | 0 | 0 | model and rf_ctrl in Icarus | tt parameters |
 | Setup slack of the routed logic | at least 0 ns | 0.000 ns | routed rf_ctrl | slow and fast Liberty corners, 5% derate |
-| Hold slack of the routed logic | at least 0 ns | 0.148 ns | routed rf_ctrl | fast Liberty corner, 5% derate |
+| Hold slack of the routed logic | at least 0 ns | 0.149 ns | routed rf_ctrl | fast Liberty corner, 5% derate |
 | Route violations of the logic | 0 | 0 | routed rf_ctrl | |
 
 The offset and the column's row are open. The model and the flow are described in the README.
@@ -140,8 +140,12 @@ run on the design of commit 58758d4 (with the model's and the flip run's on comm
 the sense amplifier was sized for its offset and the early tap moved. They have not been run again.
 The amplifier moved access at ss by 0.29 ns at 1.08 V and 0.45 ns at 0.9 V, read energy at tt,
 1.2 V by 0.05 pJ and leakage at ff, 1.32 V, 105 C by -0.2 nA a bit (sign-off runs of commits
-58758d4 and 25e91a2), so the sweeps read low by about that much. The cells did not change, and the
-cell margins and the butterfly stand.
+58758d4 and 25e91a2), so the sweeps read low by about that much. The energy sweeps read words 0
+and 1, so only A0 changes between their reads. On the design of commit 25e91a2 a read that changed
+every address bit took 2.06 pJ at tt, 1.2 V (run e17_fault) where one that changed A0 took 1.95 pJ
+(its sign-off run), and the address latches in rf_dec brought the first to 1.90 pJ (sign-off run of
+commit 9789ce8). The
+cells did not change, and the cell margins and the butterfly stand.
 
 ### Access and read energy against supply
 
@@ -149,9 +153,10 @@ cell margins and the butterfly stand.
 
 Access runs from the rising edge of CLK at the pin to the last Q at 50%, over reads that toggle every
 Q both with the flip bit changing and with it fixed. Read energy is the charge drawn from VDD over one
-read cycle in which every Q toggles, times VDD. Both come from the access and energy benches on the
-extracted column, each corner at its own temperature (ss at -40 C, tt at 25 C, ff at 105 C), and a
-figure is printed only when every Q bit and every word-line and SAE pulse of the run was right.
+read cycle in which every Q toggles and A0 changes, times VDD. Both come from the access and energy
+benches on the extracted column, each corner at its own temperature (ss at -40 C, tt at 25 C, ff at
+105 C), and a figure is printed only when every Q bit and every word-line and SAE pulse of the run was
+right.
 
 Access (ns):
 
