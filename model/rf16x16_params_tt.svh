@@ -16,7 +16,7 @@ localparam real T_FALL_CAP = 0.9155;  // clock fall to CAP high, capture latches
 localparam real E_CTRL = 0.0603;  // capture logic, a read
 localparam real E_TIMING_FAST = 0.4705;  // rf_timing and rf_sedly with their lines, a fast read
 localparam real E_TIMING_SLOW = 0.4754;  // rf_timing and rf_sedly with their lines, a slow read
-localparam real E_DEC = 0.1433;  // decoder and word line, a read
+localparam real E_DEC = 0.1433;  // address latches, decoder and word line, a read
 // COLUMNS AND OUTPUTS
 localparam real T_WRITE = 0.1015;  // word line to the cell flipped with WDEN on (rf_wdrv)
 localparam real T_SAE_D = 0.4413;  // SAE to the critical column's D1 (rf_sa)

@@ -55,7 +55,7 @@ COMMENTS = {
     "E_CTRL": "capture logic, a read",
     "E_TIMING_FAST": "rf_timing and rf_sedly with their lines, a fast read",
     "E_TIMING_SLOW": "rf_timing and rf_sedly with their lines, a slow read",
-    "E_DEC": "decoder and word line, a read",
+    "E_DEC": "address latches, decoder and word line, a read",
     "E_COLUMN": "one of the fourteen schematic data columns, a read",
     "E_CRITICAL_COLUMN": "the critical column as the bench simulates it, a read",
     "E_FLIP_COLUMN": "flip column with its rails, a read",
