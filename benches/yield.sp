@@ -72,7 +72,8 @@ XDEC a_l0 a_l1 wlen wl0 wl1 vdd 0 rf_dec_slice
 * LOADS OF THE OTHER FIFTEEN COLUMNS
 * The gate charge of one rf_pre, rf_sa, rf_wdrv, cell and kit capture latch and of rf_dec's CAP pin
 * from the loads bench at ss (1.89, 2.88, 2.27, 0.85, 2.98 and 2.27 fF), times the blocks not
-* simulated, plus each line's wire as rf16x16 estimates it. Run loads again when the gates of those blocks change.
+* simulated, plus each line's wire as rf16x16 estimates it. Run loads again when the gates of those
+* blocks change.
 XCPCH pch_b 0 cparasitic c=41.9f
 XCSAE sae 0 cparasitic c=56.8f
 XCWDEN wden 0 cparasitic c=49.9f
