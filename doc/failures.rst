@@ -1365,8 +1365,8 @@ a rerun of that sample with the word line saved, not kept). The row's limit is 2
 The capture bench now takes steps of at most 10 ps, where it took 50 ps. It gave a hold of
 0.056 ns at ss, 0.9 V, -40 C and 0.013 and 0.019 ns at ff and sf, 1.32 V, -40 C, all for the set in
 which every input falls (runs cap10_ss09 and cap10_cold), and 0.019 to 0.05 ns at the other corners
-of ``make capture``, where every latch opened at least 0.31 ns after the word line and WDEN were off
-(runs capture17 and capture17_ss). The bench's setup, 0.77 ns at ss, 0.9 V, -40 C, is
+of ``make capture`` (runs capture17 and capture17_ss). Every latch opened at least 0.23 ns after the
+word line and WDEN were off, the least at ff, 1.32 V, -40 C. The bench's setup, 0.77 ns at ss, 0.9 V, -40 C, is
 still that of WE through the data latches. The planted logic fault cleared the address latches on
 reset, and those latches have left rf_ctrl, so the logic fault is now a CE latch that takes CE
 without RST_N. The logic bench failed it in 4 checks, the writes and reads under reset of both
