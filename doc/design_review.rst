@@ -32,14 +32,15 @@ status says what that test or run showed on the schematic. Figures come from the
        predecoder and the write XORs while WLEN, WDEN and SAE were still on.
      - Breaks function
      - The latches are transparent only in the precharge phase, from PCH_B's phase. They now take
-       that phase from two lightly loaded gates in rf_timing (CAP_B, and CAPD_B for the data latches)
+       that phase from two lightly loaded gates in rf_timing (CAP, and CAPD for the data latches)
        rather than from the PCH_B line itself, because the loaded line closed them only 30 to 90 ps
        before a flip-flop's clock-to-Q at ss.
-     - func and access feed every input from a kit flip-flop clocked by the bench clock, so each input
-       changes one clock-to-Q after the rising edge, and func includes writes followed by reads of
-       other words. Q and all 256 stored nodes are compared at the end of every cycle.
-     - Met at every corner (func_tt, func_all). CAP_B closes the latches 0.26 ns (ss, 1.08 V) and
-       0.49 ns (ss, 0.9 V) after the clock, 0.07 and 0.14 ns ahead of a kit flip-flop's clock-to-Q.
+     - func and access change every input the datasheet's hold after the rising edge, through kit
+       buffers, and func includes writes followed by reads of other words. Q and all 256 stored
+       nodes are compared at the end of every cycle.
+     - Met at every corner (func_tt, func_all). CAP closes the latches 0.06 ns (ss, 1.08 V, -40 C)
+       and 0.12 ns (ss, 0.9 V, -40 C) after the clock, 0.27 and 0.51 ns ahead of a kit
+       flip-flop's clock-to-Q (access probes of the sign-off run of commit 9789ce8).
        The run at ss, 1.08 V with fast timing (``make func-ss-fast``, run build/func_ss_fast) read
        and stored every bit with 0 failures, an applied hold of 0.075 ns and a setup of 1.981 ns.
    * - DR-3
@@ -198,14 +199,18 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
      - The capture latches held their inputs by only 59 to 145 ps against a flip-flop's
        clock-to-Q.
      - Breaks function in a system
-     - The latches are kit dlhq_1 cells gated by NOR gates fed straight from the clock pin (CAP and
-       CAPD). The datasheet gives a hold of 0.1 ns and a setup of 2.0 ns.
+     - The CE, WE, TSEL and data latches are kit dlhq_1 cells and the address latches are transistors
+       at the head of rf_dec, all on CAP and CAPD, NOR gates fed straight from the clock pin. The
+       datasheet gives a hold of 0.1 ns and a setup of 2.0 ns.
      - func and access change every input exactly 0.1 ns after the clock pin and settle it 2.0 ns
        before the next edge, through kit buffers, and fail a run whose stimulus is easier than that.
        The capture bench (``make capture``) measures hold, setup and the latches' reopening.
-     - Met: hold 12.5 to 44 ps at every corner and at ff and sf, 1.32 V, -40 C (capture bench).
-       Reads at ss, 0.9 V, -40 C failed with 1.0 and 1.25 ns of setup and passed with 1.5 ns, so
-       the setup is 2.0 ns (doc/failures.rst). func passed at every corner with an applied hold of 0.063 to 0.088 ns and setup of 1.969 to 1.983 ns.
+     - Met, with little to spare at ss, 0.9 V, -40 C. There the capture latches use more than half
+       of the 0.1 ns hold, and a hold some tens of picoseconds shorter fails. The capture bench,
+       stepping at most 10 ps, gives 0.056 ns (build/runs/cap10_ss09), and data pins falling 48 ps
+       after the clock pin changed the data latches (build/runs/hold_ss09_probe). Reads at ss,
+       0.9 V, -40 C failed with 1.0 and 1.25 ns of setup and passed with 1.5 ns, so the setup is
+       2.0 ns (doc/failures.rst).
    * - DR-14
      - Read energy had 4% to spare before the drawn column added its wiring.
      - A row lost on extraction
