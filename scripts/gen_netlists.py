@@ -81,9 +81,13 @@ def high_predecoder(group, a2, a3):
             *inverter(f"PHI{group}", f"ph{group}", f"phn{group}", 0.6, 0.3), wire(f"PH{group}", f"ph{group}", GROUP_FF)]
 
 
+# Row NAND widths, low input first. The high line is settled before WLEN, so its PMOS only holds wlb high.
+ROW_PMOS = (0.4, 0.15)
+ROW_NMOS = 0.8
+
+
 def row_nand(number, low, high):
-    """A row NAND. The high line is settled before WLEN, so its PMOS only holds wlb high."""
-    return nand(f"R{number}", f"wlb{number}", [low, high], [0.4, 0.15], 0.8)
+    return nand(f"R{number}", f"wlb{number}", [low, high], list(ROW_PMOS), ROW_NMOS)
 
 
 def address_latches():
@@ -139,9 +143,9 @@ def decoder_slice():
         if r < 4:
             lines += row_nand(r, f"pl{r % 4}", "ph0")
         else:
-            lines += [mos(f"R{r}P0", "p", "VDD", f"pl{r % 4}", "VDD", 0.4),
-                      mos(f"R{r}N0", "n", "VDD", f"pl{r % 4}", f"r{r}_0", 0.8),
-                      mos(f"R{r}N1", "n", f"r{r}_0", "VSS", "VSS", 0.8)]
+            lines += [mos(f"R{r}P0", "p", "VDD", f"pl{r % 4}", "VDD", ROW_PMOS[0]),
+                      mos(f"R{r}N0", "n", "VDD", f"pl{r % 4}", f"r{r}_0", ROW_NMOS),
+                      mos(f"R{r}N1", "n", f"r{r}_0", "VSS", "VSS", ROW_NMOS)]
         if r < 2:
             lines += inverter(f"W{r}", f"WL{r}", f"wlb{r}", 2.0, 1.0)
     lines += [".ends rf_dec_slice", ""]
