@@ -308,10 +308,11 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 9789ce8 on 2026-12-2
        (doc/failures.rst).
      - The README's CPU table from the sign-off run, with the user and system time of the whole
        ``.ci/run``, which now ends its log with them.
-     - Open: ``.ci/run`` took 285 CPU minutes and 38.6 minutes on 8 cores (sign-off run), against
-       330 CPU minutes before. The read-yield slice fell from 15.0 to 7.3 s a sample (48.9 CPU
-       minutes for 400 samples against 30), and func still takes 28.1 to 31.0 minutes a run against
-       20 (``signoff/pending``, ci_cost).
+     - Open: ``.ci/run`` took 258 CPU minutes and 35.0 minutes on 8 cores (sign-off run of commit
+       6a77ae3, and 267 and 285 CPU minutes on the same circuits at commits f0081d1 and 9789ce8),
+       against 330 CPU minutes before. The read-yield slice fell from 15.0 to 6.8 s a sample (45.5
+       CPU minutes for 400 samples against 30), and func still takes 24.8 to 28.1 minutes a run
+       against 20 (``signoff/pending``, ci_cost).
    * - DR-19
      - The access bench took each Q's first crossing, so a Q that glitched would give an early
        access.
