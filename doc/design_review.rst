@@ -205,12 +205,12 @@ with the critical column extracted. Other figures name their ``signoff sim`` run
      - func and access change every input exactly 0.1 ns after the clock pin and settle it 2.0 ns
        before the next edge, through kit buffers, and fail a run whose stimulus is easier than that.
        The capture bench (``make capture``) measures hold, setup and the latches' reopening.
-     - Met, with little to spare at ss, 0.9 V, -40 C. There the capture latches use more than half
-       of the 0.1 ns hold, and a hold some tens of picoseconds shorter fails. The capture bench,
-       stepping at most 10 ps, gives 0.056 ns (build/runs/cap10_ss09), and data pins falling 48 ps
-       after the clock pin changed the data latches (build/runs/hold_ss09_probe). Reads at ss,
-       0.9 V, -40 C failed with 1.0 and 1.25 ns of setup and passed with 1.5 ns, so the setup is
-       2.0 ns (doc/failures.rst).
+     - Met, with nothing to spare at ss, 0.9 V, -40 C. There the data latches use nearly all of the
+       0.1 ns hold, so no clock skew can be taken from it there. A data pin falling a few tens of
+       picoseconds inside the hold has been seen to flip a data latch, so that the write stores the
+       data that follows the edge (build/runs/hold_ss09_probe). Reads at ss, 0.9 V, -40 C failed
+       with 1.0 and 1.25 ns of setup and passed with 1.5 ns, so the setup is 2.0 ns
+       (doc/failures.rst).
    * - DR-14
      - Read energy had 4% to spare before the drawn column added its wiring.
      - A row lost on extraction

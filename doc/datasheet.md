@@ -78,14 +78,12 @@ Notes on the figures:
   of 3.0 ns with slow timing and 1.3 ns with fast timing at ss, -40 C, but only because the latch
   resets slowly, so the datasheet does not rely on a shorter phase.
 - The setup and hold are those that func and access apply to every input at every corner (the design
-  review, DR-13). At ss, 0.9 V, -40 C the capture latches use more than half of the 0.1 ns hold, which
-  leaves little for clock skew there. The capture bench, stepping at most 10 ps on the kit cells'
-  netlists, puts the hold at 0.056 ns there (run build/runs/cap10_ss09), and a hold some tens of
-  picoseconds shorter fails. With the data pins falling 48 ps after the clock pin, the word line stayed
-  on the addressed row but the data latches took the new level, so a write stores the data that
-  follows the edge (run build/runs/hold_ss09_probe). Reads at ss, 0.9 V, -40 C with
-  slow timing failed with a setup of 1.0 and 1.25 ns and passed with 1.5 ns (the design failure notes,
-  "Setup at ss, 0.9 V longer than the capture bench gave").
+  review, DR-13). At ss, 0.9 V, -40 C the data latches use nearly all of the 0.1 ns hold, so no
+  clock skew can be taken from it there. A data pin falling a few tens of picoseconds inside the hold
+  has been seen to flip a data latch, so that the write stores the data that follows the edge (run
+  build/runs/hold_ss09_probe). Reads at ss, 0.9 V, -40 C with slow timing failed with a setup of 1.0
+  and 1.25 ns and passed with 1.5 ns (the design failure notes, "Setup at ss, 0.9 V longer than the
+  capture bench gave").
 - The recovery was measured on the recovery bench, whose RST_N rises a set time before the edge of
   a write and, after a second reset, before the edge of a read. Each run checks Q, all 256 stored nodes
   and the word-line and SAE pulses of every cycle. The table below gives the time from RST_N at its
