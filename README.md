@@ -32,8 +32,8 @@ column is needed and each cell holds one and zero about equally often.
 ## Results
 
 Figures from the sign-off run of `.ci/run` on a fresh clone of commit 9789ce8 on 2026-12-26, on 8
-cores, which exited 0. The run of commit 6a77ae3, on the same circuits, repeated every row's
-figure. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults
+cores, which exited 0. The runs of commits 6a77ae3 and 5e40639, on the same circuits, repeated every
+row's figure. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults
 caught, and only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is
 simulated extracted among fourteen schematic data columns and the schematic flip column, so every
 figure of a whole-macro bench comes from the extracted column. Rows not yet met stand in
@@ -305,39 +305,40 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.3
 
 ## CPU time per bench
 
-Measured in the sign-off run of commit 6a77ae3 on 2026-12-26, on a fully loaded 8-core machine, from
+Measured in the sign-off run of commit 5e40639 on 2026-12-27, on a fully loaded 8-core machine, from
 the times at which each run's deck and log were written, or from the bench's own CPU count for the
-model. Each run is one ngspice thread.
+model and the flow. Each run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 26.5 min (24.8 to 28.1) | 159.3 |
-| yield | 400 samples | 6.8 s (6.1 to 10.1 s) | 45.5 |
-| access | 4 | 4.1 min (3.9 to 4.2) | 16.3 |
-| snm, write and leak | 3,001 | 0.2 s, 0.3 s, and 22 s for leak | 13.4 |
-| sa_offset | 400 samples | 1.0 s (0.8 to 1.7 s) | 6.4 |
-| energy | 2 | 2.5 min | 5.0 |
-| faults (leak, logic bench, energy at both timings) | 4 | 26 s, under 1 s, and 2.5 min for each energy run | 5.4 |
-| model | 5 | 44 to 51 s | 4.0 |
-| rf_col's column bench | 2 | 37 s | 1.2 |
-| flow | 1 | 67 s on 2 threads | 1.5 |
+| func | 6 | 49.4 min (46.1 to 51.6) | 296.3 |
+| yield | 400 samples | 11.7 s (7.3 to 17.7 s) | 77.9 |
+| access | 4 | 7.8 min (7.3 to 8.3) | 31.3 |
+| snm, write and leak | 3,001 | 0.4 s, 0.6 s, and 36 s for leak | 23.3 |
+| sa_offset | 400 samples | 1.6 s (0.9 to 2.2 s) | 10.6 |
+| energy | 2 | 4.4 min (4.2 to 4.5) | 8.8 |
+| faults (leak, logic bench, energy at both timings) | 4 | 42 s, under 1 s, and 4.0 and 4.4 min for the energy runs | 9.2 |
+| model | 5 | 82 to 105 s | 7.6 |
+| rf_col's column bench | 2 | 75 and 80 s | 2.6 |
+| flow | 1 | 121 s, 169 s of CPU on 2 threads | 2.8 |
 | logic | 1 | under 1 s | 0 |
 
 `.ci/run` ends its log with its own user and system time and that of every process it waited for. In
-this run that came to 255.7 minutes of user and 2.4 minutes of system time, 258 CPU minutes in all, in
-35.0 minutes on 8 cores. The run of commit f0081d1 took 267 CPU minutes and that of commit 9789ce8
-285, with func at 178.1, all on the same circuits, so the CPU time of a run varies by about a tenth
-between runs on this machine. Against the 330 CPU minutes of the run of commit 5fa7c4f, the read-yield
-slice went from 100 to 45.5 CPU minutes, because its offset trials no longer carry the timing blocks,
-and the two sense-amplifier offset rows added 6.4. The budgets of DR-10 and DR-18 are still missed:
-20 CPU minutes a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU minutes and 30
-minutes for `.ci/run`, so a 2-core machine would need about 129 minutes against CI's 120. func sets
+this run that came to 465.2 minutes of user and 4.0 minutes of system time, 469 CPU minutes in all, in
+63.8 minutes on 8 cores. The sign-off run of commit 6a77ae3 on 2026-12-26, on the same circuits, took
+258 CPU minutes in 35.0 minutes, with func at 24.8 to 28.1 minutes a run, the read-yield slice at
+6.8 s a sample and rf_col's column bench at 37 s; the runs of commits f0081d1 and 9789ce8 took 267
+and 285 CPU minutes. Every bench took 1.7 to 2.1 times as long in the run of 5e40639, which points to
+the machine rather than the circuits; no run has tested that. The budgets of DR-10 and DR-18 are
+missed in both: 20 CPU minutes a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU
+minutes and 30 minutes for `.ci/run`, so a 2-core machine would need about 129 minutes at the speed
+of the 6a77ae3 run and about 235 minutes at that of the 5e40639 run, against CI's 120. func sets
 most of the total. Its Q pins carry capacitors for the flip-flops' D pins, and it runs at vntol = 1e-5 with steps
 of up to 2 ns. What remains is the macro's own switching, in Newton iterations more than in time
 points. A shorter precharge hold-off left the iterations unchanged, and looser step control and
 tolerances saved at most 6% (doc/failures.rst, "Fewer hold-off stages and looser step control did not
-cut func"). The slice's two reads take about 5.5 s of its 6.8 s at the settings that its accuracy
-needs.
+cut func"). In the run of 6a77ae3 the slice's two reads took about 5.5 s of its 6.8 s a sample at
+the settings that its accuracy needs.
 
 In the same run rf_col's configuration ended SIGNOFF OPEN on read_to_rails alone, with DRC, LVS,
 extraction and its fault passed.
