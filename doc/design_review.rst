@@ -310,10 +310,11 @@ sign-off run come from ``.ci/run`` on a fresh clone (commit 9789ce8 on 2026-12-2
        ``.ci/run``, which now ends its log with them.
      - Open: ``.ci/run`` took 258 CPU minutes and 35.0 minutes on 8 cores (sign-off run of commit
        6a77ae3, and 267 and 285 CPU minutes on the same circuits at commits f0081d1 and 9789ce8),
-       against 330 CPU minutes before. The run of commit 5e40639, on the same circuits, took 469
-       CPU minutes in 63.8 minutes, with every bench 1.7 to 2.1 times slower. The read-yield slice
-       fell from 15.0 to 6.8 s a sample (45.5 CPU minutes for 400 samples against 30), and func
-       still takes 24.8 to 28.1 minutes a run against 20 (``signoff/pending``, ci_cost).
+       against 330 CPU minutes before. On the same circuits the run of commit 9db3248 took 366 CPU
+       minutes in 49.5 minutes and that of commit 5e40639 469 CPU minutes in 63.8 minutes, with
+       every bench 1.25 to 1.5 and 1.7 to 2.1 times slower. The read-yield slice fell from 15.0 to
+       6.8 s a sample (45.5 CPU minutes for 400 samples against 30), and func still takes 24.8 to
+       28.1 minutes a run against 20 (``signoff/pending``, ci_cost).
    * - DR-19
      - The access bench took each Q's first crossing, so a Q that glitched would give an early
        access.

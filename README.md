@@ -32,9 +32,9 @@ column is needed and each cell holds one and zero about equally often.
 ## Results
 
 Figures from the sign-off run of `.ci/run` on a fresh clone of commit 9789ce8 on 2026-12-26, on 8
-cores, which exited 0. The runs of commits 6a77ae3 and 5e40639, on the same circuits, repeated every
-row's figure. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three planted faults
-caught, and only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is
+cores, which exited 0. The runs of commits 6a77ae3, 5e40639 and 9db3248, on the same circuits,
+repeated every row's figure. rf16x16 ended SIGNOFF OPEN, with every locked row met, its three
+planted faults caught, and only the two sense-amplifier offset rows of its own open. The critical column (bit 15) is
 simulated extracted among fourteen schematic data columns and the schematic flip column, so every
 figure of a whole-macro bench comes from the extracted column. Rows not yet met stand in
 `signoff/pending`.
@@ -305,34 +305,36 @@ common-centroid input quad and the restoring XOR at the foot. The column is 23.3
 
 ## CPU time per bench
 
-Measured in the sign-off run of commit 5e40639 on 2026-12-27, on a fully loaded 8-core machine, from
+Measured in the sign-off run of commit 9db3248 on 2026-12-27, on a fully loaded 8-core machine, from
 the times at which each run's deck and log were written, or from the bench's own CPU count for the
 model and the flow. Each run is one ngspice thread.
 
 | Bench | Runs | Time a run | CPU minutes in all |
 |---|---|---|---|
-| func | 6 | 49.4 min (46.1 to 51.6) | 296.3 |
-| yield | 400 samples | 11.7 s (7.3 to 17.7 s) | 77.9 |
-| access | 4 | 7.8 min (7.3 to 8.3) | 31.3 |
-| snm, write and leak | 3,001 | 0.4 s, 0.6 s, and 36 s for leak | 23.3 |
-| sa_offset | 400 samples | 1.6 s (0.9 to 2.2 s) | 10.6 |
-| energy | 2 | 4.4 min (4.2 to 4.5) | 8.8 |
-| faults (leak, logic bench, energy at both timings) | 4 | 42 s, under 1 s, and 4.0 and 4.4 min for the energy runs | 9.2 |
-| model | 5 | 82 to 105 s | 7.6 |
-| rf_col's column bench | 2 | 75 and 80 s | 2.6 |
-| flow | 1 | 121 s, 169 s of CPU on 2 threads | 2.8 |
+| func | 6 | 38.1 min (35.8 to 39.9) | 228.5 |
+| yield | 400 samples | 9.2 s (7.1 to 14.3 s) | 61.6 |
+| access | 4 | 5.9 min (5.2 to 6.7) | 23.5 |
+| snm, write and leak | 3,001 | 0.3 s, 0.6 s, and 31 s for leak | 20.2 |
+| sa_offset | 400 samples | 1.3 s (0.9 to 2.4 s) | 8.6 |
+| energy | 2 | 3.5 min (3.4 to 3.6) | 7.0 |
+| faults (leak, logic bench, energy at both timings) | 4 | 31 s, under 1 s, and 3.4 and 3.5 min for the energy runs | 7.4 |
+| model | 5 | 63 to 68 s | 5.4 |
+| rf_col's column bench | 2 | 44 and 47 s | 1.5 |
+| flow | 1 | 95 s, 130 s of CPU on 2 threads | 2.2 |
 | logic | 1 | under 1 s | 0 |
 
 `.ci/run` ends its log with its own user and system time and that of every process it waited for. In
-this run that came to 465.2 minutes of user and 4.0 minutes of system time, 469 CPU minutes in all, in
-63.8 minutes on 8 cores. The sign-off run of commit 6a77ae3 on 2026-12-26, on the same circuits, took
+this run that came to 362.4 minutes of user and 3.3 minutes of system time, 366 CPU minutes in all, in
+49.5 minutes on 8 cores. On the same circuits, the sign-off run of commit 6a77ae3 on 2026-12-26 took
 258 CPU minutes in 35.0 minutes, with func at 24.8 to 28.1 minutes a run, the read-yield slice at
 6.8 s a sample and rf_col's column bench at 37 s; the runs of commits f0081d1 and 9789ce8 took 267
-and 285 CPU minutes. Every bench took 1.7 to 2.1 times as long in the run of 5e40639, which points to
-the machine rather than the circuits; no run has tested that. The budgets of DR-10 and DR-18 are
-missed in both: 20 CPU minutes a func run, 30 CPU minutes for the slice's 400 samples, and 200 CPU
-minutes and 30 minutes for `.ci/run`, so a 2-core machine would need about 129 minutes at the speed
-of the 6a77ae3 run and about 235 minutes at that of the 5e40639 run, against CI's 120. func sets
+and 285 CPU minutes, and that of commit 5e40639 469 CPU minutes in 63.8 minutes. Every bench took
+1.25 to 1.5 times as long in this run as in the run of 6a77ae3, and 1.7 to 2.1 times as long in the
+run of 5e40639, which points to the machine rather than the circuits; no run has tested that. The
+budgets of DR-10 and DR-18 are missed in every one of these runs: 20 CPU minutes a func run, 30 CPU
+minutes for the slice's 400 samples, and 200 CPU minutes and 30 minutes for `.ci/run`, so a 2-core
+machine would need about 183 minutes at the speed of this run, 129 at that of the 6a77ae3 run and
+235 at that of the 5e40639 run, against CI's 120. func sets
 most of the total. Its Q pins carry capacitors for the flip-flops' D pins, and it runs at vntol = 1e-5 with steps
 of up to 2 ns. What remains is the macro's own switching, in Newton iterations more than in time
 points. A shorter precharge hold-off left the iterations unchanged, and looser step control and
